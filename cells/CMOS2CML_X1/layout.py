@@ -183,7 +183,7 @@ def draw() -> Drawing:
             d.rect("Metal1", s.x0, rail_w / 2, s.x1, s.y1)
         else:
             d.rect("Metal1", s.x0, s.y0, s.x1, bus_y1)
-    d.rect("Metal1", pairL_x0, bus_y0, pairR_x1, bus_y1)      # TAIL bus
+    d.tail_bus = d.rect("Metal1", pairL_x0, bus_y0, pairR_x1, bus_y1)      # TAIL bus
 
     # ---- differential pair -------------------------------------------------------------------
     halves = {}
