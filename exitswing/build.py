@@ -75,7 +75,7 @@ def abutment_array(gds: Path, cell: str, out_dir: Path, copies: int = ARRAY_COPI
     return path, top_name
 
 
-def signoff_layout(cell: str, out_dir: Path, mp: int = 2) -> dict:
+def signoff_layout(cell: str, out_dir: Path, mp: int = 1) -> dict:
     """GDS, DRC (cell and array), LVS, XOR and extraction, run side by side."""
     from .signoff.drc import run_drc
     from .signoff.lvs import run_lvs
@@ -127,7 +127,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("cells", nargs="*", help="cells to build (default: every cells/<NAME>/layout.py)")
     ap.add_argument("--jobs", type=int, default=4, help="ngspice runs at once (one thread each)")
-    ap.add_argument("--mp", type=int, default=2, help="run_drc.py --mp per DRC run")
+    ap.add_argument("--mp", type=int, default=1, help="run_drc.py --mp per DRC run (1 is fastest on a cell)")
     args = ap.parse_args(argv)
     failed = False
     for cell in args.cells or cell_names():

@@ -1,0 +1,24 @@
+# Exit-Swing. `make` builds and signs off every cell; `make test` runs the test suite.
+# Both install what they use first (Python packages into the current Python 3.11).
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+NPROC    := $(shell nproc)
+JOBS     ?= $(NPROC)
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+.PHONY: all setup library test clean
+
+all: library
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+
+library: setup
+	$(PYTHON) -m exitswing.build --jobs $(JOBS)
+
+test: setup
+	$(PYTHON) -m pytest -q -rfEsx --junitxml=build/pytest.xml
+
+clean:
+	rm -rf build
