@@ -1,0 +1,497 @@
+"""LEF abstract of a cell, generated from its GDS, and an independent check of a LEF against the GDS.
+
+write_lef follows the kit's own block LEFs (libs.ref/sg13g2_sram/lef): VERSION 5.7, no UNITS (the
+tech LEF holds DATABASE MICRONS 1000), CLASS BLOCK, ORIGIN 0 0, FOREIGN <cell> 0 0, no SITE, OBS on
+routing layers only. Two choices differ from the sram and are ours:
+- SYMMETRY X Y without R90: the template's rails, VBN line and Metal2 pin tracks only line up with
+  neighbours in the unrotated orientations.
+- VDD/VSS carry SHAPE ABUTMENT as in the kit's stdcell LEF: the rails are shared by abutment.
+OBS per layer is the drawn metal minus the pin rectangles of that layer, as in the sram LEF where no
+OBS overlaps a pin of its own layer; the rest of a pin net's metal stays obstruction.
+
+check_lef reads the LEF text with its own small parser and the GDS with gdstk (write_lef uses
+klayout.db), so a bug in one path does not hide itself in the other.
+"""
+from __future__ import annotations
+
+import functools
+import importlib.util
+import re
+import tomllib
+from pathlib import Path
+
+import gdstk
+import klayout.db as db
+
+from exitswing import CELLS_DIR, kit
+from exitswing.layers import layer
+from exitswing.template import HEIGHT_UM, SITE_UM, vbn_y_um
+
+DBU_UM = 0.001                      # the tech LEF's DATABASE MICRONS 1000: LEF coordinates are whole nm
+SITE_NM = round(SITE_UM * 1000)
+HEIGHT_NM = round(HEIGHT_UM * 1000)
+LEF_DIRECTIONS = {"INPUT", "OUTPUT", "INOUT", "OUTPUT TRISTATE", "FEEDTHRU"}
+LEF_USES = {"SIGNAL", "ANALOG", "POWER", "GROUND", "CLOCK"}
+SUPPLY_USES = {"POWER", "GROUND"}
+
+
+class LefError(ValueError):
+    """The GDS or the cell spec cannot be written as a LEF abstract (message says why)."""
+
+
+def tech_lef() -> Path:
+    return kit.stdcell_dir() / "lef" / "sg13g2_tech.lef"
+
+
+def routing_layers() -> tuple[str, ...]:
+    """The kit tech LEF's ROUTING layers, bottom up (Metal1 .. TopMetal2)."""
+    return _read_routing_layers(tech_lef())
+
+
+@functools.lru_cache(maxsize=None)
+def _read_routing_layers(path: Path) -> tuple[str, ...]:
+    if not path.is_file():
+        raise kit.NoKitError(f"nokit: {path} is missing")
+    names, current = [], None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "LAYER":
+            current = words[1]
+        elif current and words[:2] == ["TYPE", "ROUTING"]:
+            names.append(current)
+            current = None
+    if not names:
+        raise kit.NoKitError(f"nokit: {path} lists no ROUTING layer")
+    return tuple(names)
+
+
+def _um(value_nm: int) -> str:
+    """A coordinate in um with 3 decimals (exact: coordinates are whole nm)."""
+    sign = "-" if value_nm < 0 else ""
+    value_nm = abs(value_nm)
+    return f"{sign}{value_nm // 1000}.{value_nm % 1000:03d}"
+
+
+def _rect_line(box: db.Box, indent: str) -> str:
+    return f"{indent}RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
+
+
+def _boxes(region: db.Region, what: str) -> list[db.Box]:
+    """Rectangles covering a Manhattan region, sorted bottom-up then left-right."""
+    boxes = []
+    for piece in region.merged().decompose_convex_to_region(db.Polygon.PO_any).each():
+        if not piece.is_box():
+            raise LefError(f"{what}: a non-rectangular piece {piece} (only Manhattan shapes are written)")
+        boxes.append(piece.bbox())
+    return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
+
+
+class _GdsReader:
+    """The top cell of a GDS as klayout regions and labels, in integer nm."""
+
+    def __init__(self, gds: Path, cell: str):
+        self.layout = db.Layout()
+        self.layout.read(str(gds))
+        if abs(self.layout.dbu - DBU_UM) > 1e-12:
+            raise LefError(f"{gds.name}: database unit {self.layout.dbu} um, expected {DBU_UM} um")
+        if not self.layout.has_cell(cell):
+            raise LefError(f"{gds.name}: no cell {cell}")
+        self.top = self.layout.cell(cell)
+
+    def region(self, layer_datatype: tuple[int, int]) -> db.Region:
+        index = self.layout.find_layer(*layer_datatype)
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index))
+
+    def labels(self, layer_datatype: tuple[int, int]) -> list[tuple[str, db.Point]]:
+        index = self.layout.find_layer(*layer_datatype)
+        if index is None:
+            return []
+        return [(t.string, t.position()) for t in db.Texts(self.top.begin_shapes_rec(index)).each()]
+
+
+def _boundary_box(gds: _GdsReader, cell: str) -> db.Box:
+    boundary = gds.region(layer("prBoundary", "boundary")).merged()
+    if boundary.count() != 1 or not boundary.is_box():
+        raise LefError(f"{cell}: the prBoundary must be one rectangle, found {boundary.count()} shape(s)")
+    box = boundary.bbox()
+    if (box.left, box.bottom) != (0, 0):
+        raise LefError(f"{cell}: prBoundary starts at ({_um(box.left)}, {_um(box.bottom)}), not at the origin")
+    if box.width() % SITE_NM:
+        raise LefError(f"{cell}: width {_um(box.width())} um is not a whole number of {SITE_UM} um sites")
+    if box.height() != HEIGHT_NM:
+        raise LefError(f"{cell}: height {_um(box.height())} um, the template's is {HEIGHT_UM} um")
+    return box
+
+
+def _pin_shapes(gds: _GdsReader, cell: str) -> dict[str, dict[str, list[db.Polygon]]]:
+    """net -> routing layer -> the merged pin shapes (datatype 2) that hold that net's label."""
+    nets: dict[str, dict[str, list[db.Polygon]]] = {}
+    for name in routing_layers():
+        labels = gds.labels(layer(name, "label"))
+        pins = list(gds.region(layer(name, "pin")).merged().each())
+        held = set()
+        for pin in pins:
+            inside = {text for text, point in labels if pin.inside(point)}
+            if not inside:
+                raise LefError(f"{cell}: a {name} pin shape at {pin.bbox()} holds no label")
+            if len(inside) > 1:
+                raise LefError(f"{cell}: a {name} pin shape at {pin.bbox()} holds labels {sorted(inside)}")
+            net = inside.pop()
+            nets.setdefault(net, {}).setdefault(name, []).append(pin)
+            held.update(i for i, (text, point) in enumerate(labels) if pin.inside(point))
+        for i, (text, point) in enumerate(labels):
+            if i not in held:
+                raise LefError(f"{cell}: label {text} on {name} at {point} lies on no {name} pin shape")
+    return nets
+
+
+def write_lef(gds: Path, cell: str, cell_spec: dict, out: Path) -> str:
+    """Write the LEF abstract of `cell` from its GDS to `out`; returns the text.
+
+    cell_spec is cells/<cell>/spec.toml as a dict: its [pins] give DIRECTION, USE and the layer of
+    each pin. Raises LefError when the boundary is off the template, a pin shape or label is
+    unmatched, or the labelled nets differ from the spec's pins.
+    """
+    reader = _GdsReader(Path(gds), cell)
+    boundary = _boundary_box(reader, cell)
+    nets = _pin_shapes(reader, cell)
+    spec_pins: dict = cell_spec["pins"]
+    if set(nets) != set(spec_pins):
+        raise LefError(f"{cell}: labelled nets {sorted(nets)} differ from the spec's pins {sorted(spec_pins)}")
+
+    lines = [
+        f"# {cell}: LEF abstract written by exitswing.lef from the cell's GDS. Do not edit; regenerate.",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell}",
+        "  CLASS BLOCK ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell} 0 0 ;",
+        f"  SIZE {_um(boundary.width())} BY {_um(boundary.height())} ;",
+        "  SYMMETRY X Y ;",
+    ]
+    pin_region = {name: db.Region() for name in routing_layers()}
+    for net, pin in spec_pins.items():        # the spec's order: stable, and the designer's
+        direction, use = pin["direction"], pin["use"]
+        if direction not in LEF_DIRECTIONS or use not in LEF_USES:
+            raise LefError(f"{cell}: pin {net} has DIRECTION {direction!r} / USE {use!r}, not LEF words")
+        if set(nets[net]) != {pin["layer"]}:
+            raise LefError(f"{cell}: pin {net} is drawn on {sorted(nets[net])}, the spec says {pin['layer']}")
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use in SUPPLY_USES:
+            lines.append("    SHAPE ABUTMENT ;")
+        for name in routing_layers():
+            ports = [_boxes(db.Region(shape), f"{cell} pin {net}") for shape in nets[net].get(name, [])]
+            for boxes in sorted(ports, key=lambda bs: (bs[0].bottom, bs[0].left)):
+                lines += ["    PORT", f"      LAYER {name} ;"]
+                lines += [_rect_line(b, "        ") for b in boxes]
+                lines.append("    END")
+                for b in boxes:
+                    pin_region[name].insert(b)
+        lines.append(f"  END {net}")
+
+    obs = []
+    for name in routing_layers():
+        drawn = reader.region(layer(name, "drawing"))
+        if drawn.is_empty():
+            continue
+        boxes = _boxes(drawn - pin_region[name], f"{cell} {name} obstruction")
+        if boxes:
+            obs.append(f"    LAYER {name} ;")
+            obs += [_rect_line(b, "      ") for b in boxes]
+    if obs:
+        lines += ["  OBS", *obs, "  END"]
+    lines += [f"END {cell}", "", "END LIBRARY", ""]
+    text = "\n".join(lines)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return text
+
+
+# ---- independent check ------------------------------------------------------------------------
+
+_NUMBER = re.compile(r"-?\d+(\.\d+)?")
+
+
+def _nm(token: str, where: str, problems: list[str]) -> int:
+    if not _NUMBER.fullmatch(token):
+        problems.append(f"{where}: '{token}' is not a number")
+        return 0
+    value = float(token) * 1000
+    if abs(value - round(value)) > 1e-6:
+        problems.append(f"{where}: {token} is off the 1 nm database grid")
+    return round(value)
+
+
+def parse_lef(text: str) -> tuple[dict, list[str]]:
+    """A LEF macro file as {'macro', 'class', 'foreign', 'origin', 'size', 'pins', 'obs'}.
+
+    pins: name -> {'direction', 'use', 'shape', 'rects': [(layer, x0, y0, x1, y1) in nm]};
+    obs: [(layer, x0, y0, x1, y1)]. Statements this reader does not know are reported.
+    """
+    problems: list[str] = []
+    lef: dict = {"macro": None, "pins": {}, "obs": [], "size": None, "origin": None, "class": None,
+                 "foreign": None}
+    pin = None
+    in_port = in_obs = False
+    current_layer = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        where = f"line {number}"
+        words = line.rstrip(";").split()
+        key = words[0]
+        if key in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR"):
+            continue
+        if key == "MACRO":
+            lef["macro"] = words[1]
+        elif key == "CLASS":
+            lef["class"] = " ".join(words[1:])
+        elif key == "FOREIGN":
+            lef["foreign"] = words[1]
+        elif key == "ORIGIN":
+            lef["origin"] = (_nm(words[1], where, problems), _nm(words[2], where, problems))
+        elif key == "SIZE" and len(words) == 4 and words[2] == "BY":
+            lef["size"] = (_nm(words[1], where, problems), _nm(words[3], where, problems))
+        elif key == "SYMMETRY":
+            lef["symmetry"] = words[1:]
+        elif key == "PIN":
+            pin = lef["pins"].setdefault(words[1], {"direction": None, "use": None, "shape": None, "rects": []})
+        elif key in ("DIRECTION", "USE", "SHAPE") and pin is not None:
+            pin[key.lower()] = " ".join(words[1:])
+        elif key == "PORT":
+            in_port = True
+        elif key == "OBS":
+            in_obs = True
+        elif key == "LAYER":
+            current_layer = words[1]
+        elif key == "RECT" and (in_port or in_obs) and len(words) == 5:
+            coords = tuple(_nm(w, where, problems) for w in words[1:])
+            if in_port:
+                pin["rects"].append((current_layer, *coords))
+            else:
+                lef["obs"].append((current_layer, *coords))
+        elif key == "END":
+            if len(words) == 1:
+                in_port = in_obs = False
+            elif pin is not None and words[1] in lef["pins"]:
+                pin = None
+            current_layer = None
+        else:
+            problems.append(f"{where}: statement '{line}' not understood")
+    return lef, problems
+
+
+def _on(point: tuple[float, float], polygons: list) -> bool:
+    """Whether a point lies on the polygons, their edges included (a 1 nm probe square)."""
+    x, y = point
+    probe = gdstk.rectangle((x - 0.0005, y - 0.0005), (x + 0.0005, y + 0.0005))
+    return bool(polygons) and bool(gdstk.boolean(probe, polygons, "and", precision=1e-4))
+
+
+def _outside(rect_nm: tuple[int, int, int, int], polygons: list) -> bool:
+    """Whether part of a rectangle (nm) lies outside the polygons (um)."""
+    x0, y0, x1, y1 = (v / 1000 for v in rect_nm)
+    rect = gdstk.rectangle((x0, y0), (x1, y1))
+    left = gdstk.boolean(rect, polygons, "not", precision=1e-4)
+    return any(p.area() > 1e-8 for p in left)
+
+
+def check_lef(lef: Path, gds: Path, cell: str) -> list[str]:
+    """Problems of a LEF abstract against the cell's GDS and the template; [] when there are none.
+
+    Checks: MACRO/FOREIGN/CLASS/ORIGIN/SIZE against the prBoundary; every net labelled in the GDS
+    (datatype 25 on a routing layer, origin on its drawn metal) has a PIN; every PIN RECT lies inside
+    the GDS pin shapes (datatype 2) holding that net's label on that layer, and on drawn metal; every
+    such pin shape is covered by the PIN; Metal2 pins are centred on 0.48 um tracks, xP/xN pairs on
+    adjacent tracks; VBN is Metal3 across the cell centred at mid-height; VDD/VSS are Metal1 rails
+    across the top/bottom edge; OBS lies on drawn metal and, with the pins, covers all of it.
+    """
+    lef_data, problems = parse_lef(Path(lef).read_text())
+    library = gdstk.read_gds(str(gds))
+    cells = {c.name: c for c in library.cells}
+    if cell not in cells:
+        return problems + [f"{Path(gds).name}: no cell {cell}"]
+    top = cells[cell].copy(cell, deep_copy=True).flatten()
+
+    def polygons(layer_datatype):
+        return [p for p in top.polygons if (p.layer, p.datatype) == layer_datatype]
+
+    if lef_data["macro"] != cell or lef_data["foreign"] != cell:
+        problems.append(f"MACRO {lef_data['macro']} / FOREIGN {lef_data['foreign']}: expected {cell}")
+    if lef_data["class"] != "BLOCK":
+        problems.append(f"CLASS {lef_data['class']}: expected BLOCK")
+    if lef_data["origin"] != (0, 0):
+        problems.append(f"ORIGIN {lef_data['origin']}: expected 0 0")
+    boundary = polygons(layer("prBoundary", "boundary"))
+    if len(boundary) != 1:
+        problems.append(f"GDS: {len(boundary)} prBoundary shapes, expected one")
+        return problems
+    (bx0, by0), (bx1, by1) = boundary[0].bounding_box()
+    width_nm, height_nm = round((bx1 - bx0) * 1000), round((by1 - by0) * 1000)
+    if (round(bx0 * 1000), round(by0 * 1000)) != (0, 0):
+        problems.append(f"GDS: prBoundary starts at ({bx0}, {by0}), not at the origin")
+    if lef_data["size"] != (width_nm, height_nm):
+        problems.append(f"SIZE {lef_data['size']} nm differs from the prBoundary {width_nm} x {height_nm} nm")
+    if width_nm % SITE_NM or height_nm != HEIGHT_NM:
+        problems.append(f"prBoundary {width_nm} x {height_nm} nm is not whole {SITE_NM} nm sites by {HEIGHT_NM} nm")
+
+    # nets labelled in the GDS, and the pin shapes that hold each net's label, per layer
+    pin_areas: dict[tuple[str, str], list] = {}
+    labelled: set[str] = set()
+    for name in routing_layers():
+        drawn = polygons(layer(name, "drawing"))
+        pins = polygons(layer(name, "pin"))
+        for label in top.labels:
+            if (label.layer, label.texttype) != layer(name, "label"):
+                continue
+            labelled.add(label.text)
+            if not _on(label.origin, drawn):
+                problems.append(f"GDS: label {label.text} on {name} at {label.origin} is not on its metal")
+                continue
+            area = pin_areas.setdefault((label.text, name), [])
+            area += [p for p in pins if _on(label.origin, [p]) and p not in area]
+
+    for net in sorted(labelled - set(lef_data["pins"])):
+        problems.append(f"net {net} is labelled in the GDS but has no LEF PIN")
+    for net, pin in lef_data["pins"].items():
+        if net not in labelled:
+            problems.append(f"PIN {net}: no such label in the GDS")
+            continue
+        if not pin["rects"]:
+            problems.append(f"PIN {net}: no PORT RECT")
+        for lay, *rect in pin["rects"]:
+            if lay not in routing_layers():
+                problems.append(f"PIN {net}: LAYER {lay} is not a routing layer of the kit")
+                continue
+            area = pin_areas.get((net, lay), [])
+            if not area or _outside(tuple(rect), area):
+                problems.append(f"PIN {net} RECT {[v / 1000 for v in rect]} on {lay} is not inside the pin shapes holding label {net}")
+            if _outside(tuple(rect), polygons(layer(lay, "drawing"))):
+                problems.append(f"PIN {net} RECT {[v / 1000 for v in rect]} on {lay} is not on drawn {lay}")
+        for (label_net, lay), shapes in pin_areas.items():
+            if label_net != net:
+                continue
+            lef_rects = [gdstk.rectangle((r[1] / 1000, r[2] / 1000), (r[3] / 1000, r[4] / 1000))
+                         for r in pin["rects"] if r[0] == lay]
+            for shape in shapes:
+                uncovered = gdstk.boolean(shape, lef_rects, "not", precision=1e-4) if lef_rects else [shape]
+                if any(p.area() > 1e-8 for p in uncovered):
+                    problems.append(f"PIN {net}: the GDS pin shape at {shape.bounding_box()} on {lay} is not covered by its RECTs")
+
+    problems += _template_problems(lef_data, width_nm)
+    problems += _obs_problems(lef_data, polygons)
+    return problems
+
+
+def _track(net: str, rects: list, problems: list[str]) -> int | None:
+    """The Metal2 track index a pin's rectangles are centred on (None if not all on one track)."""
+    tracks = set()
+    for lay, x0, y0, x1, y1 in rects:
+        if lay != "Metal2":
+            continue
+        centre2 = x0 + x1                     # twice the centre, in nm: stays an integer
+        if centre2 % (2 * SITE_NM):
+            problems.append(f"PIN {net} on Metal2 is centred at x = {centre2 / 2000:.4f} um, not on a {SITE_UM} um track")
+            return None
+        tracks.add(centre2 // (2 * SITE_NM))
+    if len(tracks) > 1:
+        problems.append(f"PIN {net} spans Metal2 tracks {sorted(tracks)}")
+        return None
+    return tracks.pop() if tracks else None
+
+
+def _template_problems(lef_data: dict, width_nm: int) -> list[str]:
+    problems: list[str] = []
+    pins = lef_data["pins"]
+    tracks = {net: _track(net, pin["rects"], problems) for net, pin in pins.items()}
+    for net in pins:
+        if net.endswith("P") and net[:-1] + "N" in pins:
+            mate = net[:-1] + "N"
+            tp, tn = tracks[net], tracks[mate]
+            if tp is None or tn is None or abs(tp - tn) != 1:
+                problems.append(f"{net} (Metal2 track {tp}) and {mate} (track {tn}) are not on adjacent Metal2 tracks")
+    if "VBN" in pins:
+        vbn_y2 = 2 * round(vbn_y_um() * 1000)
+        for lay, x0, y0, x1, y1 in pins["VBN"]["rects"]:
+            if lay != "Metal3" or y0 + y1 != vbn_y2 or (x0, x1) != (0, width_nm):
+                problems.append(f"VBN RECT {lay} {[x0, y0, x1, y1]} nm is not a Metal3 line across the cell centred at y = {vbn_y_um()} um")
+    for net, use, edge in (("VDD", "POWER", "top"), ("VSS", "GROUND", "bottom")):
+        if net not in pins:
+            problems.append(f"no {net} pin")
+            continue
+        if pins[net]["use"] != use or pins[net]["shape"] != "ABUTMENT":
+            problems.append(f"{net}: USE {pins[net]['use']} SHAPE {pins[net]['shape']}, expected USE {use} SHAPE ABUTMENT")
+        rails = [r for r in pins[net]["rects"]
+                 if r[0] == "Metal1" and (r[1], r[3]) == (0, width_nm)
+                 and (r[4] == HEIGHT_NM if edge == "top" else r[2] == 0)]
+        if not rails or any(r[0] != "Metal1" for r in pins[net]["rects"]):
+            problems.append(f"{net} is not a Metal1 rail across the {edge} edge")
+    return problems
+
+
+def _obs_problems(lef_data: dict, polygons) -> list[str]:
+    problems = []
+    for name in routing_layers():
+        drawn = polygons(layer(name, "drawing"))
+        obs = [r[1:] for r in lef_data["obs"] if r[0] == name]
+        pins = [r[1:] for pin in lef_data["pins"].values() for r in pin["rects"] if r[0] == name]
+        for rect in obs:
+            if _outside(rect, drawn):
+                problems.append(f"OBS {name} RECT {[v / 1000 for v in rect]} is not on drawn {name}")
+        if drawn:
+            cover = [gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000)) for r in obs + pins]
+            bare = gdstk.boolean(drawn, cover, "not", precision=1e-4) if cover else drawn
+            bare = [p for p in bare if p.area() > 1e-8]
+            if bare:
+                problems.append(f"OBS {name}: drawn metal at {bare[0].bounding_box()} and {len(bare) - 1} more not in OBS or a pin")
+    unknown = sorted({r[0] for r in lef_data["obs"]} - set(routing_layers()))
+    if unknown:
+        problems.append(f"OBS on layers {unknown} that are not routing layers of the kit")
+    return problems
+
+
+# ---- the committed view of a cell ------------------------------------------------------------
+
+def cell_spec(cell: str) -> dict:
+    return tomllib.loads((CELLS_DIR / cell / "spec.toml").read_text())
+
+
+def committed_lef(cell: str) -> Path:
+    return CELLS_DIR / cell / f"{cell}.lef"
+
+
+def build_gds(cell: str, out_dir: Path) -> Path:
+    """Build the cell's GDS with its own generator, cells/<cell>/layout.py build(out_dir)."""
+    source = CELLS_DIR / cell / "layout.py"
+    module_spec = importlib.util.spec_from_file_location(f"exitswing_cell_{cell}", source)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    return Path(module.build(Path(out_dir)))
+
+
+def regenerate(cell: str, build_dir: Path, out: Path | None = None) -> str:
+    """Build the cell from source into build_dir and write its LEF (to the committed path by default)."""
+    gds = build_gds(cell, build_dir)
+    return write_lef(gds, cell, cell_spec(cell), out or committed_lef(cell))
+
+
+if __name__ == "__main__":
+    # python3 -m exitswing.lef CELL: rebuild the cell, rewrite cells/CELL/CELL.lef and check it
+    import sys
+    import time
+
+    from exitswing import BUILD_DIR
+    name = sys.argv[1]
+    start = time.perf_counter()
+    regenerate(name, BUILD_DIR / name)
+    found = check_lef(committed_lef(name), BUILD_DIR / name / f"{name}.gds", name)
+    print(f"{committed_lef(name)}: {time.perf_counter() - start:.2f} s build + write + check;",
+          "clean" if not found else "\n".join(found))
+    sys.exit(1 if found else 0)
