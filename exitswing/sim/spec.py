@@ -1,0 +1,152 @@
+"""spec.toml as typed dataclasses. Every bench reads its conditions from here.
+
+Loading is strict: a missing or unknown key is an error, so a typo in spec.toml cannot fall
+back to a default.
+"""
+from __future__ import annotations
+
+import dataclasses
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from exitswing import SPEC_FILE
+
+
+class SpecError(ValueError):
+    """spec.toml is missing a key, has an unknown one, or holds a value no bench may use."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos_lib: str      # section of cornerMOSlv.lib
+    res_lib: str      # section of cornerRES.lib
+    vdd_V: float
+    temp_C: float
+
+
+@dataclass(frozen=True)
+class Link:
+    z0_ohm: float
+    delay_ns: float
+    c_tx_fF: float
+    c_rx_fF: float
+    rx_term_ohm: float
+    rx_term_to: str
+
+
+@dataclass(frozen=True)
+class Prbs:
+    order: int
+    taps: tuple[int, ...]
+    seed: int
+    rate_Gbps: float
+    edge_ps: float
+    settle_ui: int
+    patterns: int
+
+
+@dataclass(frozen=True)
+class Swing:
+    min_mVppd: float
+    max_mVppd: float
+
+
+@dataclass(frozen=True)
+class MaxRate:
+    rates_Gbps: tuple[float, ...]
+    eye_fraction_of_min_swing: float
+
+
+@dataclass(frozen=True)
+class Agreement:
+    rel_tol: float
+    delay_abs_ps: float
+
+
+@dataclass(frozen=True)
+class Sim:
+    threads: int
+    tstep_ps: float
+
+
+@dataclass(frozen=True)
+class Bias:
+    iref_uA: float
+    diode_w_um: float
+    diode_l_um: float
+    diode_ng: int
+
+
+@dataclass(frozen=True)
+class Bench:
+    driver_cells: tuple[str, ...]
+    ref_cell: str
+    ref_stages: int
+    ref_fanout: int
+    eye_width_threshold_mV: float
+    sense_min_correlation: float
+
+
+@dataclass(frozen=True)
+class Spec:
+    corners: dict[str, Corner]
+    link: Link
+    prbs: Prbs
+    swing: Swing
+    max_rate: MaxRate
+    agreement: Agreement
+    sim: Sim
+    bias: Bias
+    bench: Bench
+
+    def corner(self, name: str) -> Corner:
+        if name not in self.corners:
+            raise SpecError(f"unknown corner {name!r}; spec.toml has {sorted(self.corners)}")
+        return self.corners[name]
+
+
+def _build(cls, table: dict, where: str, **extra):
+    names = {f.name for f in dataclasses.fields(cls)} - set(extra)
+    missing = names - set(table)
+    unknown = set(table) - names
+    if missing or unknown:
+        raise SpecError(f"[{where}] missing {sorted(missing)}, unknown {sorted(unknown)}")
+    values = dict(table)
+    for f in dataclasses.fields(cls):
+        if f.name in values and f.type in ("float",) and isinstance(values[f.name], int):
+            values[f.name] = float(values[f.name])
+        if f.name in values and isinstance(values[f.name], list):
+            values[f.name] = tuple(values[f.name])
+    return cls(**values, **extra)
+
+
+def load_spec(path: Path = SPEC_FILE) -> Spec:
+    with open(path, "rb") as fh:
+        raw = tomllib.load(fh)
+    sections = {"corners", "link", "prbs", "swing", "max_rate", "agreement", "sim", "bias", "bench"}
+    if set(raw) != sections:
+        raise SpecError(f"{path}: sections {sorted(raw)}, expected {sorted(sections)}")
+    spec = Spec(
+        corners={name: _build(Corner, table, f"corners.{name}", name=name)
+                 for name, table in raw["corners"].items()},
+        link=_build(Link, raw["link"], "link"),
+        prbs=_build(Prbs, raw["prbs"], "prbs"),
+        swing=_build(Swing, raw["swing"], "swing"),
+        max_rate=_build(MaxRate, raw["max_rate"], "max_rate"),
+        agreement=_build(Agreement, raw["agreement"], "agreement"),
+        sim=_build(Sim, raw["sim"], "sim"),
+        bias=_build(Bias, raw["bias"], "bias"),
+        bench=_build(Bench, raw["bench"], "bench"),
+    )
+    # Rules of the field, not preferences: refuse a spec that would break them.
+    if spec.sim.threads != 1:
+        raise SpecError("[sim] threads must be 1: one thread per ngspice run")
+    if spec.link.rx_term_to != "VDD":
+        raise SpecError("[link] rx_term_to: the benches terminate to VDD only")
+    if len(spec.bench.driver_cells) % 2:
+        raise SpecError("[bench] driver_cells: an even count keeps A in phase with the source")
+    if not 0 < spec.prbs.seed < 2 ** spec.prbs.order:
+        raise SpecError("[prbs] seed must be a non-zero state of `order` bits")
+    return spec

@@ -1,0 +1,102 @@
+"""Written decks read back and compared with spec.toml; a spec or deck one step off must be caught."""
+from __future__ import annotations
+
+import dataclasses
+from pathlib import Path
+
+import pytest
+
+from exitswing import CELLS_DIR
+from exitswing.sim import benches
+from exitswing.sim.deckcheck import check_deck
+from exitswing.sim.netlist import Dut
+from exitswing.sim.runner import DECK
+from exitswing.sim.spec import load_spec
+
+SPEC = load_spec()
+SCHEMATIC = Dut.from_netlist(CELLS_DIR / "CMOS2CML_X1" / "CMOS2CML_X1.spice", "CMOS2CML_X1")
+REORDERED = Dut.from_netlist(Path(__file__).parent / "cases" / "sim" / "CMOS2CML_X1_reordered.spice", "CMOS2CML_X1")
+
+
+def _write_all(dut: Dut, corner_name: str, root: Path) -> list[Path]:
+    corner = SPEC.corner(corner_name)
+    rate = SPEC.prbs.rate_Gbps
+    written = [
+        benches.write_prbs_bench(dut, SPEC, corner, rate, root / "prbs"),
+        benches.write_prbs_bench(dut, SPEC, corner, rate, root / "prbs_off", tail_on=False, ref_chain=False),
+        benches.write_dc_bench(dut, SPEC, corner, root / "dc"),
+        benches.write_edge_bench(dut, SPEC, corner, root / "edge"),
+        benches.write_pulse_bench(dut, SPEC, corner, root / "pulse"),
+    ]
+    return [b.run_dir / DECK for b in written]
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow"])
+@pytest.mark.parametrize("dut", [SCHEMATIC, REORDERED], ids=["schematic", "reordered_ports"])
+def test_every_deck_matches_the_spec(tmp_path, corner, dut):
+    for deck in _write_all(dut, corner, tmp_path):
+        assert check_deck(deck, SPEC, SPEC.corner(corner), dut) == [], deck
+
+
+def _damaged(section: str, **changes):
+    return dataclasses.replace(SPEC, **{section: dataclasses.replace(getattr(SPEC, section), **changes)})
+
+
+def _damaged_corner(name: str, **changes):
+    corners = dict(SPEC.corners)
+    corners[name] = dataclasses.replace(corners[name], **changes)
+    return dataclasses.replace(SPEC, corners=corners)
+
+
+# Each spec value one small step off; the deck written from the true spec must then mismatch.
+DAMAGED_SPECS = {
+    "z0": _damaged("link", z0_ohm=50.5),
+    "line_delay": _damaged("link", delay_ns=1.01),
+    "c_tx": _damaged("link", c_tx_fF=101.0),
+    "c_rx": _damaged("link", c_rx_fF=99.0),
+    "rx_term": _damaged("link", rx_term_ohm=50.5),
+    "edge": _damaged("prbs", edge_ps=21.0),
+    "iref": _damaged("bias", iref_uA=251.0),
+    "diode_w": _damaged("bias", diode_w_um=2.01),
+    "vdd": _damaged_corner("typical", vdd_V=1.21),
+    "temp": _damaged_corner("typical", temp_C=27.5),
+    "mos_lib": _damaged_corner("typical", mos_lib="mos_ss"),
+    "res_lib": _damaged_corner("typical", res_lib="res_bcs"),
+    "threads": _damaged("sim", threads=2),
+}
+
+
+@pytest.mark.parametrize("what", sorted(DAMAGED_SPECS))
+def test_a_spec_one_step_off_is_caught(tmp_path, what):
+    decks = _write_all(SCHEMATIC, "typical", tmp_path)
+    damaged = DAMAGED_SPECS[what]
+    for deck in decks:
+        if what in ("edge",) and deck.parent.name == "dc":
+            continue            # the DC bench has no edges
+        if what in ("iref", "diode_w") and deck.parent.name == "prbs_off":
+            continue            # the tail-off run has no bias mirror
+        assert check_deck(deck, damaged, damaged.corner("typical"), SCHEMATIC), (what, deck)
+
+
+@pytest.mark.parametrize("old,new", [
+    (".temp 27", ".temp 28"),
+    ("RTERMP rxp vdd 50", "RTERMP rxp vdd 51"),
+    ("RTERMN rxn vdd 50", "RTERMN rxn 0 50"),
+    ("CRXN rxn 0 1e-13", "CRXN rxn 0 1.1e-13"),
+    ("VDUT vdd 0 1.2", "VDUT vdd 0 1.1"),
+    ("l=5e-08 c=2e-11", "l=5.1e-08 c=2e-11"),
+    ("mos_tt", "mos_ff"),
+])
+def test_a_deck_one_step_off_is_caught(tmp_path, old, new):
+    deck = _write_all(SCHEMATIC, "typical", tmp_path)[0]
+    text = deck.read_text()
+    assert old in text
+    deck.write_text(text.replace(old, new))
+    assert check_deck(deck, SPEC, SPEC.corner("typical"), SCHEMATIC)
+
+
+def test_spiceinit_without_one_thread_is_caught(tmp_path):
+    deck = _write_all(SCHEMATIC, "typical", tmp_path)[0]
+    init = deck.parent / ".spiceinit"
+    init.write_text(init.read_text().replace("set num_threads=1", "* removed"))
+    assert check_deck(deck, SPEC, SPEC.corner("typical"), SCHEMATIC)
