@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from exitswing import CELLS_DIR, SPEC_FILE
+from exitswing.sim.benches import dut_nets
 from exitswing.sim.netlist import Dut, NetlistError, damaged_swap, spice_number, subckt_ports, to_ngspice
 from exitswing.sim.prbs import prbs_bits, pwl_points
 from exitswing.sim.spec import SpecError, load_spec
@@ -105,13 +106,16 @@ def test_continuation_lines_are_joined():
 
 
 def test_dut_is_connected_by_port_name():
-    nets = {"A": "a", "VBN": "vbn", "OUTP": "txp", "OUTN": "txn", "VDD": "vdd", "VSS": "0"}
     schematic = Dut.from_netlist(SCHEMATIC, "CMOS2CML_X1")
     reordered = Dut.from_netlist(CASES / "CMOS2CML_X1_reordered.spice", "CMOS2CML_X1")
-    assert schematic.instance("XDUT", nets) == "XDUT a vbn txp txn vdd 0 CMOS2CML_X1"
-    assert reordered.instance("XDUT", nets) == "XDUT 0 txn vdd a txp vbn CMOS2CML_X1"
+    assert schematic.instance("XDUT", dut_nets(schematic, "a", "vbn", "", "vdd")) == \
+        "XDUT a vbn txp txn vdd 0 CMOS2CML_X1"
+    # another port order, and the substrate port of an extracted netlist tied to ground
+    assert reordered.instance("XDUT", dut_nets(reordered, "a", "vbn", "", "vdd")) == \
+        "XDUT 0 txn vdd a txp vbn 0 CMOS2CML_X1"
     swapped = damaged_swap(schematic, "OUTP", "OUTN")
-    assert swapped.instance("XDUT", nets) == "XDUT a vbn txn txp vdd 0 CMOS2CML_X1"
+    assert swapped.instance("XDUT", dut_nets(swapped, "a", "vbn", "", "vdd")) == \
+        "XDUT a vbn txn txp vdd 0 CMOS2CML_X1"
 
 
 def test_dut_port_mismatch_is_an_error(tmp_path):

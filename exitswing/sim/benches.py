@@ -88,9 +88,19 @@ def _link(spec: Spec, suffix: str, vdd: str) -> list[str]:
     return lines
 
 
+# An extracted netlist may bring the substrate out as a port (kpex: `sub!`, the ptap1 net);
+# the bench ties it to ground, where the chip's substrate is.
+SUBSTRATE_PORTS = ("sub!",)
+
+
+def dut_nets(dut: Dut, a: str, vbn: str, suffix: str, vdd: str) -> dict[str, str]:
+    nets = {"A": a, "VBN": vbn, "OUTP": f"txp{suffix}", "OUTN": f"txn{suffix}", "VDD": vdd, "VSS": "0"}
+    nets.update({p: "0" for p in dut.ports if p.lower() in SUBSTRATE_PORTS})
+    return nets
+
+
 def _dut(dut: Dut, name: str, a: str, vbn: str, suffix: str, vdd: str) -> str:
-    return dut.instance(name, {"A": a, "VBN": vbn, "OUTP": f"txp{suffix}", "OUTN": f"txn{suffix}",
-                               "VDD": vdd, "VSS": "0"})
+    return dut.instance(name, dut_nets(dut, a, vbn, suffix, vdd))
 
 
 def _driver_chain(spec: Spec, src: str, out: str, prefix: str) -> list[str]:
