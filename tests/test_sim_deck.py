@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from exitswing import CELLS_DIR
+from exitswing import CELLS_DIR, kit
 from exitswing.sim import benches
 from exitswing.sim.deckcheck import check_deck
 from exitswing.sim.netlist import Dut
@@ -92,6 +92,13 @@ def test_a_deck_one_step_off_is_caught(tmp_path, old, new):
     text = deck.read_text()
     assert old in text
     deck.write_text(text.replace(old, new))
+    assert check_deck(deck, SPEC, SPEC.corner("typical"), SCHEMATIC)
+
+
+def test_a_model_library_from_outside_the_kit_is_caught(tmp_path):
+    deck = _write_all(SCHEMATIC, "typical", tmp_path)[0]
+    models = str(kit.ngspice_dir() / "models")
+    deck.write_text(deck.read_text().replace(f"{models}/cornerRES.lib", f"{tmp_path}/cornerRES.lib"))
     assert check_deck(deck, SPEC, SPEC.corner("typical"), SCHEMATIC)
 
 
