@@ -8,7 +8,13 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))   # tests/damage.py
 
-from exitswing.build import build_gds, load_generator  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+
+import damage  # noqa: E402
+from exitswing.build import abutment_array, build_gds, load_generator, schematic  # noqa: E402
+from exitswing.signoff.drc import run_drc  # noqa: E402
+from exitswing.signoff.lvs import run_lvs  # noqa: E402
+from exitswing.signoff.pex import extract_kpex  # noqa: E402
 
 CELL = "CMOS2CML_X1"
 
@@ -27,3 +33,30 @@ def cell_gds(run_root) -> Path:
 @pytest.fixture(scope="session")
 def cell_drawing():
     return load_generator(CELL).draw()
+
+
+@pytest.fixture(scope="session")
+def runs(cell_gds, cell_drawing, run_root):
+    root = run_root / "signoff"
+    array_gds, array_top = abutment_array(cell_gds, CELL, root / "array")
+    spacing_gds, gap_at, gap_under = damage.metal1_spacing(cell_gds, CELL, root / "dmg_spacing" / f"{CELL}.gds")
+    no_contact = damage.remove_only_contact(cell_gds, CELL, root / "dmg_contact" / f"{CELL}.gds", "A", "Metal2")
+    swapped = damage.swap_labels(cell_gds, CELL, root / "dmg_swap" / f"{CELL}.gds", "OUTP", "OUTN")
+    bus = cell_drawing.tail_bus
+    tail_cut = damage.cut_rect(cell_gds, CELL, root / "dmg_tail" / f"{CELL}.gds", "Metal1",
+                               (bus.x0, bus.y0, bus.x1, bus.y1))
+    sch = schematic(CELL)
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        jobs = {
+            "drc": pool.submit(run_drc, cell_gds, CELL, root / "drc", 1),
+            "drc_array": pool.submit(run_drc, array_gds, array_top, root / "drc_array", 1),
+            "drc_spacing": pool.submit(run_drc, spacing_gds, CELL, root / "drc_spacing", 1),
+            "lvs": pool.submit(run_lvs, cell_gds, CELL, sch, root / "lvs"),
+            "lvs_contact": pool.submit(run_lvs, no_contact, CELL, sch, root / "lvs_contact"),
+            "lvs_swap": pool.submit(run_lvs, swapped, CELL, sch, root / "lvs_swap"),
+            "lvs_tail": pool.submit(run_lvs, tail_cut, CELL, sch, root / "lvs_tail"),
+            "pex": pool.submit(extract_kpex, cell_gds, CELL, sch, root / "pex", 2),
+        }
+        out = {k: f.result() for k, f in jobs.items()}
+    out["gaps"] = (gap_at, gap_under)
+    return out

@@ -1,7 +1,7 @@
 """CMOS2CML_X1 layout generator (small form): inverter pre-driver, NMOS differential pair with
 rppd loads to VDD, NMOS tail whose gate is VBN. Every dimension from the rule table.
 
-Floorplan, left to right:  [INV1 INV2 in NWell] [RLN] [pair, OUTN half] | OUTN OUTP pins | [pair, OUTP half] [RLP]
+Floorplan, left to right:  [pre-driver C1 C2 C3 X1 X2 A1 A2 in NWell] [RLN] [pair, OUTN half] | OUTN OUTP pins | [pair, OUTP half] [RLP]
 Bottom to top:  VSS rail + ptap1 | tail row (sources down to VSS) | tail poly bar | TAIL bus (Metal1) |
 pair row (sources down to TAIL, drains on Metal2 buses) | pair gate bars strapped in Metal1 |
 AP / AN on Metal3 tracks 15 / 16 | VDD rail (+ ntap1 over the pre-driver's NWell).
@@ -22,13 +22,22 @@ from exitswing.template import (HEIGHT_UM, cell_width_um, m2_track_x_um, rail_wi
 CELL = "CMOS2CML_X1"
 
 # Device sizes: the same values are written by hand in CMOS2CML_X1.spice; LVS compares them.
-PRE_N = dict(w_finger_um=1.0, l_um=0.13, fingers=4)    # sg13_lv_nmos w=4u
-PRE_P = dict(w_finger_um=2.0, l_um=0.13, fingers=4)    # sg13_lv_pmos w=8u
+# Pre-driver: two chains from A, so both pair gates switch after the same kind of path:
+#   A -> A1 -> A2 -> AP (two stages)   and   A -> C1 -> C2 -> C3 -> AN (three stages),
+# and a weak cross-coupled pair X1/X2 between AP and AN that pulls their crossing together.
+# Fingers: NMOS 1 um, PMOS 3 um wide (P/N = 3 puts the crossing high: make before break).
+PRE_N_FINGER_UM, PRE_P_FINGER_UM, PRE_L_UM = 1.0, 3.0, 0.13
+INVERTERS = [  # name, input net, output net, fingers (left to right in the layout)
+    ("C1", "A", "N1", 2), ("C2", "N1", "N2", 3), ("C3", "N2", "AN", 8),
+    ("X1", "AP", "AN", 1), ("X2", "AN", "AP", 1),
+    ("A1", "A", "P1", 2), ("A2", "P1", "AP", 8),
+]
 PAIR = dict(w_finger_um=2.0, l_um=0.13, fingers=40)    # each side w=80u
 TAIL = dict(w_finger_um=2.0, l_um=0.30, fingers=40)    # w=80u l=0.3u
 LOAD_W_UM, LOAD_L_UM = 5.5, 0.79                      # rppd, about 50 ohm
 
 AP_TRACK, AN_TRACK = 15, 16   # Metal3 tracks of the pre-driver outputs
+A_TRACK = 5                   # Metal3 track joining A to both chains
 
 
 def _r(n: str) -> float:
@@ -70,21 +79,26 @@ def draw() -> Drawing:
     m2_bus_y1 = snap(pair_bar_y0 + bar_h / 2 - via_pad / 2 - m2_space)
     # pre-driver PMOS: below the ntap with pSD clear of it, in an NWell that clears the NMOS
     pre_p_y1 = snap(ntap_y0 - _r("pSD.d1") - _r("pSD.i"))
-    pre_p_y0 = snap(pre_p_y1 - PRE_P["w_finger_um"])
+    pre_p_y0 = snap(pre_p_y1 - PRE_P_FINGER_UM)
     pre_n_y0 = n_y0
-    pre_n_y1 = snap(pre_n_y0 + PRE_N["w_finger_um"])
+    pre_n_y1 = snap(pre_n_y0 + PRE_N_FINGER_UM)
     nwell_y0 = snap(pre_p_y0 - _r("NW.c"))
     assert nwell_y0 >= pre_n_y1 + _r("NW.d"), "pre-driver NMOS too close to the NWell"
-    pre_bar_y0 = snap(pre_n_y1 + 1.0)                         # input poly bar between N and P
-    pre_bus_y = snap(pre_bar_y0 + bar_h + 0.45)               # Metal2 output bus of each inverter
+    pre_bar_y0 = snap(pre_n_y1 + _r("Gat.c"))                 # input poly bar just above the NMOS
+    pre_bus_y = snap(pre_bar_y0 + bar_h + 0.5)                # Metal2 output bus of each inverter
+    assert pre_bus_y + via_pad / 2 + m1_space_wide <= pre_p_y0, "pre-driver middle zone too short"
 
     # ---- horizontal plan --------------------------------------------------------------
-    pre_len = mos_length_um(PRE_N["l_um"], PRE_N["fingers"])
     col0 = snap(_r("Cnt.c") + _r("Cnt.a") / 2)                # centre of a device's first contact column
-    inv1_x0 = snap(m2_track_x_um(2) - col0)                   # A pin on Metal2 track 2, over INV1's input pad
-    inv2_x0 = snap(inv1_x0 + pre_len + 2 * 0.48)
-    nwell_x0 = snap(inv1_x0 - _r("NW.c") - 0.2)
-    nwell_x1 = snap(inv2_x0 + pre_len + _r("NW.c") + 0.2)
+    inv_gap = 2 * 0.48                                        # Activ to Activ between inverters
+    inv_x0 = {}
+    x = snap(m2_track_x_um(2) - col0)                         # A pin on Metal2 track 2, over C1's input pad
+    for name, _, _, nf in INVERTERS:
+        inv_x0[name] = x
+        x = snap(x + mos_length_um(PRE_L_UM, nf) + inv_gap)
+    pre_x1 = snap(x - inv_gap)
+    nwell_x0 = snap(inv_x0[INVERTERS[0][0]] - _r("NW.c") - 0.2)
+    nwell_x1 = snap(pre_x1 + _r("NW.c") + 0.2)
     load_dx, load_dy = rppd_size_um(LOAD_W_UM, LOAD_L_UM)
     rln_x0 = snap(nwell_x1 + 1.0)
     load_y0 = snap_up(max(ptap_psd_top + _r("EXTB.c"), rail_w + 0.2))
@@ -112,50 +126,64 @@ def draw() -> Drawing:
     d.rect("NWell", nwell_x0, nwell_y0, nwell_x1, H)
     ntap = draw_ntap(d, nwell_x0 + _r("NW.e"), nwell_x1 - _r("NW.e"), ntap_y0)
 
-    # ---- pre-driver: INV1 (A -> AN), INV2 (AN -> AP) ---------------------------------------
-    pre_out = {}
-    for name, x0 in (("INV1", inv1_x0), ("INV2", inv2_x0)):
+    # ---- pre-driver ------------------------------------------------------------------------
+    m1_half = snap_up(_r("Cnt.a") / 2 + _r("M1.c1"))
+    pad_half = snap_up(_r("Cnt.a") / 2 + _r("Cnt.d"))
+    v2_end = snap_up(_r("V2.a") / 2 + _r("M3.c1"))          # line end past a Via2 centre
+    a_y, ap_y, an_y = track_y_um(A_TRACK), track_y_um(AP_TRACK), track_y_um(AN_TRACK)
+    inputs, outputs = {}, {}          # net -> x of input pads / drain columns on the Metal2 bus
+    bus_span = {}                     # inverter -> (x of first drain, x of last drain)
+    for name, net_in, net_out, nf in INVERTERS:
+        x0 = inv_x0[name]
         # poly fingers run from the NMOS end cap to the PMOS end cap, through the input bar
-        mn = draw_mos(d, "n", x0, pre_n_y0, **PRE_N, endcap_top_um=pre_p_y0 - pre_n_y1)
-        mp = draw_mos(d, "p", x0, pre_p_y0, **PRE_P)
-        # input bar: poly across the fingers, extended left to a contact above column 0
+        mn = draw_mos(d, "n", x0, pre_n_y0, PRE_N_FINGER_UM, PRE_L_UM, nf, endcap_top_um=pre_p_y0 - pre_n_y1)
+        mp = draw_mos(d, "p", x0, pre_p_y0, PRE_P_FINGER_UM, PRE_L_UM, nf)
+        # input bar: poly across the fingers, extended left to one contact above column 0
         xc0 = mn.sd_boxes[0].xc
-        pad_half = snap_up(_r("Cnt.a") / 2 + _r("Cnt.d"))
         d.rect("GatPoly", xc0 - pad_half, pre_bar_y0, mn.gate_boxes[-1].x1, pre_bar_y0 + bar_h)
         cy = snap(pre_bar_y0 + bar_h / 2)
         d.contacts(Box(xc0 - _r("Cnt.a") / 2, cy - _r("Cnt.a") / 2, xc0 + _r("Cnt.a") / 2, cy + _r("Cnt.a") / 2))
-        # Metal1 input pad from the contact up to the Via1 of the input (at the bus height)
-        m1_half = snap_up(_r("Cnt.a") / 2 + _r("M1.c1"))
+        # Metal1 input pad from the contact up to its Via1 on the bus height
         d.rect("Metal1", xc0 - via_pad / 2, cy - m1_half, xc0 + via_pad / 2, pre_bus_y + via_pad / 2)
         d.via1(Box(xc0 - _r("V1.a") / 2, pre_bus_y - _r("V1.a") / 2, xc0 + _r("V1.a") / 2, pre_bus_y + _r("V1.a") / 2))
         d.rect("Metal2", xc0 - via_pad / 2, pre_bus_y - via_pad / 2, xc0 + via_pad / 2, pre_bus_y + via_pad / 2)
-        # sources: NMOS columns 0, 2, 4 to VSS, PMOS columns 0, 2, 4 to VDD
-        for i in range(0, PRE_N["fingers"] + 1, 2):
-            s = mn.sd_boxes[i]
-            d.rect("Metal1", s.x0, rail_w / 2, s.x1, s.y1)
-            s = mp.sd_boxes[i]
-            d.rect("Metal1", s.x0, s.y0, s.x1, H - rail_w / 2)
-        # drains: columns 1, 3 joined NMOS to PMOS in Metal1, and to each other in Metal2
-        for i in range(1, PRE_N["fingers"], 2):
+        inputs.setdefault(net_in, []).append(xc0)
+        # sources (even columns): NMOS to VSS, PMOS to VDD
+        for i in range(0, nf + 1, 2):
+            sn, sp = mn.sd_boxes[i], mp.sd_boxes[i]
+            d.rect("Metal1", sn.x0, rail_w / 2, sn.x1, sn.y1)
+            d.rect("Metal1", sp.x0, sp.y0, sp.x1, H - rail_w / 2)
+        # drains (odd columns): NMOS to PMOS in Metal1, onto the Metal2 bus by a Via1 each
+        drains = []
+        for i in range(1, nf + 1, 2):
             dn, dp = mn.sd_boxes[i], mp.sd_boxes[i]
             d.rect("Metal1", dn.x0, dn.y0, dn.x1, dp.y1)
             d.via1(Box(dn.xc - _r("V1.a") / 2, pre_bus_y - _r("V1.a") / 2, dn.xc + _r("V1.a") / 2, pre_bus_y + _r("V1.a") / 2))
             d.rect("Metal1", dn.xc - via_pad / 2, pre_bus_y - via_pad / 2, dn.xc + via_pad / 2, pre_bus_y + via_pad / 2)
-        x_d1, x_d3 = mn.sd_boxes[1].xc, mn.sd_boxes[3].xc
-        pre_out[name] = (x_d1, x_d3, xc0)
-    # Metal2 buses: INV1 drains -> INV2 input pad (net AN); INV2 drains (net AP)
-    x1_d1, x1_d3, inv1_in = pre_out["INV1"]
-    x2_d1, x2_d3, inv2_in = pre_out["INV2"]
-    d.rect("Metal2", x1_d1 - via_pad / 2, pre_bus_y - via_pad / 2, inv2_in + via_pad / 2, pre_bus_y + via_pad / 2)
-    d.rect("Metal2", x2_d1 - via_pad / 2, pre_bus_y - via_pad / 2, x2_d3 + via_pad / 2, pre_bus_y + via_pad / 2)
-    # A: Metal2 pin on track 2 over INV1's input pad
-    a_pin = d.rect("Metal2", inv1_in - 0.1, pre_bus_y - via_pad / 2, inv1_in + 0.1, pre_p_y0)
+            drains.append(dn.xc)
+        d.rect("Metal2", drains[0] - via_pad / 2, pre_bus_y - via_pad / 2, drains[-1] + via_pad / 2, pre_bus_y + via_pad / 2)
+        outputs.setdefault(net_out, []).append(drains[-1])
+        bus_span[name] = (drains[0], drains[-1])
+    # chain links on the Metal2 bus: an output bus runs right into the next inverter's input pad
+    for (name, _, net_out, _), (next_name, next_in, _, _) in zip(INVERTERS, INVERTERS[1:]):
+        if next_in == net_out:
+            next_pad_x = snap(inv_x0[next_name] + col0)
+            d.rect("Metal2", bus_span[name][1] - via_pad / 2, pre_bus_y - via_pad / 2,
+                   next_pad_x + via_pad / 2, pre_bus_y + via_pad / 2)
+    # A: the pin on C1's pad; A1's pad joined to it on Metal3 track A_TRACK (below the bus)
+    a_xs = inputs["A"]
+    a_pin = d.rect("Metal2", a_xs[0] - 0.1, pre_bus_y - via_pad / 2, a_xs[0] + 0.1, pre_p_y0)
     d.pin("Metal2", "A", a_pin)
-    # AN up to Metal3 track AN_TRACK at INV1's drain column 3; AP up to track AP_TRACK at INV2's column 3
-    v2_end = snap_up(_r("V2.a") / 2 + _r("M3.c1"))          # line end past a Via2 centre
-    for x, y_top in ((x1_d3, an_y), (x2_d3, ap_y)):
-        d.rect("Metal2", x - 0.1, pre_bus_y, x + 0.1, y_top + v2_end)
-        d.via2(Box(x - _r("V2.a") / 2, y_top - _r("V2.a") / 2, x + _r("V2.a") / 2, y_top + _r("V2.a") / 2))
+    # AP / AN: every member (drain bus or input pad) rises on Metal2 to its Metal3 track
+    stubs = {"A": (a_y, a_xs), "AP": (ap_y, outputs["AP"] + inputs["AP"]), "AN": (an_y, outputs["AN"] + inputs["AN"])}
+    for net, (y_track, xs) in stubs.items():
+        for x in xs:
+            lo, hi = (y_track - v2_end, pre_bus_y) if y_track < pre_bus_y else (pre_bus_y, y_track + v2_end)
+            d.rect("Metal2", x - 0.1, lo, x + 0.1, hi)
+            d.via2(Box(x - _r("V2.a") / 2, y_track - _r("V2.a") / 2, x + _r("V2.a") / 2, y_track + _r("V2.a") / 2))
+    d.rect("Metal3", min(a_xs) - v2_end, a_y - _r("M3.a") / 2, max(a_xs) + v2_end, a_y + _r("M3.a") / 2)
+    ap_x0 = min(stubs["AP"][1])
+    an_x0 = min(stubs["AN"][1])
 
     # ---- rppd loads -------------------------------------------------------------------------
     rln = draw_rppd(d, rln_x0, load_y0, LOAD_W_UM, LOAD_L_UM)
@@ -167,7 +195,6 @@ def draw() -> Drawing:
     tail = draw_mos(d, "n", tail_x0, tail_y0, **TAIL, endcap_top_um=tail_bar_y0 + bar_h - (tail_y0 + TAIL["w_finger_um"]))
     # tail poly bar, extended left past the pair to the VBN contact
     vbn_x = snap(pairL_x0 - 0.55)
-    pad_half = snap_up(_r("Cnt.a") / 2 + _r("Cnt.d"))
     d.rect("GatPoly", vbn_x - pad_half, tail_bar_y0, tail.gate_boxes[-1].x1, tail_bar_y0 + bar_h)
     cy = snap(tail_bar_y0 + bar_h / 2)
     d.contacts(Box(vbn_x - _r("Cnt.a") / 2, cy - _r("Cnt.a") / 2, vbn_x + _r("Cnt.a") / 2, cy + _r("Cnt.a") / 2))
@@ -195,7 +222,6 @@ def draw() -> Drawing:
         cy = snap(pair_bar_y0 + bar_h / 2)
         for sd in m.sd_boxes[1:-1]:
             d.contacts(Box(sd.xc - _r("Cnt.a") / 2, cy - _r("Cnt.a") / 2, sd.xc + _r("Cnt.a") / 2, cy + _r("Cnt.a") / 2))
-        m1_half = snap_up(_r("Cnt.a") / 2 + _r("M1.c1"))
         strap_end = max(m1_half, snap_up(_r("V1.a") / 2 + _r("V1.c1")))   # a Via1 lands at an end
         d.rect("Metal1", m.sd_boxes[1].xc - strap_end, cy - m1_half, m.sd_boxes[-2].xc + strap_end, cy + m1_half)
         # sources (even columns) down into the TAIL bus; drains (odd) on Via1 to the Metal2 bus
@@ -220,8 +246,8 @@ def draw() -> Drawing:
     # gates: AP (left half) from Metal3 track AP_TRACK, AN (right half) from track AN_TRACK
     xL = mL.sd_boxes[1].xc
     xR = mR.sd_boxes[1].xc
-    d.rect("Metal3", x2_d3 - v2_end, ap_y - _r("M3.a") / 2, xL + v2_end, ap_y + _r("M3.a") / 2)
-    d.rect("Metal3", x1_d3 - v2_end, an_y - _r("M3.a") / 2, xR + v2_end, an_y + _r("M3.a") / 2)
+    d.rect("Metal3", ap_x0 - v2_end, ap_y - _r("M3.a") / 2, xL + v2_end, ap_y + _r("M3.a") / 2)
+    d.rect("Metal3", an_x0 - v2_end, an_y - _r("M3.a") / 2, xR + v2_end, an_y + _r("M3.a") / 2)
     for x, y_top, cy in ((xL, ap_y, cyL), (xR, an_y, cyR)):
         d.via1(Box(x - _r("V1.a") / 2, cy - _r("V1.a") / 2, x + _r("V1.a") / 2, cy + _r("V1.a") / 2))
         m2_w = max(via_pad, snap_up(_r("M2.d") / (y_top + v2_end - cy + via_pad / 2)))
