@@ -123,6 +123,102 @@ def layout_problems(res: dict) -> list[str]:
     return problems
 
 
+# PRBS figures -> names in the measured table (units in the names; datasheet row order)
+TABLE_NAMES = {
+    "swing_mVppd": "swing_mVppd", "eye_height_mV": "eye_height_mV", "eye_width_ps": "eye_width_ps",
+    "supply_current_mA": "supply_current_mA", "tail_current_mA": "tail_current_mA",
+    "predriver_power_mW": "power_predriver_mW", "output_stage_power_mW": "power_output_mW",
+    "total_power_mW": "power_total_mW",
+    "delay_tx_ps": "delay_A_to_out_ps", "delay_tx_rise_ps": "delay_A_to_out_rise_ps",
+    "delay_tx_fall_ps": "delay_A_to_out_fall_ps",
+    "ref_inv_delay_ps": "inv1_delay_ps", "ref_inv_rise_ps": "inv1_delay_rise_ps",
+    "ref_inv_fall_ps": "inv1_delay_fall_ps",
+    "max_rate_Gbps": "max_rate_Gbps",
+}
+
+
+def table_figures(prbs: dict) -> dict[str, float]:
+    out = {TABLE_NAMES[k]: float(v) for k, v in prbs.items() if k in TABLE_NAMES}
+    out.update({k: float(v) for k, v in prbs.items() if k.startswith("eye_height_") and k.endswith("Gbps_mV")})
+    return out
+
+
+def characterise_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
+    """ngspice on the extracted netlist at every spec corner, with the gates on the figures.
+
+    The agreement gate compares each PRBS figure with its independent bench where the PRBS eye is
+    open: at the spec rate, or, at a corner whose eye is closed there (ISI that a DC or single-edge
+    bench cannot reproduce), at that corner's maximum rate. Misses of spec targets are checked
+    against NOT_MET.md; a wrong output sense or a disagreement is a failure."""
+    import dataclasses
+
+    from .not_met import compare, read_rows, swing_misses
+    from .signoff.pex import merge_fingers
+    from .sim.agreement import agreement, sense_ok
+    from .sim.characterise import characterise, split
+    from .sim.netlist import Dut
+    from .sim.spec import load_spec
+
+    spec = load_spec()
+    _fresh(sim_dir)
+    sim_dir.mkdir(parents=True)
+    dut = Dut.from_netlist(merge_fingers(pex.netlist, sim_dir / f"{cell}_pex_merged.spice"), cell)
+    corners = list(spec.corners)
+    per_corner_jobs = max(1, jobs // len(corners))
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        futures = {c: pool.submit(characterise, dut, c, sim_dir, per_corner_jobs) for c in corners}
+        figures = {c: f.result() for c, f in futures.items()}
+    problems, checked_at = [], {}
+    need_mV = spec.max_rate.eye_fraction_of_min_swing * spec.swing.min_mVppd
+    for c in corners:
+        prbs, indep = split(figures[c])
+        if not sense_ok(prbs["sense_correlation"], spec):
+            problems.append(f"{c}: output sense wrong (correlation {prbs['sense_correlation']:.2f})")
+        rate = spec.prbs.rate_Gbps
+        if prbs["eye_height_mV"] < need_mV and prbs["max_rate_Gbps"] > 0:
+            rate = prbs["max_rate_Gbps"]
+            at = dataclasses.replace(spec, prbs=dataclasses.replace(spec.prbs, rate_Gbps=rate),
+                                     max_rate=dataclasses.replace(spec.max_rate, rates_Gbps=[rate]))
+            prbs, indep = split(characterise(dut, c, sim_dir / f"agreement_{rate:g}Gbps", jobs, spec=at))
+        checked_at[c] = rate
+        problems += [f"{c} at {rate:g} Gb/s: {p}" for p in agreement(prbs, indep, spec)]
+    prbs_by_corner = {c: split(figures[c])[0] for c in corners}
+    problems += compare(swing_misses(cell, prbs_by_corner, spec), read_rows(), cell)
+    rate_tag = f"{spec.prbs.rate_Gbps:g}Gbps".replace(".", "p")
+    return {"figures": figures, "table": {c: table_figures(prbs_by_corner[c]) for c in corners},
+            "agreement_rate_Gbps": checked_at, "problems": problems,
+            "eye_png": {c: sim_dir / c / f"eye_{rate_tag}.png" for c in corners}}
+
+
+def write_views(cell: str, gds: Path, char: dict) -> None:
+    """The committed views: LEF, measured table (Markdown and JSON) and datasheet."""
+    from .datasheet import write_datasheet, write_table
+    from .lef import regenerate
+
+    d = cell_dir(cell)
+    regenerate(cell, gds.parent, d / f"{cell}.lef")
+    lib = gdstk.read_gds(gds)
+    (x0, y0), (x1, y1) = next(c for c in lib.cells if c.name == cell).bounding_box()
+    area_um2 = round((x1 - x0) * (y1 - y0), 2)
+    table = {c: {**f, "area_um2": area_um2} for c, f in char["table"].items()}
+    (d / f"{cell}_measured.json").write_text(json.dumps(table, indent=1, sort_keys=True) + "\n")
+    write_table(table, d / f"{cell}_measured.md")
+    write_datasheet(cell, cell_spec(cell), table, area_um2, d / f"{cell}_datasheet.md",
+                    eye_png=str(char["eye_png"].get("typical", "")),
+                    bench=BENCH_TEXT, extraction=EXTRACTION_TEXT)
+
+
+BENCH_TEXT = ("ngspice 45 with the kit's .spiceinit and cornerMOSlv/cornerRES, one thread per run. PRBS 2^7-1 "
+              "from an ideal source through kit inverters (spec.toml [bench]) into A; VBN from a diode-connected "
+              "sg13_lv_nmos fed by the spec's reference current; each output through a 100 fF pad load, an ideal "
+              "lossless 50 ohm 1 ns line and 100 fF, terminated by 50 ohm to VDD at the receiver. Swing = mean of "
+              "ones minus mean of zeros of V(rxp)-V(rxn) at the best sampling phase; delays from A's 50 % crossing "
+              "to the TX differential crossing; inv1 = one stage of a chain of the kit's sg13g2_inv_1 in the same "
+              "bench. Independent DC, single-edge and isolated-bit benches check every figure.")
+EXTRACTION_TEXT = ("klayout-pex 0.6.12, 2.5D engine, capacitance with coupling (CC), on the GDS signed off by the "
+                   "kit's DRC and LVS; parallel fingers merged (exact for capacitance-only extraction).")
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("cells", nargs="*", help="cells to build (default: every cells/<NAME>/layout.py)")
@@ -145,9 +241,10 @@ def main(argv: list[str] | None = None) -> int:
             "pex_total_cap_fF": round(res["pex"].total_cap_fF, 2),
             "seconds": {k: round(v, 1) for k, v in res["seconds"].items()},
         }
-        from .characterise import characterise_cell
-        char = characterise_cell(cell, res["pex"], out_dir, jobs=args.jobs)
-        summary.update(char["summary"])
+        char = characterise_cell(cell, res["pex"], out_dir / "sim", jobs=args.jobs)
+        write_views(cell, res["gds"], char)
+        summary["figures"] = char["table"]
+        summary["eye_png"] = {c: str(p) for c, p in char["eye_png"].items()}
         problems += char["problems"]
         (out_dir / "signoff.json").write_text(json.dumps(summary, indent=1, default=str))
         print(f"== {cell}")

@@ -288,3 +288,49 @@ def check_cross(ratios: dict[str, float],
     outside = {net: round(r, 3) for net, r in ratios.items() if not low <= r <= high}
     if outside:
         raise PexError(f"Magic/kpex capacitance ratio outside [{low}, {high}]: {outside}")
+
+
+# -- parallel fingers ------------------------------------------------------------------------
+
+_MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+_SUMMED = ("w", "as", "ad", "ps", "pd")
+
+
+def merge_fingers(netlist: Path, out: Path) -> Path:
+    """Merge MOS fingers that share all four nets (kpex writes one device per finger) into one
+    device with the summed w, as, ad, ps, pd and ng = the finger count. Exact for a capacitance-only
+    extraction, where parallel fingers meet on the same nets: the kit's PSP model takes w as the
+    total width and ng as the finger count. Makes the post-layout benches several times faster."""
+    merged: dict[tuple, dict] = {}
+    order: list = []
+    for line in _logical_lines(netlist):
+        tokens = line.split()
+        if len(tokens) >= 6 and tokens[0][0] in "Xx" and tokens[5] in _MOS_MODELS:
+            name, d, g, s, b, model = tokens[:6]
+            params = dict(t.split("=", 1) for t in tokens[6:])
+            values = {k: spice_number(params.get(k, "0")) for k in _SUMMED}
+            if d > s:   # orient source/drain the same way for every finger
+                d, s = s, d
+                values["as"], values["ad"] = values["ad"], values["as"]
+                values["ps"], values["pd"] = values["pd"], values["ps"]
+            key = (model, d, g, s, b, params.get("l"), params.get("m", "1"))
+            if key not in merged:
+                merged[key] = {"name": name, "ng": 0, **{k: 0.0 for k in _SUMMED}}
+                order.append(key)
+            dev = merged[key]
+            dev["ng"] += int(spice_number(params.get("ng", "1")))
+            for k in _SUMMED:
+                dev[k] += values[k]
+        else:
+            order.append(line)
+    lines = []
+    for item in order:
+        if isinstance(item, tuple):
+            model, d, g, s, b, l_m, m = item
+            dev = merged[item]
+            sums = " ".join(f"{k}={dev[k]:.6g}" for k in _SUMMED)
+            lines.append(f"{dev['name']} {d} {g} {s} {b} {model} l={l_m} ng={dev['ng']} m={m} {sums}")
+        else:
+            lines.append(item)
+    out.write_text("\n".join(lines) + "\n")
+    return out

@@ -50,9 +50,10 @@ def _header(title: str, corner: Corner, dut_file: Path) -> list[str]:
         f".include {dut_file.name}",
         f".temp {_num(corner.temp_C)}",
         "* Runs stalled ('timestep too small', trouble with a supply's branch current) while that",
-        "* current idled near the 1 pA default abstol; 100 pA is still 1e-7 of the mA measured here.",
+        "* current idled near the 1 pA default abstol, and post-layout at 16 Gb/s still at 100 pA;",
+        "* 1 nA is 1e-6 of the mA measured here; the charge tolerance is cut for the same stalls.",
         "* Gear: trapezoidal integration stalled the same way even then.",
-        ".option method=gear abstol=1e-10",
+        ".option method=gear abstol=1e-9 chgtol=1e-16",
     ]
 
 
