@@ -152,7 +152,7 @@ def characterise_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
     against NOT_MET.md; a wrong output sense or a disagreement is a failure."""
     import dataclasses
 
-    from .not_met import compare, read_rows, swing_misses
+    from .not_met import compare, read_rows, spec_misses
     from .signoff.pex import merge_fingers
     from .sim.agreement import agreement, sense_ok
     from .sim.characterise import characterise, split
@@ -183,7 +183,7 @@ def characterise_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
         checked_at[c] = rate
         problems += [f"{c} at {rate:g} Gb/s: {p}" for p in agreement(prbs, indep, spec)]
     prbs_by_corner = {c: split(figures[c])[0] for c in corners}
-    problems += compare(swing_misses(cell, prbs_by_corner, spec), read_rows(), cell)
+    problems += compare(spec_misses(cell, prbs_by_corner, spec), read_rows(), cell)
     rate_tag = f"{spec.prbs.rate_Gbps:g}Gbps".replace(".", "p")
     return {"figures": figures, "table": {c: table_figures(prbs_by_corner[c]) for c in corners},
             "agreement_rate_Gbps": checked_at, "problems": problems,

@@ -35,6 +35,20 @@ def swing_misses(cell: str, figures_by_corner: dict[str, dict], spec) -> list[di
     return misses
 
 
+def rate_misses(cell: str, figures_by_corner: dict[str, dict], spec) -> list[dict[str, str]]:
+    """Rows for the spec's bit rate: the maximum rate (RX eye >= the spec fraction of the minimum
+    swing) must reach the PRBS rate of the spec."""
+    target = spec.prbs.rate_Gbps
+    return [{"figure": f"maximum rate with RX eye >= {spec.max_rate.eye_fraction_of_min_swing:g} x "
+                       f"{spec.swing.min_mVppd:g} mV, {corner} corner (Gb/s)",
+             "target": f">= {target:g}", "measured": f"{f['max_rate_Gbps']:g}", "cell": cell}
+            for corner, f in figures_by_corner.items() if f["max_rate_Gbps"] < target]
+
+
+def spec_misses(cell: str, figures_by_corner: dict[str, dict], spec) -> list[dict[str, str]]:
+    return swing_misses(cell, figures_by_corner, spec) + rate_misses(cell, figures_by_corner, spec)
+
+
 def compare(misses: list[dict[str, str]], rows: list[dict[str, str]], cell: str) -> list[str]:
     """Problems: a miss not listed, or a listed row of this cell that is no longer missed."""
     listed = {(r["figure"], r["cell"]) for r in rows}

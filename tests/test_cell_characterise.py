@@ -9,7 +9,7 @@ import pytest
 
 from exitswing.build import cell_dir, characterise_cell
 from exitswing.datasheet import format_table
-from exitswing.not_met import compare, read_rows, swing_misses
+from exitswing.not_met import compare, rate_misses, read_rows, spec_misses, swing_misses
 from exitswing.sim.characterise import split
 from exitswing.sim.spec import load_spec
 
@@ -34,7 +34,7 @@ def test_output_follows_input(char, corner):
 
 def test_not_met_lists_exactly_the_misses(char):
     prbs = {c: split(f)[0] for c, f in char["figures"].items()}
-    misses = swing_misses(CELL, prbs, SPEC)
+    misses = spec_misses(CELL, prbs, SPEC)
     assert compare(misses, read_rows(), CELL) == []
 
 
@@ -47,6 +47,10 @@ def test_not_met_gate_catches_an_unlisted_miss_and_a_stale_row():
     assert swing_misses(CELL, at_limits, SPEC) == []
     stale = [{"figure": misses[0]["figure"], "target": "", "measured": "", "cell": CELL}]
     assert len(compare([], stale, CELL)) == 1
+    rate = SPEC.prbs.rate_Gbps
+    below = sorted(r for r in SPEC.max_rate.rates_Gbps if r < rate)[-1]
+    assert len(rate_misses(CELL, {"typical": {"max_rate_Gbps": below}}, SPEC)) == 1
+    assert rate_misses(CELL, {"typical": {"max_rate_Gbps": rate}}, SPEC) == []
 
 
 def _close(a: float, b: float, key: str) -> bool:

@@ -38,7 +38,7 @@ def _edited_spec(tmp_path: Path, old: str, new: str) -> Path:
     ("edge_ps = 20.0", ""),                        # missing
     ("threads = 1 ", "threads = 2 "),              # the one-thread rule
     ("seed = 0x5B", "seed = 0"),                   # an LFSR stuck at zero
-    ('driver_cells = ["sg13g2_inv_1", "sg13g2_inv_4"]', 'driver_cells = ["sg13g2_inv_4"]'),  # A inverted
+    ('driver_cells = ["sg13g2_inv_2", "sg13g2_inv_8"]', 'driver_cells = ["sg13g2_inv_8"]'),  # A inverted
 ])
 def test_spec_refuses(tmp_path, old, new):
     with pytest.raises(SpecError):
@@ -79,8 +79,8 @@ def test_pwl_edges_last_edge_ps():
 def test_cdl_devices_become_subckt_calls():
     text = to_ngspice(SCHEMATIC.read_text())
     lines = [ln.split() for ln in text.splitlines() if ln and not ln.startswith(("*", "."))]
-    assert {ln[0] for ln in lines} == {"XMN1", "XMP1", "XMN2", "XMP2", "XMP_", "XMN_", "XMT",
-                                       "XRLP", "XRLN", "XRTP", "XRTN"}
+    assert {ln[0] for ln in lines} == {f"XM{k}{i}" for k in "NP" for i in ("C1", "C2", "C3", "X1", "X2", "A1", "A2")} | {
+        "XMP_", "XMN_", "XMT", "XRLP", "XRLN", "XRTP", "XRTN"}
     rppd = next(ln for ln in lines if ln[0] == "XRLP")
     assert rppd[1:5] == ["VDD", "OUTP", "sub!", "rppd"]          # three nodes kept
     tie = next(ln for ln in lines if ln[0] == "XRTP")

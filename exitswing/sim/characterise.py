@@ -91,7 +91,7 @@ def characterise(dut: Dut, corner: str, run_root: Path, jobs: int | None = None,
         figures[INDEPENDENT + key] = value
     for r, (height_V, _) in pulse_fig.items():
         figures[f"{INDEPENDENT}eye_height_{rate_tag(r)}_mV"] = height_V * 1e3
-    for key in ("predriver_charge_rise_fC", "predriver_charge_fall_fC"):
+    for key in ("predriver_charge_rise_fC", "predriver_charge_fall_fC", "tail_charge_rise_fC", "tail_charge_fall_fC"):
         figures[INDEPENDENT + key] = edge_fig[key]
     for run_dir, seconds in with_times.items():
         figures[f"runtime_{run_dir.name}_s"] = seconds

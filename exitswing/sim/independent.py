@@ -91,6 +91,12 @@ def edge_figures(bench: EdgeBench, spec: Spec) -> dict:
         before = (t >= t_step - 200e-12) & (t < t_step)
         during = (t >= t_step) & (t < t_step + bench.window_s)
         out[f"predriver_charge_{edge}_fC"] = float(np.sum(i_off[during] - i_off[before].mean()) * dt * 1e15)
+        # tail charge of this edge: the biased DUT's supply current less the tail-off copy's,
+        # against its settled value at the end of the window (the tail sags while the pair
+        # switches, which the DC bench cannot show)
+        i_tail = -v["i(vdut)"] - i_off
+        settled = (t >= t_step + bench.window_s - 200e-12) & (t < t_step + bench.window_s)
+        out[f"tail_charge_{edge}_fC"] = float(np.sum(i_tail[during] - i_tail[settled].mean()) * dt * 1e15)
     for key in ("delay_tx", "delay_rx_beyond_line"):
         out[f"{key}_ps"] = (out[f"{key}_rise_ps"] + out[f"{key}_fall_ps"]) / 2
     out["ref_inv_delay_ps"] = (out["ref_inv_rise_ps"] + out["ref_inv_fall_ps"]) / 2
@@ -135,7 +141,9 @@ def independent_figures(dc: dict, edge: dict, pulses: dict[float, tuple[float, f
     flips_per_s = transitions_per_bit(spec) * rate_Gbps * 1e9
     charge_fC = (edge["predriver_charge_rise_fC"] + edge["predriver_charge_fall_fC"]) / 2
     predriver_mA = dc["dc_predriver_current_mA"] + charge_fC * 1e-15 * flips_per_s * 1e3
-    supply_mA = dc["dc_supply_current_mA"] + predriver_mA - dc["dc_predriver_current_mA"]
+    tail_charge_fC = (edge["tail_charge_rise_fC"] + edge["tail_charge_fall_fC"]) / 2
+    tail_mA = dc["dc_tail_current_mA"] + tail_charge_fC * 1e-15 * flips_per_s * 1e3
+    supply_mA = predriver_mA + tail_mA
     height_V, width_s = pulses[rate_Gbps]
     need_V = spec.max_rate.eye_fraction_of_min_swing * spec.swing.min_mVppd * 1e-3
     max_rate = 0.0
@@ -150,10 +158,10 @@ def independent_figures(dc: dict, edge: dict, pulses: dict[float, tuple[float, f
         "eye_width_ps": width_s * 1e12,
         "max_rate_Gbps": max_rate,
         "supply_current_mA": supply_mA,
-        "tail_current_mA": dc["dc_tail_current_mA"],
+        "tail_current_mA": tail_mA,
         "total_power_mW": vdd_V * supply_mA,
         "predriver_power_mW": vdd_V * predriver_mA,
-        "output_stage_power_mW": vdd_V * dc["dc_tail_current_mA"],
+        "output_stage_power_mW": vdd_V * tail_mA,
     }
     for key in ("delay_tx_rise_ps", "delay_tx_fall_ps", "delay_tx_ps",
                 "delay_rx_beyond_line_rise_ps", "delay_rx_beyond_line_fall_ps", "delay_rx_beyond_line_ps",
