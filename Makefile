@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 all: library
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e .
 
 library: setup
 	$(PYTHON) -m exitswing.build --jobs $(JOBS)

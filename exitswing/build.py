@@ -204,8 +204,14 @@ def write_views(cell: str, gds: Path, char: dict) -> None:
     (d / f"{cell}_measured.json").write_text(json.dumps(table, indent=1, sort_keys=True) + "\n")
     write_table(table, d / f"{cell}_measured.md")
     write_datasheet(cell, cell_spec(cell), table, area_um2, d / f"{cell}_datasheet.md",
-                    eye_png=str(char["eye_png"].get("typical", "")),
+                    eye_png=_repo_relative(char["eye_png"]["typical"]),
                     bench=BENCH_TEXT, extraction=EXTRACTION_TEXT)
+
+
+def _repo_relative(path: Path) -> str:
+    from . import ROOT
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else path.name
 
 
 BENCH_TEXT = ("ngspice 45 with the kit's .spiceinit and cornerMOSlv/cornerRES, one thread per run. PRBS 2^7-1 "

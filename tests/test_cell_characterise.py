@@ -10,7 +10,10 @@ import pytest
 from exitswing.build import cell_dir, characterise_cell
 from exitswing.datasheet import format_table
 from exitswing.not_met import compare, rate_misses, read_rows, spec_misses, swing_misses
-from exitswing.sim.characterise import split
+from exitswing.sim.characterise import rate_tag, split
+from exitswing.sim.deckcheck import check_deck
+from exitswing.sim.netlist import Dut
+from exitswing.sim.runner import DECK
 from exitswing.sim.spec import load_spec
 
 CELL = "CMOS2CML_X1"
@@ -30,6 +33,25 @@ def test_no_gate_failed(char):
 @pytest.mark.parametrize("corner", ["typical", "slow"])
 def test_output_follows_input(char, corner):
     assert split(char["figures"][corner])[0]["sense"] == 1
+
+
+@pytest.mark.parametrize("corner", ["typical", "slow"])
+def test_simulated_decks_match_the_spec(char, run_root, corner):
+    """What the benches actually simulated (.lib sections, VDD, temperature, line, loads, bias)
+    against spec.toml, read back from every deck written for this corner."""
+    sim = run_root / "char"
+    dut = Dut.from_netlist(sim / f"{CELL}_pex_merged.spice", CELL)
+    decks = sorted((sim / corner).glob(f"*/{DECK}"))
+    assert len(decks) == 4 + len(SPEC.max_rate.rates_Gbps)   # prbs, tail-off, dc, edge, pulse, other rates
+    for deck in decks:
+        assert check_deck(deck, SPEC, SPEC.corner(corner), dut) == [], deck
+    assert (sim / corner / f"eye_{rate_tag(SPEC.prbs.rate_Gbps)}.png").stat().st_size > 0
+
+
+def test_agreement_checked_where_the_eye_is_open(char):
+    # at the spec rate where the eye is open there, else at the corner's maximum rate (never 0)
+    for corner, rate in char["agreement_rate_Gbps"].items():
+        assert rate > 0, corner
 
 
 def test_not_met_lists_exactly_the_misses(char):
