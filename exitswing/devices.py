@@ -121,6 +121,18 @@ class Drawing:
         return self.cell
 
 
+def contact_column(d: Drawing, xc: float, y0: float, y1: float) -> Box:
+    """A column of contacts centred at xc between y0 and y1, and the Metal1 strap exactly over it
+    (Cont width, endcap enclosure at both ends); returns the strap."""
+    cnt_a, cnt_b = _r("Cnt.a"), _r("Cnt.b")
+    cbox = Box(xc - cnt_a / 2, y0, xc + cnt_a / 2, y1)
+    d.contacts(cbox)
+    ny = int((cbox.h - cnt_a) / (cnt_a + cnt_b) + 1e-9) + 1
+    span = (ny - 1) * (cnt_a + cnt_b) + cnt_a
+    yc0 = snap(cbox.y0 + (cbox.h - span) / 2)
+    return d.rect("Metal1", xc - cnt_a / 2, yc0 - _r("M1.c1"), xc + cnt_a / 2, yc0 + span + _r("M1.c1"))
+
+
 # -- MOSFETs ------------------------------------------------------------------
 
 @dataclass
@@ -166,7 +178,6 @@ def draw_mos(d: Drawing, kind: str, x0: float, y0: float, w_finger_um: float, l_
     end = sd_end_um()
     cap_b = _r("Gat.c") if endcap_bottom_um is None else endcap_bottom_um
     cap_t = _r("Gat.c") if endcap_top_um is None else endcap_top_um
-    m1_end = _r("M1.c1")
     for i in range(fingers + 1):
         # contact column centre
         if i == 0:
@@ -175,15 +186,7 @@ def draw_mos(d: Drawing, kind: str, x0: float, y0: float, w_finger_um: float, l_
             xc = x0 + length - cnt_c - cnt_a / 2
         else:
             xc = x0 + end + (i - 1) * pitch + l_um + cnt_f + cnt_a / 2
-        xc = snap(xc)
-        cbox = Box(xc - cnt_a / 2, y0 + cnt_c, xc + cnt_a / 2, y0 + w_finger_um - cnt_c)
-        d.contacts(cbox)
-        # strap covers the contact column with endcap enclosure at its ends
-        ny = int((cbox.h - cnt_a) / (cnt_a + _r("Cnt.b")) + 1e-9) + 1
-        span = (ny - 1) * (cnt_a + _r("Cnt.b")) + cnt_a
-        yc0 = snap(cbox.y0 + (cbox.h - span) / 2)
-        strap = d.rect("Metal1", xc - cnt_a / 2, yc0 - m1_end, xc + cnt_a / 2, yc0 + span + m1_end)
-        mos.sd_boxes.append(strap)
+        mos.sd_boxes.append(contact_column(d, snap(xc), y0 + cnt_c, y0 + w_finger_um - cnt_c))
     for i in range(fingers):
         gx0 = snap(x0 + end + i * pitch)
         g = d.rect("GatPoly", gx0, y0 - cap_b, gx0 + l_um, y0 + w_finger_um + cap_t)
@@ -235,13 +238,7 @@ def draw_rppd(d: Drawing, x0: float, y0: float, w_um: float, l_um: float) -> Rpp
     cnt_a, cnt_d = _r("Cnt.a"), _r("Cnt.d")
     terms = []
     for xc in (body.x0 - _r("Rppd.c") - cnt_a / 2, body.x1 + _r("Rppd.c") + cnt_a / 2):
-        xc = snap(xc)
-        cbox = Box(xc - cnt_a / 2, py0 + cnt_d, xc + cnt_a / 2, py0 + w_um - cnt_d)
-        d.contacts(cbox)
-        ny = int((cbox.h - cnt_a) / (cnt_a + _r("Cnt.b")) + 1e-9) + 1
-        span = (ny - 1) * (cnt_a + _r("Cnt.b")) + cnt_a
-        yc0 = snap(cbox.y0 + (cbox.h - span) / 2)
-        terms.append(d.rect("Metal1", xc - cnt_a / 2, yc0 - _r("M1.c1"), xc + cnt_a / 2, yc0 + span + _r("M1.c1")))
+        terms.append(contact_column(d, snap(xc), py0 + cnt_d, py0 + w_um - cnt_d))
     return Rppd(body, poly, terms[0], terms[1], marker)
 
 
