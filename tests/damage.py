@@ -53,11 +53,13 @@ def metal1_spacing(gds: Path, cell: str, out: Path) -> tuple[Path, tuple, tuple]
     r = rules()
     side = max(r["M1.a"], round(r["M1.d"] ** 0.5 + 0.005, 3))   # narrow (not wide metal), area ok
     at, under = r["M1.b"], round(r["M1.b"] - 0.005, 3)
-    x0, y0 = free_spot(gds, cell, "Metal1", 2 * side + at, 2 * side + 1.0, 0.5)
+    rows_apart = 0.5                                           # the two pairs, one above the other
+    clearance = 0.3                                            # > M1.e, the widest Metal1 space rule
+    x0, y0 = free_spot(gds, cell, "Metal1", 2 * side + at, 2 * side + rows_apart, clearance)
     lib, top = _load(gds, cell)
     ml, md = layer("Metal1")
     boxes = {}
-    for k, (gap, yy) in enumerate(((at, y0), (under, y0 + side + 1.0))):
+    for k, (gap, yy) in enumerate(((at, y0), (under, y0 + side + rows_apart))):
         top.add(gdstk.rectangle((x0, yy), (x0 + side, yy + side), layer=ml, datatype=md))
         top.add(gdstk.rectangle((x0 + side + gap, yy), (x0 + 2 * side + gap, yy + side), layer=ml, datatype=md))
         boxes[k] = (x0 + side, yy, x0 + side + gap, yy + side)
