@@ -2,14 +2,14 @@
 * Hand-written from the circuit (not extracted from the layout), in the kit's CDL style:
 * M = MOSFET (sg13_lv_nmos / sg13_lv_pmos), R = rppd poly resistor and the ptap1/ntap1 ties.
 *
-*   A --C1--C2--C3--> AN,  A --A1--A2--> AP,  X1/X2 cross-coupled between AP and AN
+*   A --C1--C2--C3--> AN,  A --A1--A2--> AP
 *   AP drives XM1 (drain OUTN), AN drives XM2 (drain OUTP): A high -> OUTP high.
 *   Tail MT (gate VBN, a mirror output) feeds the pair; rppd loads RLP/RLN pull OUTP/OUTN to VDD.
 *   NMOS bodies sit on the substrate net sub!, tied to VSS by ptap1;
 *   PMOS bodies sit on the well net, tied to VDD by ntap1.
 .SUBCKT CMOS2CML_X1 A VBN OUTP OUTN VDD VSS
-* pre-driver: two inverter chains from A, A -> A1 -> A2 -> AP and A -> C1 -> C2 -> C3 -> AN,
-* and a weak cross-coupled pair X1/X2 that pulls the AP/AN crossing together.
+* pre-driver: two tapered inverter chains from A, A -> A1 -> A2 -> AP and A -> C1 -> C2 -> C3 -> AN,
+* sized so that AP and AN cross together after extraction.
 * NMOS fingers 1 um, PMOS fingers 3 um (P/N = 3: the rising gate leads, make before break).
 MNC1 N1 A VSS sub! sg13_lv_nmos w=2u l=0.13u ng=2 m=1
 MPC1 N1 A VDD well sg13_lv_pmos w=6u l=0.13u ng=2 m=1
@@ -17,12 +17,8 @@ MNC2 N2 N1 VSS sub! sg13_lv_nmos w=3u l=0.13u ng=3 m=1
 MPC2 N2 N1 VDD well sg13_lv_pmos w=9u l=0.13u ng=3 m=1
 MNC3 AN N2 VSS sub! sg13_lv_nmos w=8u l=0.13u ng=8 m=1
 MPC3 AN N2 VDD well sg13_lv_pmos w=24u l=0.13u ng=8 m=1
-MNX1 AN AP VSS sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-MPX1 AN AP VDD well sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-MNX2 AP AN VSS sub! sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-MPX2 AP AN VDD well sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-MNA1 P1 A VSS sub! sg13_lv_nmos w=2u l=0.13u ng=2 m=1
-MPA1 P1 A VDD well sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+MNA1 P1 A VSS sub! sg13_lv_nmos w=3u l=0.13u ng=3 m=1
+MPA1 P1 A VDD well sg13_lv_pmos w=9u l=0.13u ng=3 m=1
 MNA2 AP P1 VSS sub! sg13_lv_nmos w=8u l=0.13u ng=8 m=1
 MPA2 AP P1 VDD well sg13_lv_pmos w=24u l=0.13u ng=8 m=1
 * differential pair: 40 fingers of 2 um each side
@@ -34,6 +30,6 @@ MT TAIL VBN VSS sub! sg13_lv_nmos w=80u l=0.3u ng=40 m=1
 RLP VDD OUTP sub! rppd w=5.5u l=0.79u b=0 m=1
 RLN VDD OUTN sub! rppd w=5.5u l=0.79u b=0 m=1
 * substrate and well ties (area / perimeter of the drawn tie diffusion, filled in from the layout plan)
-RTP VSS sub! ptap1 A=21.912p P=146.68u
-RTN VDD well ntap1 A=6.345p P=42.9u
+RTP VSS sub! ptap1 A=21.048p P=140.92u
+RTN VDD well ntap1 A=5.436p P=36.84u
 .ENDS CMOS2CML_X1

@@ -1,7 +1,7 @@
 """CMOS2CML_X1 layout generator (small form): inverter pre-driver, NMOS differential pair with
 rppd loads to VDD, NMOS tail whose gate is VBN. Every dimension from the rule table.
 
-Floorplan, left to right:  [pre-driver C1 C2 C3 X1 X2 A1 A2 in NWell] [RLN] [pair, OUTN half] | OUTN OUTP pins | [pair, OUTP half] [RLP]
+Floorplan, left to right:  [pre-driver C1 C2 C3 A1 A2 in NWell] [RLN] [pair, OUTN half] | OUTN OUTP pins | [pair, OUTP half] [RLP]
 Bottom to top:  VSS rail + ptap1 | tail row (sources down to VSS) | tail poly bar | TAIL bus (Metal1) |
 pair row (sources down to TAIL, drains on Metal2 buses) | pair gate bars strapped in Metal1 |
 AP / AN on Metal3 tracks 15 / 16 | VDD rail (+ ntap1 over the pre-driver's NWell).
@@ -22,15 +22,14 @@ from exitswing.template import (HEIGHT_UM, cell_width_um, m2_track_x_um, rail_wi
 CELL = "CMOS2CML_X1"
 
 # Device sizes: the same values are written by hand in CMOS2CML_X1.spice; LVS compares them.
-# Pre-driver: two chains from A, so both pair gates switch after the same kind of path:
-#   A -> A1 -> A2 -> AP (two stages)   and   A -> C1 -> C2 -> C3 -> AN (three stages),
-# and a weak cross-coupled pair X1/X2 between AP and AN that pulls their crossing together.
+# Pre-driver: two tapered chains from A, A -> A1 -> A2 -> AP (two stages) and
+# A -> C1 -> C2 -> C3 -> AN (three stages), sized after extraction so that AP and AN cross
+# together (A1 is the larger first stage: the two-stage chain drives the same load later).
 # Fingers: NMOS 1 um, PMOS 3 um wide (P/N = 3 puts the crossing high: make before break).
 PRE_N_FINGER_UM, PRE_P_FINGER_UM, PRE_L_UM = 1.0, 3.0, 0.13
 INVERTERS = [  # name, input net, output net, fingers (left to right in the layout)
     ("C1", "A", "N1", 2), ("C2", "N1", "N2", 3), ("C3", "N2", "AN", 8),
-    ("X1", "AP", "AN", 1), ("X2", "AN", "AP", 1),
-    ("A1", "A", "P1", 2), ("A2", "P1", "AP", 8),
+    ("A1", "A", "P1", 3), ("A2", "P1", "AP", 8),
 ]
 PAIR = dict(w_finger_um=2.0, l_um=0.13, fingers=40)    # each side w=80u
 TAIL = dict(w_finger_um=2.0, l_um=0.30, fingers=40)    # w=80u l=0.3u
@@ -175,7 +174,8 @@ def draw() -> Drawing:
     a_pin = d.rect("Metal2", a_xs[0] - 0.1, pre_bus_y - via_pad / 2, a_xs[0] + 0.1, pre_p_y0)
     d.pin("Metal2", "A", a_pin)
     # AP / AN: every member (drain bus or input pad) rises on Metal2 to its Metal3 track
-    stubs = {"A": (a_y, a_xs), "AP": (ap_y, outputs["AP"] + inputs["AP"]), "AN": (an_y, outputs["AN"] + inputs["AN"])}
+    stubs = {"A": (a_y, a_xs), "AP": (ap_y, outputs["AP"] + inputs.get("AP", [])),
+             "AN": (an_y, outputs["AN"] + inputs.get("AN", []))}
     for net, (y_track, xs) in stubs.items():
         for x in xs:
             lo, hi = (y_track - v2_end, pre_bus_y) if y_track < pre_bus_y else (pre_bus_y, y_track + v2_end)
