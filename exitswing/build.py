@@ -255,7 +255,12 @@ def main(argv: list[str] | None = None) -> int:
         (out_dir / "signoff.json").write_text(json.dumps(summary, indent=1, default=str))
         print(f"== {cell}")
         for k, v in summary.items():
-            print(f"  {k}: {v}")
+            if k != "figures":
+                print(f"  {k}: {v}")
+        for corner, figs in summary["figures"].items():
+            print(f"  {corner}: " + ", ".join(f"{k} {v:.4g}" for k, v in figs.items()
+                                                if not k.startswith("eye_height_") or k == "eye_height_mV"))
+        print(f"  agreement checked at (Gb/s): {char['agreement_rate_Gbps']}")
         for p in problems:
             print(f"  FAIL {p}")
         failed |= bool(problems)

@@ -7,7 +7,7 @@ MACRO CMOS2CML_X1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN CMOS2CML_X1 0 0 ;
-  SIZE 73.440 BY 7.560 ;
+  SIZE 70.560 BY 7.560 ;
   SYMMETRY X Y ;
   PIN A
     DIRECTION INPUT ;
@@ -22,7 +22,7 @@ MACRO CMOS2CML_X1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 3.680 73.440 3.880 ;
+        RECT 0.000 3.680 70.560 3.880 ;
     END
   END VBN
   PIN OUTP
@@ -30,7 +30,7 @@ MACRO CMOS2CML_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 47.900 4.170 48.100 5.840 ;
+        RECT 45.020 4.170 45.220 5.840 ;
     END
   END OUTP
   PIN OUTN
@@ -38,7 +38,7 @@ MACRO CMOS2CML_X1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 47.420 4.170 47.620 5.840 ;
+        RECT 44.540 4.170 44.740 5.840 ;
     END
   END OUTN
   PIN VDD
@@ -47,7 +47,7 @@ MACRO CMOS2CML_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 7.040 73.440 7.560 ;
+        RECT 0.000 7.040 70.560 7.560 ;
     END
   END VDD
   PIN VSS
@@ -56,7 +56,7 @@ MACRO CMOS2CML_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 73.440 0.520 ;
+        RECT 0.000 0.000 70.560 0.520 ;
     END
   END VSS
   OBS
@@ -71,55 +71,53 @@ MACRO CMOS2CML_X1
       RECT 9.010 0.520 9.170 1.710 ;
       RECT 10.030 0.520 10.190 1.710 ;
       RECT 11.290 0.520 11.450 1.710 ;
-      RECT 13.060 0.520 13.220 1.710 ;
-      RECT 14.830 0.520 14.990 1.710 ;
-      RECT 15.850 0.520 16.010 1.710 ;
-      RECT 17.110 0.520 17.270 1.710 ;
-      RECT 18.130 0.520 18.290 1.710 ;
-      RECT 19.150 0.520 19.310 1.710 ;
-      RECT 20.170 0.520 20.330 1.710 ;
-      RECT 21.190 0.520 21.350 1.710 ;
-      RECT 34.140 0.520 34.300 2.720 ;
-      RECT 35.500 0.520 35.660 2.720 ;
-      RECT 36.860 0.520 37.020 2.720 ;
-      RECT 38.220 0.520 38.380 2.720 ;
-      RECT 39.580 0.520 39.740 2.720 ;
-      RECT 40.940 0.520 41.100 2.720 ;
-      RECT 42.300 0.520 42.460 2.720 ;
-      RECT 43.660 0.520 43.820 2.720 ;
-      RECT 45.020 0.520 45.180 2.720 ;
-      RECT 46.380 0.520 46.540 2.720 ;
-      RECT 47.740 0.520 47.900 2.720 ;
-      RECT 49.100 0.520 49.260 2.720 ;
-      RECT 50.460 0.520 50.620 2.720 ;
-      RECT 51.820 0.520 51.980 2.720 ;
-      RECT 53.180 0.520 53.340 2.720 ;
-      RECT 54.540 0.520 54.700 2.720 ;
-      RECT 55.900 0.520 56.060 2.720 ;
-      RECT 57.260 0.520 57.420 2.720 ;
-      RECT 58.620 0.520 58.780 2.720 ;
-      RECT 59.980 0.520 60.140 2.720 ;
-      RECT 61.340 0.520 61.500 2.720 ;
-      RECT 34.820 0.760 34.980 3.000 ;
-      RECT 36.180 0.760 36.340 3.000 ;
-      RECT 37.540 0.760 37.700 3.000 ;
-      RECT 38.900 0.760 39.060 3.000 ;
-      RECT 40.260 0.760 40.420 3.000 ;
-      RECT 41.620 0.760 41.780 3.000 ;
-      RECT 42.980 0.760 43.140 3.000 ;
-      RECT 44.340 0.760 44.500 3.000 ;
-      RECT 45.700 0.760 45.860 3.000 ;
-      RECT 47.060 0.760 47.220 3.000 ;
-      RECT 48.420 0.760 48.580 3.000 ;
-      RECT 49.780 0.760 49.940 3.000 ;
-      RECT 51.140 0.760 51.300 3.000 ;
-      RECT 52.500 0.760 52.660 3.000 ;
-      RECT 53.860 0.760 54.020 3.000 ;
-      RECT 55.220 0.760 55.380 3.000 ;
-      RECT 56.580 0.760 56.740 3.000 ;
-      RECT 57.940 0.760 58.100 3.000 ;
-      RECT 59.300 0.760 59.460 3.000 ;
-      RECT 60.660 0.760 60.820 3.000 ;
+      RECT 12.310 0.520 12.470 1.710 ;
+      RECT 14.080 0.520 14.240 1.710 ;
+      RECT 15.100 0.520 15.260 1.710 ;
+      RECT 16.120 0.520 16.280 1.710 ;
+      RECT 17.140 0.520 17.300 1.710 ;
+      RECT 18.160 0.520 18.320 1.710 ;
+      RECT 31.185 0.520 31.345 2.720 ;
+      RECT 32.545 0.520 32.705 2.720 ;
+      RECT 33.905 0.520 34.065 2.720 ;
+      RECT 35.265 0.520 35.425 2.720 ;
+      RECT 36.625 0.520 36.785 2.720 ;
+      RECT 37.985 0.520 38.145 2.720 ;
+      RECT 39.345 0.520 39.505 2.720 ;
+      RECT 40.705 0.520 40.865 2.720 ;
+      RECT 42.065 0.520 42.225 2.720 ;
+      RECT 43.425 0.520 43.585 2.720 ;
+      RECT 44.785 0.520 44.945 2.720 ;
+      RECT 46.145 0.520 46.305 2.720 ;
+      RECT 47.505 0.520 47.665 2.720 ;
+      RECT 48.865 0.520 49.025 2.720 ;
+      RECT 50.225 0.520 50.385 2.720 ;
+      RECT 51.585 0.520 51.745 2.720 ;
+      RECT 52.945 0.520 53.105 2.720 ;
+      RECT 54.305 0.520 54.465 2.720 ;
+      RECT 55.665 0.520 55.825 2.720 ;
+      RECT 57.025 0.520 57.185 2.720 ;
+      RECT 58.385 0.520 58.545 2.720 ;
+      RECT 31.865 0.760 32.025 3.000 ;
+      RECT 33.225 0.760 33.385 3.000 ;
+      RECT 34.585 0.760 34.745 3.000 ;
+      RECT 35.945 0.760 36.105 3.000 ;
+      RECT 37.305 0.760 37.465 3.000 ;
+      RECT 38.665 0.760 38.825 3.000 ;
+      RECT 40.025 0.760 40.185 3.000 ;
+      RECT 41.385 0.760 41.545 3.000 ;
+      RECT 42.745 0.760 42.905 3.000 ;
+      RECT 44.105 0.760 44.265 3.000 ;
+      RECT 45.465 0.760 45.625 3.000 ;
+      RECT 46.825 0.760 46.985 3.000 ;
+      RECT 48.185 0.760 48.345 3.000 ;
+      RECT 49.545 0.760 49.705 3.000 ;
+      RECT 50.905 0.760 51.065 3.000 ;
+      RECT 52.265 0.760 52.425 3.000 ;
+      RECT 53.625 0.760 53.785 3.000 ;
+      RECT 54.985 0.760 55.145 3.000 ;
+      RECT 56.345 0.760 56.505 3.000 ;
+      RECT 57.705 0.760 57.865 3.000 ;
       RECT 1.390 0.770 1.550 2.570 ;
       RECT 3.670 0.770 3.830 2.570 ;
       RECT 4.690 0.770 4.850 2.570 ;
@@ -128,23 +126,20 @@ MACRO CMOS2CML_X1
       RECT 8.500 0.770 8.660 2.570 ;
       RECT 9.520 0.770 9.680 2.570 ;
       RECT 11.800 0.770 11.960 2.570 ;
-      RECT 13.570 0.770 13.730 2.570 ;
-      RECT 15.340 0.770 15.500 2.570 ;
-      RECT 17.620 0.770 17.780 2.570 ;
-      RECT 18.640 0.770 18.800 2.570 ;
-      RECT 19.660 0.770 19.820 2.570 ;
-      RECT 20.680 0.770 20.840 2.570 ;
-      RECT 23.180 1.020 23.340 7.040 ;
-      RECT 24.530 1.020 24.690 4.170 ;
-      RECT 70.950 1.020 71.110 4.170 ;
-      RECT 72.300 1.020 72.460 7.040 ;
+      RECT 12.820 0.770 12.980 2.570 ;
+      RECT 14.590 0.770 14.750 2.570 ;
+      RECT 15.610 0.770 15.770 2.570 ;
+      RECT 16.630 0.770 16.790 2.570 ;
+      RECT 17.650 0.770 17.810 2.570 ;
+      RECT 20.150 1.020 20.310 7.040 ;
+      RECT 21.500 1.020 21.660 4.170 ;
+      RECT 68.070 1.020 68.230 4.170 ;
+      RECT 69.420 1.020 69.580 7.040 ;
       RECT 0.810 1.940 1.110 2.870 ;
       RECT 3.090 1.940 3.390 2.870 ;
       RECT 5.880 1.940 6.180 2.870 ;
       RECT 11.220 1.940 11.520 2.870 ;
-      RECT 12.990 1.940 13.290 2.870 ;
-      RECT 14.760 1.940 15.060 2.870 ;
-      RECT 17.040 1.940 17.340 2.870 ;
+      RECT 14.010 1.940 14.310 2.870 ;
       RECT 1.320 2.570 1.620 2.870 ;
       RECT 3.600 2.570 3.900 2.870 ;
       RECT 4.620 2.570 4.920 2.870 ;
@@ -153,12 +148,11 @@ MACRO CMOS2CML_X1
       RECT 8.430 2.570 8.730 2.870 ;
       RECT 9.450 2.570 9.750 2.870 ;
       RECT 11.730 2.570 12.030 2.870 ;
-      RECT 13.500 2.570 13.800 2.870 ;
-      RECT 15.270 2.570 15.570 2.870 ;
-      RECT 17.550 2.570 17.850 2.870 ;
-      RECT 18.570 2.570 18.870 2.870 ;
-      RECT 19.590 2.570 19.890 2.870 ;
-      RECT 20.610 2.570 20.910 2.870 ;
+      RECT 12.750 2.570 13.050 2.870 ;
+      RECT 14.520 2.570 14.820 2.870 ;
+      RECT 15.540 2.570 15.840 2.870 ;
+      RECT 16.560 2.570 16.860 2.870 ;
+      RECT 17.580 2.570 17.880 2.870 ;
       RECT 1.390 2.870 1.550 6.510 ;
       RECT 3.670 2.870 3.830 6.510 ;
       RECT 4.690 2.870 4.850 6.510 ;
@@ -167,56 +161,55 @@ MACRO CMOS2CML_X1
       RECT 8.500 2.870 8.660 6.510 ;
       RECT 9.520 2.870 9.680 6.510 ;
       RECT 11.800 2.870 11.960 6.510 ;
-      RECT 13.570 2.870 13.730 6.510 ;
-      RECT 15.340 2.870 15.500 6.510 ;
-      RECT 17.620 2.870 17.780 6.510 ;
-      RECT 18.640 2.870 18.800 6.510 ;
-      RECT 19.660 2.870 19.820 6.510 ;
-      RECT 20.680 2.870 20.840 6.510 ;
-      RECT 25.640 2.920 25.940 3.220 ;
-      RECT 26.340 3.000 69.300 3.700 ;
-      RECT 26.410 3.700 26.570 5.880 ;
-      RECT 27.430 3.700 27.590 5.880 ;
-      RECT 28.450 3.700 28.610 5.880 ;
-      RECT 29.470 3.700 29.630 5.880 ;
-      RECT 30.490 3.700 30.650 5.880 ;
-      RECT 31.510 3.700 31.670 5.880 ;
-      RECT 32.530 3.700 32.690 5.880 ;
-      RECT 33.550 3.700 33.710 5.880 ;
-      RECT 34.570 3.700 34.730 5.880 ;
-      RECT 35.590 3.700 35.750 5.880 ;
-      RECT 36.610 3.700 36.770 5.880 ;
-      RECT 37.630 3.700 37.790 5.880 ;
-      RECT 38.650 3.700 38.810 5.880 ;
-      RECT 39.670 3.700 39.830 5.880 ;
-      RECT 40.690 3.700 40.850 5.880 ;
-      RECT 41.710 3.700 41.870 5.880 ;
-      RECT 42.730 3.700 42.890 5.880 ;
-      RECT 43.750 3.700 43.910 5.880 ;
-      RECT 44.770 3.700 44.930 5.880 ;
+      RECT 12.820 2.870 12.980 6.510 ;
+      RECT 14.590 2.870 14.750 6.510 ;
+      RECT 15.610 2.870 15.770 6.510 ;
+      RECT 16.630 2.870 16.790 6.510 ;
+      RECT 17.650 2.870 17.810 6.510 ;
+      RECT 22.610 2.920 22.910 3.220 ;
+      RECT 23.310 3.000 66.420 3.700 ;
+      RECT 23.380 3.700 23.540 5.880 ;
+      RECT 24.400 3.700 24.560 5.880 ;
+      RECT 25.420 3.700 25.580 5.880 ;
+      RECT 26.440 3.700 26.600 5.880 ;
+      RECT 27.460 3.700 27.620 5.880 ;
+      RECT 28.480 3.700 28.640 5.880 ;
+      RECT 29.500 3.700 29.660 5.880 ;
+      RECT 30.520 3.700 30.680 5.880 ;
+      RECT 31.540 3.700 31.700 5.880 ;
+      RECT 32.560 3.700 32.720 5.880 ;
+      RECT 33.580 3.700 33.740 5.880 ;
+      RECT 34.600 3.700 34.760 5.880 ;
+      RECT 35.620 3.700 35.780 5.880 ;
+      RECT 36.640 3.700 36.800 5.880 ;
+      RECT 37.660 3.700 37.820 5.880 ;
+      RECT 38.680 3.700 38.840 5.880 ;
+      RECT 39.700 3.700 39.860 5.880 ;
+      RECT 40.720 3.700 40.880 5.880 ;
+      RECT 41.740 3.700 41.900 5.880 ;
+      RECT 42.760 3.700 42.920 5.880 ;
+      RECT 43.780 3.700 43.940 5.880 ;
       RECT 45.790 3.700 45.950 5.880 ;
       RECT 46.810 3.700 46.970 5.880 ;
-      RECT 48.670 3.700 48.830 5.880 ;
-      RECT 49.690 3.700 49.850 5.880 ;
-      RECT 50.710 3.700 50.870 5.880 ;
-      RECT 51.730 3.700 51.890 5.880 ;
-      RECT 52.750 3.700 52.910 5.880 ;
-      RECT 53.770 3.700 53.930 5.880 ;
-      RECT 54.790 3.700 54.950 5.880 ;
-      RECT 55.810 3.700 55.970 5.880 ;
-      RECT 56.830 3.700 56.990 5.880 ;
-      RECT 57.850 3.700 58.010 5.880 ;
-      RECT 58.870 3.700 59.030 5.880 ;
-      RECT 59.890 3.700 60.050 5.880 ;
-      RECT 60.910 3.700 61.070 5.880 ;
-      RECT 61.930 3.700 62.090 5.880 ;
-      RECT 62.950 3.700 63.110 5.880 ;
-      RECT 63.970 3.700 64.130 5.880 ;
-      RECT 64.990 3.700 65.150 5.880 ;
-      RECT 66.010 3.700 66.170 5.880 ;
-      RECT 67.030 3.700 67.190 5.880 ;
-      RECT 68.050 3.700 68.210 5.880 ;
-      RECT 69.070 3.700 69.230 5.880 ;
+      RECT 47.830 3.700 47.990 5.880 ;
+      RECT 48.850 3.700 49.010 5.880 ;
+      RECT 49.870 3.700 50.030 5.880 ;
+      RECT 50.890 3.700 51.050 5.880 ;
+      RECT 51.910 3.700 52.070 5.880 ;
+      RECT 52.930 3.700 53.090 5.880 ;
+      RECT 53.950 3.700 54.110 5.880 ;
+      RECT 54.970 3.700 55.130 5.880 ;
+      RECT 55.990 3.700 56.150 5.880 ;
+      RECT 57.010 3.700 57.170 5.880 ;
+      RECT 58.030 3.700 58.190 5.880 ;
+      RECT 59.050 3.700 59.210 5.880 ;
+      RECT 60.070 3.700 60.230 5.880 ;
+      RECT 61.090 3.700 61.250 5.880 ;
+      RECT 62.110 3.700 62.270 5.880 ;
+      RECT 63.130 3.700 63.290 5.880 ;
+      RECT 64.150 3.700 64.310 5.880 ;
+      RECT 65.170 3.700 65.330 5.880 ;
+      RECT 66.190 3.700 66.350 5.880 ;
       RECT 0.880 3.870 1.040 7.040 ;
       RECT 1.900 3.870 2.060 7.040 ;
       RECT 3.160 3.870 3.320 7.040 ;
@@ -227,169 +220,160 @@ MACRO CMOS2CML_X1
       RECT 9.010 3.870 9.170 7.040 ;
       RECT 10.030 3.870 10.190 7.040 ;
       RECT 11.290 3.870 11.450 7.040 ;
-      RECT 13.060 3.870 13.220 7.040 ;
-      RECT 14.830 3.870 14.990 7.040 ;
-      RECT 15.850 3.870 16.010 7.040 ;
-      RECT 17.110 3.870 17.270 7.040 ;
-      RECT 18.130 3.870 18.290 7.040 ;
-      RECT 19.150 3.870 19.310 7.040 ;
-      RECT 20.170 3.870 20.330 7.040 ;
-      RECT 21.190 3.870 21.350 7.040 ;
-      RECT 26.920 3.920 27.080 5.880 ;
-      RECT 27.940 3.920 28.100 5.880 ;
-      RECT 28.960 3.920 29.120 5.880 ;
-      RECT 29.980 3.920 30.140 5.880 ;
-      RECT 31.000 3.920 31.160 5.880 ;
-      RECT 32.020 3.920 32.180 5.880 ;
-      RECT 33.040 3.920 33.200 5.880 ;
-      RECT 34.060 3.920 34.220 5.880 ;
-      RECT 35.080 3.920 35.240 5.880 ;
-      RECT 36.100 3.920 36.260 5.880 ;
-      RECT 37.120 3.920 37.280 5.880 ;
-      RECT 38.140 3.920 38.300 5.880 ;
-      RECT 39.160 3.920 39.320 5.880 ;
-      RECT 40.180 3.920 40.340 5.880 ;
-      RECT 41.200 3.920 41.360 5.880 ;
-      RECT 42.220 3.920 42.380 5.880 ;
-      RECT 43.240 3.920 43.400 5.880 ;
-      RECT 44.260 3.920 44.420 5.880 ;
-      RECT 45.280 3.920 45.440 5.880 ;
+      RECT 12.310 3.870 12.470 7.040 ;
+      RECT 14.080 3.870 14.240 7.040 ;
+      RECT 15.100 3.870 15.260 7.040 ;
+      RECT 16.120 3.870 16.280 7.040 ;
+      RECT 17.140 3.870 17.300 7.040 ;
+      RECT 18.160 3.870 18.320 7.040 ;
+      RECT 23.890 3.920 24.050 5.880 ;
+      RECT 24.910 3.920 25.070 5.880 ;
+      RECT 25.930 3.920 26.090 5.880 ;
+      RECT 26.950 3.920 27.110 5.880 ;
+      RECT 27.970 3.920 28.130 5.880 ;
+      RECT 28.990 3.920 29.150 5.880 ;
+      RECT 30.010 3.920 30.170 5.880 ;
+      RECT 31.030 3.920 31.190 5.880 ;
+      RECT 32.050 3.920 32.210 5.880 ;
+      RECT 33.070 3.920 33.230 5.880 ;
+      RECT 34.090 3.920 34.250 5.880 ;
+      RECT 35.110 3.920 35.270 5.880 ;
+      RECT 36.130 3.920 36.290 5.880 ;
+      RECT 37.150 3.920 37.310 5.880 ;
+      RECT 38.170 3.920 38.330 5.880 ;
+      RECT 39.190 3.920 39.350 5.880 ;
+      RECT 40.210 3.920 40.370 5.880 ;
+      RECT 41.230 3.920 41.390 5.880 ;
+      RECT 42.250 3.920 42.410 5.880 ;
+      RECT 43.270 3.920 43.430 5.880 ;
       RECT 46.300 3.920 46.460 5.880 ;
-      RECT 49.180 3.920 49.340 5.880 ;
-      RECT 50.200 3.920 50.360 5.880 ;
-      RECT 51.220 3.920 51.380 5.880 ;
-      RECT 52.240 3.920 52.400 5.880 ;
-      RECT 53.260 3.920 53.420 5.880 ;
-      RECT 54.280 3.920 54.440 5.880 ;
-      RECT 55.300 3.920 55.460 5.880 ;
-      RECT 56.320 3.920 56.480 5.880 ;
-      RECT 57.340 3.920 57.500 5.880 ;
-      RECT 58.360 3.920 58.520 5.880 ;
-      RECT 59.380 3.920 59.540 5.880 ;
-      RECT 60.400 3.920 60.560 5.880 ;
-      RECT 61.420 3.920 61.580 5.880 ;
-      RECT 62.440 3.920 62.600 5.880 ;
-      RECT 63.460 3.920 63.620 5.880 ;
-      RECT 64.480 3.920 64.640 5.880 ;
-      RECT 65.500 3.920 65.660 5.880 ;
-      RECT 66.520 3.920 66.680 5.880 ;
-      RECT 67.540 3.920 67.700 5.880 ;
-      RECT 68.560 3.920 68.720 5.880 ;
-      RECT 24.505 4.170 24.715 5.840 ;
-      RECT 26.895 4.170 26.920 5.840 ;
-      RECT 27.080 4.170 27.105 5.840 ;
-      RECT 27.915 4.170 27.940 5.840 ;
-      RECT 28.100 4.170 28.125 5.840 ;
-      RECT 28.935 4.170 28.960 5.840 ;
-      RECT 29.120 4.170 29.145 5.840 ;
-      RECT 29.955 4.170 29.980 5.840 ;
-      RECT 30.140 4.170 30.165 5.840 ;
-      RECT 30.975 4.170 31.000 5.840 ;
-      RECT 31.160 4.170 31.185 5.840 ;
-      RECT 31.995 4.170 32.020 5.840 ;
-      RECT 32.180 4.170 32.205 5.840 ;
-      RECT 33.015 4.170 33.040 5.840 ;
-      RECT 33.200 4.170 33.225 5.840 ;
-      RECT 34.035 4.170 34.060 5.840 ;
-      RECT 34.220 4.170 34.245 5.840 ;
-      RECT 35.055 4.170 35.080 5.840 ;
-      RECT 35.240 4.170 35.265 5.840 ;
-      RECT 36.075 4.170 36.100 5.840 ;
-      RECT 36.260 4.170 36.285 5.840 ;
-      RECT 37.095 4.170 37.120 5.840 ;
-      RECT 37.280 4.170 37.305 5.840 ;
-      RECT 38.115 4.170 38.140 5.840 ;
-      RECT 38.300 4.170 38.325 5.840 ;
-      RECT 39.135 4.170 39.160 5.840 ;
-      RECT 39.320 4.170 39.345 5.840 ;
-      RECT 40.155 4.170 40.180 5.840 ;
-      RECT 40.340 4.170 40.365 5.840 ;
-      RECT 41.175 4.170 41.200 5.840 ;
-      RECT 41.360 4.170 41.385 5.840 ;
-      RECT 42.195 4.170 42.220 5.840 ;
-      RECT 42.380 4.170 42.405 5.840 ;
-      RECT 43.215 4.170 43.240 5.840 ;
-      RECT 43.400 4.170 43.425 5.840 ;
-      RECT 44.235 4.170 44.260 5.840 ;
-      RECT 44.420 4.170 44.445 5.840 ;
-      RECT 45.255 4.170 45.280 5.840 ;
-      RECT 45.440 4.170 45.465 5.840 ;
+      RECT 47.320 3.920 47.480 5.880 ;
+      RECT 48.340 3.920 48.500 5.880 ;
+      RECT 49.360 3.920 49.520 5.880 ;
+      RECT 50.380 3.920 50.540 5.880 ;
+      RECT 51.400 3.920 51.560 5.880 ;
+      RECT 52.420 3.920 52.580 5.880 ;
+      RECT 53.440 3.920 53.600 5.880 ;
+      RECT 54.460 3.920 54.620 5.880 ;
+      RECT 55.480 3.920 55.640 5.880 ;
+      RECT 56.500 3.920 56.660 5.880 ;
+      RECT 57.520 3.920 57.680 5.880 ;
+      RECT 58.540 3.920 58.700 5.880 ;
+      RECT 59.560 3.920 59.720 5.880 ;
+      RECT 60.580 3.920 60.740 5.880 ;
+      RECT 61.600 3.920 61.760 5.880 ;
+      RECT 62.620 3.920 62.780 5.880 ;
+      RECT 63.640 3.920 63.800 5.880 ;
+      RECT 64.660 3.920 64.820 5.880 ;
+      RECT 65.680 3.920 65.840 5.880 ;
+      RECT 21.475 4.170 21.685 5.840 ;
+      RECT 23.865 4.170 23.890 5.840 ;
+      RECT 24.050 4.170 24.075 5.840 ;
+      RECT 24.885 4.170 24.910 5.840 ;
+      RECT 25.070 4.170 25.095 5.840 ;
+      RECT 25.905 4.170 25.930 5.840 ;
+      RECT 26.090 4.170 26.115 5.840 ;
+      RECT 26.925 4.170 26.950 5.840 ;
+      RECT 27.110 4.170 27.135 5.840 ;
+      RECT 27.945 4.170 27.970 5.840 ;
+      RECT 28.130 4.170 28.155 5.840 ;
+      RECT 28.965 4.170 28.990 5.840 ;
+      RECT 29.150 4.170 29.175 5.840 ;
+      RECT 29.985 4.170 30.010 5.840 ;
+      RECT 30.170 4.170 30.195 5.840 ;
+      RECT 31.005 4.170 31.030 5.840 ;
+      RECT 31.190 4.170 31.215 5.840 ;
+      RECT 32.025 4.170 32.050 5.840 ;
+      RECT 32.210 4.170 32.235 5.840 ;
+      RECT 33.045 4.170 33.070 5.840 ;
+      RECT 33.230 4.170 33.255 5.840 ;
+      RECT 34.065 4.170 34.090 5.840 ;
+      RECT 34.250 4.170 34.275 5.840 ;
+      RECT 35.085 4.170 35.110 5.840 ;
+      RECT 35.270 4.170 35.295 5.840 ;
+      RECT 36.105 4.170 36.130 5.840 ;
+      RECT 36.290 4.170 36.315 5.840 ;
+      RECT 37.125 4.170 37.150 5.840 ;
+      RECT 37.310 4.170 37.335 5.840 ;
+      RECT 38.145 4.170 38.170 5.840 ;
+      RECT 38.330 4.170 38.355 5.840 ;
+      RECT 39.165 4.170 39.190 5.840 ;
+      RECT 39.350 4.170 39.375 5.840 ;
+      RECT 40.185 4.170 40.210 5.840 ;
+      RECT 40.370 4.170 40.395 5.840 ;
+      RECT 41.205 4.170 41.230 5.840 ;
+      RECT 41.390 4.170 41.415 5.840 ;
+      RECT 42.225 4.170 42.250 5.840 ;
+      RECT 42.410 4.170 42.435 5.840 ;
+      RECT 43.245 4.170 43.270 5.840 ;
+      RECT 43.430 4.170 43.455 5.840 ;
       RECT 46.275 4.170 46.300 5.840 ;
       RECT 46.460 4.170 46.485 5.840 ;
-      RECT 49.155 4.170 49.180 5.840 ;
-      RECT 49.340 4.170 49.365 5.840 ;
-      RECT 50.175 4.170 50.200 5.840 ;
-      RECT 50.360 4.170 50.385 5.840 ;
-      RECT 51.195 4.170 51.220 5.840 ;
-      RECT 51.380 4.170 51.405 5.840 ;
-      RECT 52.215 4.170 52.240 5.840 ;
-      RECT 52.400 4.170 52.425 5.840 ;
-      RECT 53.235 4.170 53.260 5.840 ;
-      RECT 53.420 4.170 53.445 5.840 ;
-      RECT 54.255 4.170 54.280 5.840 ;
-      RECT 54.440 4.170 54.465 5.840 ;
-      RECT 55.275 4.170 55.300 5.840 ;
-      RECT 55.460 4.170 55.485 5.840 ;
-      RECT 56.295 4.170 56.320 5.840 ;
-      RECT 56.480 4.170 56.505 5.840 ;
-      RECT 57.315 4.170 57.340 5.840 ;
-      RECT 57.500 4.170 57.525 5.840 ;
-      RECT 58.335 4.170 58.360 5.840 ;
-      RECT 58.520 4.170 58.545 5.840 ;
-      RECT 59.355 4.170 59.380 5.840 ;
-      RECT 59.540 4.170 59.565 5.840 ;
-      RECT 60.375 4.170 60.400 5.840 ;
-      RECT 60.560 4.170 60.585 5.840 ;
-      RECT 61.395 4.170 61.420 5.840 ;
-      RECT 61.580 4.170 61.605 5.840 ;
-      RECT 62.415 4.170 62.440 5.840 ;
-      RECT 62.600 4.170 62.625 5.840 ;
-      RECT 63.435 4.170 63.460 5.840 ;
-      RECT 63.620 4.170 63.645 5.840 ;
-      RECT 64.455 4.170 64.480 5.840 ;
-      RECT 64.640 4.170 64.665 5.840 ;
-      RECT 65.475 4.170 65.500 5.840 ;
-      RECT 65.660 4.170 65.685 5.840 ;
-      RECT 66.495 4.170 66.520 5.840 ;
-      RECT 66.680 4.170 66.705 5.840 ;
-      RECT 67.515 4.170 67.540 5.840 ;
-      RECT 67.700 4.170 67.725 5.840 ;
-      RECT 68.535 4.170 68.560 5.840 ;
-      RECT 68.720 4.170 68.745 5.840 ;
-      RECT 70.925 4.170 71.135 5.840 ;
-      RECT 24.530 5.840 24.690 6.380 ;
-      RECT 70.950 5.840 71.110 6.380 ;
-      RECT 26.855 6.100 46.525 6.360 ;
-      RECT 49.115 6.100 68.785 6.360 ;
+      RECT 47.295 4.170 47.320 5.840 ;
+      RECT 47.480 4.170 47.505 5.840 ;
+      RECT 48.315 4.170 48.340 5.840 ;
+      RECT 48.500 4.170 48.525 5.840 ;
+      RECT 49.335 4.170 49.360 5.840 ;
+      RECT 49.520 4.170 49.545 5.840 ;
+      RECT 50.355 4.170 50.380 5.840 ;
+      RECT 50.540 4.170 50.565 5.840 ;
+      RECT 51.375 4.170 51.400 5.840 ;
+      RECT 51.560 4.170 51.585 5.840 ;
+      RECT 52.395 4.170 52.420 5.840 ;
+      RECT 52.580 4.170 52.605 5.840 ;
+      RECT 53.415 4.170 53.440 5.840 ;
+      RECT 53.600 4.170 53.625 5.840 ;
+      RECT 54.435 4.170 54.460 5.840 ;
+      RECT 54.620 4.170 54.645 5.840 ;
+      RECT 55.455 4.170 55.480 5.840 ;
+      RECT 55.640 4.170 55.665 5.840 ;
+      RECT 56.475 4.170 56.500 5.840 ;
+      RECT 56.660 4.170 56.685 5.840 ;
+      RECT 57.495 4.170 57.520 5.840 ;
+      RECT 57.680 4.170 57.705 5.840 ;
+      RECT 58.515 4.170 58.540 5.840 ;
+      RECT 58.700 4.170 58.725 5.840 ;
+      RECT 59.535 4.170 59.560 5.840 ;
+      RECT 59.720 4.170 59.745 5.840 ;
+      RECT 60.555 4.170 60.580 5.840 ;
+      RECT 60.740 4.170 60.765 5.840 ;
+      RECT 61.575 4.170 61.600 5.840 ;
+      RECT 61.760 4.170 61.785 5.840 ;
+      RECT 62.595 4.170 62.620 5.840 ;
+      RECT 62.780 4.170 62.805 5.840 ;
+      RECT 63.615 4.170 63.640 5.840 ;
+      RECT 63.800 4.170 63.825 5.840 ;
+      RECT 64.635 4.170 64.660 5.840 ;
+      RECT 64.820 4.170 64.845 5.840 ;
+      RECT 65.655 4.170 65.680 5.840 ;
+      RECT 65.840 4.170 65.865 5.840 ;
+      RECT 68.045 4.170 68.255 5.840 ;
+      RECT 21.500 5.840 21.660 6.380 ;
+      RECT 68.070 5.840 68.230 6.380 ;
+      RECT 23.825 6.100 43.495 6.360 ;
+      RECT 46.235 6.100 65.905 6.360 ;
     LAYER Metal2 ;
       RECT 0.860 1.955 1.060 2.570 ;
-      RECT 14.810 1.955 15.010 2.570 ;
+      RECT 11.270 1.955 11.470 2.570 ;
       RECT 0.810 2.570 0.860 2.870 ;
       RECT 1.060 2.570 1.110 2.870 ;
       RECT 1.320 2.570 3.390 2.870 ;
       RECT 3.600 2.570 6.180 2.870 ;
       RECT 6.390 2.570 9.750 2.870 ;
       RECT 11.220 2.570 11.520 2.870 ;
-      RECT 11.730 2.570 13.290 2.870 ;
-      RECT 13.500 2.570 13.800 2.870 ;
-      RECT 14.760 2.570 15.060 2.870 ;
-      RECT 15.270 2.570 17.340 2.870 ;
-      RECT 17.550 2.570 20.910 2.870 ;
+      RECT 11.730 2.570 14.310 2.870 ;
+      RECT 14.520 2.570 17.880 2.870 ;
       RECT 9.500 2.870 9.700 6.865 ;
-      RECT 11.270 2.870 11.470 6.445 ;
-      RECT 11.780 2.870 11.980 6.865 ;
-      RECT 13.040 2.870 13.240 6.865 ;
-      RECT 13.550 2.870 13.750 6.445 ;
-      RECT 20.660 2.870 20.860 6.445 ;
-      RECT 25.640 2.920 25.940 3.930 ;
-      RECT 24.465 4.170 47.420 5.840 ;
-      RECT 48.100 4.170 71.175 5.840 ;
-      RECT 26.800 6.080 27.200 6.445 ;
-      RECT 49.110 6.080 49.410 6.865 ;
+      RECT 17.630 2.870 17.830 6.445 ;
+      RECT 22.610 2.920 22.910 3.930 ;
+      RECT 21.435 4.170 44.540 5.840 ;
+      RECT 45.220 4.170 68.295 5.840 ;
+      RECT 23.770 6.080 24.170 6.445 ;
+      RECT 46.230 6.080 46.530 6.865 ;
     LAYER Metal3 ;
-      RECT 0.815 2.000 15.055 2.200 ;
-      RECT 11.225 6.200 27.145 6.400 ;
-      RECT 9.455 6.620 49.405 6.820 ;
+      RECT 0.815 2.000 11.515 2.200 ;
+      RECT 17.585 6.200 24.115 6.400 ;
+      RECT 9.455 6.620 46.525 6.820 ;
   END
 END CMOS2CML_X1
 

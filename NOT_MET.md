@@ -6,6 +6,5 @@ No release is cut while this list holds a row.
 
 | figure | target | measured | cell |
 |---|---|---|---|
-| RX swing at 10 Gb/s PRBS7, slow corner (mVppd) | 300 to 450 | 197 | CMOS2CML_X1 |
-| maximum rate with RX eye >= 0.5 x 300 mV, typical corner (Gb/s) | >= 10 | 8 | CMOS2CML_X1 |
+| RX swing at 10 Gb/s PRBS7, slow corner (mVppd) | 300 to 450 | 198 | CMOS2CML_X1 |
 | maximum rate with RX eye >= 0.5 x 300 mV, slow corner (Gb/s) | >= 10 | 5 | CMOS2CML_X1 |

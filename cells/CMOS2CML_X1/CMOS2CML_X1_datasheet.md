@@ -3,7 +3,7 @@
 ```
 Name        : CMOS2CML_X1
 Function    : CMOS to CML converter, small form: inverter pre-driver into an NMOS differential pair with rppd loads to VDD and an NMOS tail biased from VBN
-Area (h x w): 7.56 x 73.44 = 555.2 square microns
+Area (h x w): 7.56 x 70.56 = 533.4 square microns
 View        : LEF block (CLASS BLOCK), CMOS2CML_X1.lef beside this file
 ```
 
@@ -47,29 +47,29 @@ Every figure below was measured; none is a target.
 
 | figure | unit | typical (mos_tt, res_typ, 1.20 V, 27 C) | slow (mos_ss, res_wcs, 1.08 V, 125 C) |
 |---|---|---:|---:|
-| swing_mVppd | mVppd | 386.2 | 197.3 |
-| eye_height_mV | mV | 102.8 | -340.3 |
-| eye_height_10Gbps_mV | mV | 102.8 | -340.3 |
-| eye_height_12p5Gbps_mV | mV | -325.5 | -343.6 |
-| eye_height_16Gbps_mV | mV | -441.4 | -355.8 |
-| eye_height_20Gbps_mV | mV | -449.1 | -352.1 |
-| eye_height_2p5Gbps_mV | mV | 418.9 | 335.1 |
-| eye_height_5Gbps_mV | mV | 419.7 | 334.1 |
-| eye_height_8Gbps_mV | mV | 422.3 | -250.8 |
-| eye_width_ps | ps | 36.00 | 0.000 |
-| supply_current_mA | mA | 8.641 | 6.426 |
-| tail_current_mA | mA | 7.524 | 5.987 |
-| power_predriver_mW | mW | 1.341 | 0.4742 |
-| power_output_mW | mW | 9.029 | 6.466 |
-| power_total_mW | mW | 10.37 | 6.940 |
-| delay_A_to_out_ps | ps | 113.7 | 189.1 |
-| delay_A_to_out_rise_ps | ps | 109.7 | 190.4 |
-| delay_A_to_out_fall_ps | ps | 117.8 | 187.9 |
+| swing_mVppd | mVppd | 420.8 | 197.8 |
+| eye_height_mV | mV | 324.0 | -340.3 |
+| eye_height_10Gbps_mV | mV | 324.0 | -340.3 |
+| eye_height_12p5Gbps_mV | mV | -365.5 | -343.0 |
+| eye_height_16Gbps_mV | mV | -437.0 | -360.1 |
+| eye_height_20Gbps_mV | mV | -444.2 | -350.6 |
+| eye_height_2p5Gbps_mV | mV | 418.9 | 335.0 |
+| eye_height_5Gbps_mV | mV | 419.7 | 335.7 |
+| eye_height_8Gbps_mV | mV | 422.5 | -284.2 |
+| eye_width_ps | ps | 62.00 | 0.000 |
+| supply_current_mA | mA | 8.617 | 6.439 |
+| tail_current_mA | mA | 7.569 | 6.049 |
+| power_predriver_mW | mW | 1.257 | 0.4215 |
+| power_output_mW | mW | 9.083 | 6.533 |
+| power_total_mW | mW | 10.34 | 6.954 |
+| delay_A_to_out_ps | ps | 107.9 | 178.6 |
+| delay_A_to_out_rise_ps | ps | 104.2 | 173.7 |
+| delay_A_to_out_fall_ps | ps | 111.6 | 183.4 |
 | inv1_delay_ps | ps | 25.14 | 38.57 |
 | inv1_delay_rise_ps | ps | 24.46 | 37.48 |
 | inv1_delay_fall_ps | ps | 25.81 | 39.67 |
-| max_rate_Gbps | Gbps | 8.000 | 5.000 |
-| area_um2 | um2 | 555.2 | 555.2 |
+| max_rate_Gbps | Gbps | 10.00 | 5.000 |
+| area_um2 | um2 | 533.4 | 533.4 |
 
 ## Eye diagram
 
