@@ -44,6 +44,27 @@ uv). `make library JOBS=N` bounds the parallel ngspice runs (one thread each).
 7. Views: `cells/<NAME>/<NAME>.lef` (CLASS BLOCK), `<NAME>_measured.md`, `<NAME>_datasheet.md`;
    the eye diagram PNG stays in `build/`.
 
+## Status (CMOS2CML_X1, post-layout, klayout-pex)
+
+Measured by `make` on this machine (8 cores): full table in `cells/CMOS2CML_X1/CMOS2CML_X1_measured.md`.
+
+| figure | typical (tt, 1.20 V, 27 C) | slow (ss, res_wcs, 1.08 V, 125 C) |
+|---|---:|---:|
+| RX swing, 10 Gb/s PRBS7 (mVppd) | 421 | 198 (window 300-450: not met) |
+| RX eye, 10 Gb/s | 324 mV x 62 ps | closed |
+| maximum rate (eye >= 150 mV) | 10 Gb/s | 5 Gb/s (not met) |
+| delay A -> TX crossing (kit sg13g2_inv_1 stage, same bench) | 108 ps (25 ps) | 179 ps (39 ps) |
+| supply / tail current | 8.6 / 7.6 mA | 6.4 / 6.0 mA |
+| power, pre-driver / output stage | 1.26 / 9.08 mW | 0.42 / 6.53 mW |
+
+Area 70.56 x 7.56 um = 533 um2. The slow-corner rows are in `NOT_MET.md`: at ss / 1.08 V / 125 C the
+rail-to-rail pre-driver cannot follow isolated 10 Gb/s bits. The cell's supply current (8.6 mA)
+is far above what its 0.52 um Metal1 rails carry by the process spec's EM rule (about 0.5 mA): a
+block must strap VDD/VSS to its power grid along the cell.
+
+`make` took 5.5 minutes (DRC 41 s, array DRC 44 s, LVS 13 s, kpex 67 s, XOR 0.2 s, then ngspice
+for both corners); `make test` about 20 minutes.
+
 ## Layout of the repository
 
 - `spec.toml` - the one spec file: corners, link, PRBS, swing window, rates, tolerances, bench bias.
