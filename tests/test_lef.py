@@ -142,7 +142,9 @@ def test_gds_label_moved_off_its_metal(built, tmp_path, side):
 
     off = _damaged_gds(built, tmp_path, lambda c: move(c, STEP_NM))
     found = check_lef(committed_lef(CELL), off, CELL)
-    assert any("label A" in p and "not on its metal" in p for p in found), found
+    # off its metal, or (where the drawn net's metal runs on past the pin shape) off its pin shape
+    assert any(("label A" in p and "not on its metal" in p) or "pin shapes holding label A" in p
+               for p in found), found
     with pytest.raises(LefError, match="holds no label|label A"):
         write_lef(off, CELL, cell_spec(CELL), tmp_path / "x.lef")
     # one step inside the edge is still on the metal and the pin shape
@@ -169,8 +171,10 @@ def test_outp_moved_one_track_away_from_outn(built, tmp_path):
     gds = _damaged_gds(built, tmp_path, move_outp)
     lef = tmp_path / "moved.lef"
     write_lef(gds, CELL, cell_spec(CELL), lef)
+    x0, _, x1, _ = (float(v) for v in _pin_rect(lef.read_text(), "OUTN").split()[1:5])
+    outn_track = round((x0 + x1) / 2 / 0.48)
     assert check_lef(lef, gds, CELL) == [
-        "OUTP (Metal2 track 70) and OUTN (track 68) are not on adjacent Metal2 tracks"]
+        f"OUTP (Metal2 track {outn_track + 2}) and OUTN (track {outn_track}) are not on adjacent Metal2 tracks"]
 
 
 def test_outp_on_outn_track(built, lef_text, tmp_path):
