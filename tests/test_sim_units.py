@@ -79,7 +79,7 @@ def test_pwl_edges_last_edge_ps():
 def test_cdl_devices_become_subckt_calls():
     text = to_ngspice(SCHEMATIC.read_text())
     lines = [ln.split() for ln in text.splitlines() if ln and not ln.startswith(("*", "."))]
-    assert {ln[0] for ln in lines} == {f"XM{k}{i}" for k in "NP" for i in ("C1", "C2", "C3", "X1", "X2", "A1", "A2")} | {
+    assert {ln[0] for ln in lines} == {f"XM{k}{i}" for k in "NP" for i in ("C1", "C2", "C3", "A1", "A2")} | {
         "XMP_", "XMN_", "XMT", "XRLP", "XRLN", "XRTP", "XRTN"}
     rppd = next(ln for ln in lines if ln[0] == "XRLP")
     assert rppd[1:5] == ["VDD", "OUTP", "sub!", "rppd"]          # three nodes kept
