@@ -11,7 +11,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from exitswing import CELLS_DIR, kit
+from exitswing import kit
 from exitswing.lef import (LefError, build_gds, cell_spec, check_lef, committed_lef, parse_lef,
                            routing_layers, write_lef)
 

@@ -102,8 +102,7 @@ def test_damaged_rail_narrow(cell_gds, tmp_path):
     def thin(cell):
         ml, md = layer("Metal1")
         rw = rail_width_um()
-        keep = []
-        for poly in cell.polygons:
+        for poly in list(cell.polygons):
             (x0, y0), (x1, y1) = poly.bounding_box()
             if (poly.layer, poly.datatype) == (ml, md) and abs(y0 - (HEIGHT_UM - rw)) < 1e-6 and abs(y1 - HEIGHT_UM) < 1e-6:
                 cell.remove(poly)
