@@ -48,3 +48,15 @@ def test_extraction_has_parasitics(runs):
     assert {"A", "VBN", "OUTP", "OUTN", "VDD", "VSS"} <= set(pex.ports)
     for net in ("OUTP", "OUTN", "A"):
         assert pex.cap_by_net_fF.get(net, 0) > 0.5, net
+
+
+def test_magic_cross_check_of_the_signoff_extraction(runs, cell_gds, run_root):
+    """Magic 8.3 (capacitance only) against the kpex netlist we sign off with, on the signal and
+    supply ports. VSS is left out: kpex brings the substrate out as sub! (34 fF here) where Magic
+    folds it into VSS, so their VSS totals measure different things."""
+    from exitswing.signoff.pex import check_cross, compare_caps, extract_magic
+
+    magic = extract_magic(cell_gds, CELL, run_root / "magic")
+    ratios = {net: r for net, r in compare_caps(runs["pex"], magic).items() if net not in ("VSS", "sub!")}
+    assert set(ratios) == {"A", "VBN", "OUTP", "OUTN", "VDD"}
+    check_cross(ratios)   # Magic reads 1.2-1.6x kpex on same-layer coupling (KIT_NOTES); a factor 2 fails
