@@ -63,7 +63,7 @@ is far above what its 0.52 um Metal1 rails carry by the process spec's EM rule (
 block must strap VDD/VSS to its power grid along the cell.
 
 `make` took 5.5 minutes (DRC 41 s, array DRC 44 s, LVS 13 s, kpex 67 s, XOR 0.2 s, then ngspice
-for both corners); `make test` about 20 minutes.
+for both corners); `make test` (and .ci/run) about 10 minutes.
 
 ## Layout of the repository
 
