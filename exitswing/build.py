@@ -193,10 +193,10 @@ def characterise_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
 def write_views(cell: str, gds: Path, char: dict) -> None:
     """The committed views: LEF, measured table (Markdown and JSON) and datasheet."""
     from .datasheet import write_datasheet, write_table
-    from .lef import regenerate
+    from .lef import write_lef
 
     d = cell_dir(cell)
-    regenerate(cell, gds.parent, d / f"{cell}.lef")
+    write_lef(gds, cell, cell_spec(cell), d / f"{cell}.lef")   # from the GDS that was signed off
     lib = gdstk.read_gds(gds)
     (x0, y0), (x1, y1) = next(c for c in lib.cells if c.name == cell).bounding_box()
     area_um2 = round((x1 - x0) * (y1 - y0), 2)

@@ -15,15 +15,14 @@ klayout.db), so a bug in one path does not hide itself in the other.
 from __future__ import annotations
 
 import functools
-import importlib.util
 import re
-import tomllib
 from pathlib import Path
 
 import gdstk
 import klayout.db as db
 
 from exitswing import CELLS_DIR, kit
+from exitswing.build import build_gds, cell_spec
 from exitswing.layers import layer
 from exitswing.template import HEIGHT_UM, SITE_UM, vbn_y_um
 
@@ -459,21 +458,8 @@ def _obs_problems(lef_data: dict, polygons) -> list[str]:
 
 # ---- the committed view of a cell ------------------------------------------------------------
 
-def cell_spec(cell: str) -> dict:
-    return tomllib.loads((CELLS_DIR / cell / "spec.toml").read_text())
-
-
 def committed_lef(cell: str) -> Path:
     return CELLS_DIR / cell / f"{cell}.lef"
-
-
-def build_gds(cell: str, out_dir: Path) -> Path:
-    """Build the cell's GDS with its own generator, cells/<cell>/layout.py build(out_dir)."""
-    source = CELLS_DIR / cell / "layout.py"
-    module_spec = importlib.util.spec_from_file_location(f"exitswing_cell_{cell}", source)
-    module = importlib.util.module_from_spec(module_spec)
-    module_spec.loader.exec_module(module)
-    return Path(module.build(Path(out_dir)))
 
 
 def regenerate(cell: str, build_dir: Path, out: Path | None = None) -> str:

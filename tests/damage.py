@@ -25,7 +25,7 @@ def _save(lib: gdstk.Library, out: Path) -> Path:
     return out
 
 
-def _region(gds: Path, cell: str, name: str) -> kdb.Region:
+def _region(gds: Path, cell: str, name: str) -> tuple[kdb.Region, float]:
     ly = kdb.Layout()
     ly.read(str(gds))
     li = ly.find_layer(*layer(name))

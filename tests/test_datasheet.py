@@ -8,7 +8,7 @@ import pytest
 
 from exitswing.datasheet import (FiguresError, format_table, spec_corners, unit_of, write_datasheet,
                                  write_table)
-from exitswing.lef import cell_spec
+from exitswing.build import cell_spec
 
 CELL = "CMOS2CML_X1"
 CORNERS = {  # made up for these tests; the real ones are spec.toml's

@@ -12,7 +12,8 @@ import gdstk
 import pytest
 
 from exitswing import kit
-from exitswing.lef import (LefError, build_gds, cell_spec, check_lef, committed_lef, parse_lef,
+from exitswing.build import cell_spec
+from exitswing.lef import (LefError, check_lef, committed_lef, parse_lef,
                            routing_layers, write_lef)
 
 CELL = "CMOS2CML_X1"
@@ -32,8 +33,8 @@ synth = _synthetic()
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory) -> Path:
-    return build_gds(CELL, tmp_path_factory.mktemp("lef_build"))
+def built(cell_gds) -> Path:
+    return cell_gds       # built from source once per run (conftest.py)
 
 
 @pytest.fixture(scope="module")

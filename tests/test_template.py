@@ -50,27 +50,24 @@ def _holds(poly, net, cell, lay):
                and y0 - 1 <= l.origin[1] <= y1 + 1 for l in cell.labels)
 
 
-def test_damaged_height(cell_gds, tmp_path):
+def _grow_boundary(dx_um: float, dy_um: float):
     def grow(cell):
         bl, bd = layer("prBoundary", "boundary")
-        for poly in cell.polygons:
+        for poly in list(cell.polygons):
             if (poly.layer, poly.datatype) == (bl, bd):
                 (x0, y0), (x1, y1) = poly.bounding_box()
                 cell.remove(poly)
-                cell.add(gdstk.rectangle((x0, y0), (x1, y1 + 0.005), layer=bl, datatype=bd))
-    bad = _edit(cell_gds, tmp_path / "tall.gds", grow)
+                cell.add(gdstk.rectangle((x0, y0), (x1 + dx_um, y1 + dy_um), layer=bl, datatype=bd))
+    return grow
+
+
+def test_damaged_height(cell_gds, tmp_path):
+    bad = _edit(cell_gds, tmp_path / "tall.gds", _grow_boundary(0, 0.005))
     assert any("height" in p for p in check_template(bad, CELL))
 
 
 def test_damaged_width_off_site(cell_gds, tmp_path):
-    def widen(cell):
-        bl, bd = layer("prBoundary", "boundary")
-        for poly in cell.polygons:
-            if (poly.layer, poly.datatype) == (bl, bd):
-                (x0, y0), (x1, y1) = poly.bounding_box()
-                cell.remove(poly)
-                cell.add(gdstk.rectangle((x0, y0), (x1 + 0.005, y1), layer=bl, datatype=bd))
-    bad = _edit(cell_gds, tmp_path / "wide.gds", widen)
+    bad = _edit(cell_gds, tmp_path / "wide.gds", _grow_boundary(0.005, 0))
     assert any("site" in p for p in check_template(bad, CELL))
 
 

@@ -98,7 +98,7 @@ def draw() -> Drawing:
     pre_x1 = snap(x - inv_gap)
     nwell_x0 = snap(inv_x0[INVERTERS[0][0]] - _r("NW.c") - 0.2)
     nwell_x1 = snap(pre_x1 + _r("NW.c") + 0.2)
-    load_dx, load_dy = rppd_size_um(LOAD_W_UM, LOAD_L_UM)
+    load_dx, _ = rppd_size_um(LOAD_W_UM, LOAD_L_UM)
     rln_x0 = snap(nwell_x1 + 1.0)
     load_y0 = snap_up(max(ptap_psd_top + _r("EXTB.c"), rail_w + 0.2))
     pair_len = mos_length_um(PAIR["l_um"], PAIR["fingers"])
@@ -129,7 +129,7 @@ def draw() -> Drawing:
     m1_half = snap_up(_r("Cnt.a") / 2 + _r("M1.c1"))
     pad_half = snap_up(_r("Cnt.a") / 2 + _r("Cnt.d"))
     v2_end = snap_up(_r("V2.a") / 2 + _r("M3.c1"))          # line end past a Via2 centre
-    a_y, ap_y, an_y = track_y_um(A_TRACK), track_y_um(AP_TRACK), track_y_um(AN_TRACK)
+    a_y = track_y_um(A_TRACK)
     inputs, outputs = {}, {}          # net -> x of input pads / drain columns on the Metal2 bus
     bus_span = {}                     # inverter -> (x of first drain, x of last drain)
     for name, net_in, net_out, nf in INVERTERS:
