@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 NPROC    := $(shell nproc)
 JOBS     ?= $(NPROC)
 export PDK_ROOT
-export PDK := ihp-sg13g2
+# PDK is not set here: every tool gets it from exitswing.kit.tool_env(), whatever the caller's PDK is.
 
 .PHONY: all setup library test clean
 

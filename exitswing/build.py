@@ -19,7 +19,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import BUILD_DIR, CELLS_DIR
+from . import BUILD_DIR, CELLS_DIR, kit
 
 ARRAY_COPIES = 3   # R0, R0, then a left-right mirrored copy: every edge pairing a block user makes
 
@@ -82,6 +82,7 @@ def signoff_layout(cell: str, out_dir: Path, mp: int = 1) -> dict:
     from .signoff.pex import extract_kpex
     from .signoff.xor import equal_kit_cells
 
+    kit.kit_root()  # an unknown kit stops the build here (NoKitError naming PDK_ROOT), before any work
     out_dir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     gds = build_gds(cell, out_dir)
@@ -123,88 +124,101 @@ def layout_problems(res: dict) -> list[str]:
     return problems
 
 
-# PRBS figures -> names in the measured table (units in the names; datasheet row order)
-TABLE_NAMES = {
-    "swing_mVppd": "swing_mVppd", "eye_height_mV": "eye_height_mV", "eye_width_ps": "eye_width_ps",
-    "supply_current_mA": "supply_current_mA", "tail_current_mA": "tail_current_mA",
-    "predriver_power_mW": "power_predriver_mW", "output_stage_power_mW": "power_output_mW",
-    "total_power_mW": "power_total_mW",
-    "delay_tx_ps": "delay_A_to_out_ps", "delay_tx_rise_ps": "delay_A_to_out_rise_ps",
-    "delay_tx_fall_ps": "delay_A_to_out_fall_ps",
-    "ref_inv_delay_ps": "inv1_delay_ps", "ref_inv_rise_ps": "inv1_delay_rise_ps",
-    "ref_inv_fall_ps": "inv1_delay_fall_ps",
-    "max_rate_Gbps": "max_rate_Gbps",
-}
+# The measured table's figures, in this order (definitions: exitswing/sim/measure.py and
+# independent.py); the per-rate eye heights follow eye_width_ps.
+TABLE_FIGURES = (
+    "settled_swing_mVppd", "dc_swing_mVppd", "eye_height_mV", "eye_width_ps", "max_rate_Gbps",
+    "tail_current_mA", "predriver_current_mA", "output_stage_current_mA",
+    "power_predriver_mW", "power_output_stage_mW", "power_total_mW", "energy_per_bit_pJ",
+    "delay_A_to_TX_rise_ps", "delay_A_to_TX_fall_ps", "delay_A_to_TX_ps",
+    "inv1_delay_rise_ps", "inv1_delay_fall_ps", "inv1_delay_ps",
+)
+# The headline figures whose difference between the netlist forms the datasheet shows.
+HEADLINE_FIGURES = ("settled_swing_mVppd", "eye_height_mV", "eye_width_ps", "delay_A_to_TX_rise_ps",
+                    "delay_A_to_TX_fall_ps", "max_rate_Gbps")
 
 
-def table_figures(prbs: dict) -> dict[str, float]:
-    out = {TABLE_NAMES[k]: float(v) for k, v in prbs.items() if k in TABLE_NAMES}
-    out.update({k: float(v) for k, v in prbs.items() if k.startswith("eye_height_") and k.endswith("Gbps_mV")})
-    return out
+def table_figures(figures: dict) -> dict:
+    """The measured-table subset of a corner's figures (numbers, or the word closed for an eye)."""
+    out = {k: figures[k] for k in TABLE_FIGURES}
+    out.update({k: v for k, v in figures.items() if k.startswith("eye_height_") and k.endswith("Gbps_mV")})
+    return {k: (v if isinstance(v, str) else float(v)) for k, v in out.items()}
+
+
+def figure_problems(form: str, corner: str, figures: dict, spec) -> list[str]:
+    """The gates on one form and corner: output sense, the stimulus eye at A at every simulated
+    rate (a closed stimulus is a bench failure), and agreement with the independent benches."""
+    from .sim.agreement import agreement, sense_ok, stimulus_ok
+    from .sim.characterise import split
+
+    own, indep, stimulus = split(figures)
+    where = f"{form} {corner}"
+    problems = []
+    if not sense_ok(own["sense_correlation"], spec):
+        problems.append(f"{where}: output sense wrong (correlation {own['sense_correlation']:.2f})")
+    for tag, fraction in stimulus.items():
+        if not stimulus_ok(fraction, spec):
+            problems.append(f"{where}: bench failure, stimulus eye at A {fraction:.3f} x VDD at {tag} "
+                            f"(needs {spec.bench.stimulus_eye_min_fraction_of_vdd:g})")
+    problems += [f"{where} at {spec.prbs.rate_Gbps:g} Gb/s: {p}" for p in agreement(own, indep, spec)]
+    return problems
 
 
 def characterise_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
-    """ngspice on the extracted netlist at every spec corner, with the gates on the figures.
-
-    The agreement gate compares each PRBS figure with its independent bench where the PRBS eye is
-    open: at the spec rate, or, at a corner whose eye is closed there (ISI that a DC or single-edge
-    bench cannot reproduce), at that corner's maximum rate. Misses of spec targets are checked
-    against NOT_MET.md; a wrong output sense or a disagreement is a failure."""
-    import dataclasses
-
+    """ngspice on the extracted netlist in both forms (exitswing/sim/forms.py) at every spec
+    corner, all runs sharing `jobs` slots, with the gates on the figures; the sign-off form's
+    spec misses are checked against NOT_MET.md."""
     from .not_met import compare, read_rows, spec_misses
-    from .signoff.pex import merge_fingers
-    from .sim.agreement import agreement, sense_ok
-    from .sim.characterise import characterise, split
-    from .sim.netlist import Dut
+    from .sim.benches import bench_dut
+    from .sim.characterise import measure_corner, plan, rate_tag, run_all, split
+    from .sim.forms import form_netlist
     from .sim.spec import load_spec
 
     spec = load_spec()
     _fresh(sim_dir)
     sim_dir.mkdir(parents=True)
-    dut = Dut.from_netlist(merge_fingers(pex.netlist, sim_dir / f"{cell}_pex_merged.spice"), cell)
-    corners = list(spec.corners)
-    per_corner_jobs = max(1, jobs // len(corners))
-    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        futures = {c: pool.submit(characterise, dut, c, sim_dir, per_corner_jobs) for c in corners}
-        figures = {c: f.result() for c, f in futures.items()}
-    problems, checked_at = [], {}
-    need_mV = spec.max_rate.eye_fraction_of_min_swing * spec.swing.min_mVppd
-    for c in corners:
-        prbs, indep = split(figures[c])
-        if not sense_ok(prbs["sense_correlation"], spec):
-            problems.append(f"{c}: output sense wrong (correlation {prbs['sense_correlation']:.2f})")
-        rate = spec.prbs.rate_Gbps
-        if prbs["eye_height_mV"] < need_mV and prbs["max_rate_Gbps"] > 0:
-            rate = prbs["max_rate_Gbps"]
-            at = dataclasses.replace(spec, prbs=dataclasses.replace(spec.prbs, rate_Gbps=rate),
-                                     max_rate=dataclasses.replace(spec.max_rate, rates_Gbps=[rate]))
-            prbs, indep = split(characterise(dut, c, sim_dir / f"agreement_{rate:g}Gbps", jobs, spec=at))
-        checked_at[c] = rate
-        problems += [f"{c} at {rate:g} Gb/s: {p}" for p in agreement(prbs, indep, spec)]
-    prbs_by_corner = {c: split(figures[c])[0] for c in corners}
-    problems += compare(spec_misses(cell, prbs_by_corner, spec), read_rows(), cell)
-    rate_tag = f"{spec.prbs.rate_Gbps:g}Gbps".replace(".", "p")
-    return {"figures": figures, "table": {c: table_figures(prbs_by_corner[c]) for c in corners},
-            "agreement_rate_Gbps": checked_at, "problems": problems,
-            "eye_png": {c: sim_dir / c / f"eye_{rate_tag}.png" for c in corners}}
+    plans = {}
+    for form in spec.extraction.forms:
+        netlist = form_netlist(form, pex.netlist, sim_dir / f"{cell}_{form}.spice")
+        dut = bench_dut(netlist, cell, sim_dir / f"{cell}_{form}_bench.spice")
+        for corner in spec.corners:
+            plans[form, corner] = plan(dut, corner, sim_dir / form, spec)
+    seconds = run_all(list(plans.values()), jobs)
+    figures = {form: {c: measure_corner(plans[form, c], spec, seconds) for c in spec.corners}
+               for form in spec.extraction.forms}
+    problems = [p for (form, corner) in plans for p in figure_problems(form, corner, figures[form][corner], spec)]
+    signoff = {c: split(f)[0] for c, f in figures[spec.extraction.signoff_form].items()}
+    misses = spec_misses(cell, signoff, spec)
+    problems += compare(misses, read_rows(), cell)
+    tag = rate_tag(spec.prbs.rate_Gbps)
+    return {"figures": figures, "misses": misses,
+            "table": {form: {c: table_figures(split(f)[0]) for c, f in by_corner.items()}
+                      for form, by_corner in figures.items()},
+            "stimulus": {form: {c: split(f)[2] for c, f in by_corner.items()} for form, by_corner in figures.items()},
+            "problems": problems, "sim_seconds": sum(seconds.values()),
+            "eye_png": {c: sim_dir / spec.extraction.signoff_form / c / f"eye_{tag}.png" for c in spec.corners}}
 
 
 def write_views(cell: str, gds: Path, char: dict) -> None:
     """The committed views: LEF, measured table (Markdown and JSON) and datasheet."""
-    from .datasheet import write_datasheet, write_table
+    from .datasheet import write_datasheet, write_measured
     from .lef import write_lef
+    from .sim.spec import load_spec
 
+    spec = load_spec()
     d = cell_dir(cell)
     write_lef(gds, cell, cell_spec(cell), d / f"{cell}.lef")   # from the GDS that was signed off
     lib = gdstk.read_gds(gds)
     (x0, y0), (x1, y1) = next(c for c in lib.cells if c.name == cell).bounding_box()
     area_um2 = round((x1 - x0) * (y1 - y0), 2)
-    table = {c: {**f, "area_um2": area_um2} for c, f in char["table"].items()}
-    (d / f"{cell}_measured.json").write_text(json.dumps(table, indent=1, sort_keys=True) + "\n")
-    write_table(table, d / f"{cell}_measured.md")
-    write_datasheet(cell, cell_spec(cell), table, area_um2, d / f"{cell}_datasheet.md",
-                    eye_png=_repo_relative(char["eye_png"]["typical"]),
+    forms = spec.extraction.forms
+    measured = {"signoff_form": spec.extraction.signoff_form, "area_um2": area_um2,
+                **{form: char["table"][form] for form in forms},
+                "stimulus_eye_A_fraction": char["stimulus"][spec.extraction.signoff_form]}
+    (d / f"{cell}_measured.json").write_text(json.dumps(measured, indent=1, sort_keys=True) + "\n")
+    write_measured(measured, d / f"{cell}_measured.md")
+    write_datasheet(cell, cell_spec(cell), measured, d / f"{cell}_datasheet.md",
+                    headline=HEADLINE_FIGURES, eye_png=_repo_relative(char["eye_png"]["typical"]),
                     bench=BENCH_TEXT, extraction=EXTRACTION_TEXT)
 
 
@@ -215,25 +229,65 @@ def _repo_relative(path: Path) -> str:
 
 
 BENCH_TEXT = ("ngspice 45 with the kit's .spiceinit and cornerMOSlv/cornerRES, one thread per run. PRBS 2^7-1 "
-              "from an ideal source through kit inverters (spec.toml [bench]) into A; VBN from a diode-connected "
-              "sg13_lv_nmos fed by the spec's reference current; each output through a 100 fF pad load, an ideal "
-              "lossless 50 ohm 1 ns line and 100 fF, terminated by 50 ohm to VDD at the receiver. Swing = mean of "
-              "ones minus mean of zeros of V(rxp)-V(rxn) at the best sampling phase; delays from A's 50 % crossing "
-              "to the TX differential crossing; inv1 = one stage of a chain of the kit's sg13g2_inv_1 in the same "
-              "bench. Independent DC, single-edge and isolated-bit benches check every figure.")
+              "from an ideal source (20 ps edges) through two kit sg13g2_inv_16 into A (A is about one inv_8 "
+              "input; the bench checks that the eye at A stays >= 0.8 VDD at every corner and rate reported); "
+              "VBN from a diode-connected sg13_lv_nmos fed by the spec's reference current and decoupled by "
+              "10 pF; each output through a 100 fF pad load, an ideal lossless 50 ohm 1 ns line and 100 fF, "
+              "terminated by 50 ohm to VDD at the receiver. The pre-driver, the loads and the terminations "
+              "each have a supply of their own (a bench-only copy of the netlist moves the rppd loads' VDD "
+              "terminal to a port of its own). Settled swing: ones minus zeros at the eye centre over bits "
+              "with at least three equal bits before and an equal bit after; DC swing: A held high and low; "
+              "eye height: min of ones minus max of zeros at the best phase, or closed; eye width: the "
+              "opening at a 0 mV slicer; tail current: the tail's DC current; currents and powers: each "
+              "supply's mean over whole PRBS periods; energy per bit: total power over the rate; delays: A at "
+              "50 % to the TX differential zero crossing over edges with at least three equal bits on each "
+              "side; inv1: one stage of a chain of the kit's sg13g2_inv_1 (FO1) in the same bench. Every "
+              "figure is checked at every corner at 10 Gb/s by a bench of its own: DC (swing), single-edge "
+              "(tail current on the VSS side, inv1), history (each settled edge replayed with 24 bits of "
+              "history), power (the PRBS half a period on) and isolated bits (eye, maximum rate).")
 EXTRACTION_TEXT = ("klayout-pex 0.6.12, 2.5D engine, capacitance with coupling (CC), on the GDS signed off by the "
-                   "kit's DRC and LVS; parallel fingers merged (exact for capacitance-only extraction).")
+                   "kit's DRC and LVS. Sign-off form: kpex's one device per drawn finger (identical parallel "
+                   "fingers folded into one m=N instance, which is the same circuit); the other form merges the "
+                   "fingers into one ng=N device, whose model gives the outer gate fringe of one finger only "
+                   "(cfrw = 2e-16/ng). Both forms are measured; the difference is shown below.")
+
+
+def _fmt(v) -> str:
+    return v if isinstance(v, str) else f"{v:.4g}"
+
+
+def print_figures(char: dict) -> None:
+    """The redefined figures at every corner on both netlist forms, and the stimulus eye at A."""
+    for form, by_corner in char["table"].items():
+        print(f"  {form} netlist:")
+        for corner, figs in by_corner.items():
+            print(f"    {corner}: " + ", ".join(f"{k} {_fmt(v)}" for k, v in figs.items()
+                                                  if not (k.startswith("eye_height_") and k.endswith("Gbps_mV"))))
+        for corner, stim in char["stimulus"][form].items():
+            print(f"    {corner} stimulus eye at A (x VDD): " + ", ".join(f"{t} {v:.3f}" for t, v in stim.items()))
 
 
 def main(argv: list[str] | None = None) -> int:
+    from .kit import NoKitError
+    from .not_met import write_figure_rows
+
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("cells", nargs="*", help="cells to build (default: every cells/<NAME>/layout.py)")
     ap.add_argument("--jobs", type=int, default=4, help="ngspice runs at once (one thread each)")
     ap.add_argument("--mp", type=int, default=1, help="run_drc.py --mp per DRC run (1 is fastest on a cell)")
+    ap.add_argument("--update-not-met", action="store_true",
+                    help="write the cell's measured misses into NOT_MET.md (a developer's step; the gate "
+                         "still compares the file with the fresh figures on every build and in the tests)")
     args = ap.parse_args(argv)
+    try:
+        kit.kit_root()          # an unknown kit stops the build before any work
+    except NoKitError as e:
+        print(f"exitswing.build: {e}", file=sys.stderr)
+        return 2
     failed = False
     for cell in args.cells or cell_names():
         out_dir = BUILD_DIR / cell
+        start = time.monotonic()
         res = signoff_layout(cell, out_dir, args.mp)
         problems = layout_problems(res)
         summary = {
@@ -247,23 +301,34 @@ def main(argv: list[str] | None = None) -> int:
             "pex_total_cap_fF": round(res["pex"].total_cap_fF, 2),
             "seconds": {k: round(v, 1) for k, v in res["seconds"].items()},
         }
+        t_char = time.monotonic()
         char = characterise_cell(cell, res["pex"], out_dir / "sim", jobs=args.jobs)
+        summary["seconds"]["ngspice_wall"] = round(time.monotonic() - t_char, 1)
+        summary["seconds"]["ngspice_cpu_sum"] = round(char["sim_seconds"], 1)
         write_views(cell, res["gds"], char)
+        if args.update_not_met:
+            write_figure_rows(char["misses"], cell)
+            char["problems"] = [p for p in char["problems"] if "NOT_MET.md" not in p]
         summary["figures"] = char["table"]
         summary["eye_png"] = {c: str(p) for c, p in char["eye_png"].items()}
+        summary["seconds"]["cell_total"] = round(time.monotonic() - start, 1)
         problems += char["problems"]
         (out_dir / "signoff.json").write_text(json.dumps(summary, indent=1, default=str))
         print(f"== {cell}")
         for k, v in summary.items():
             if k != "figures":
                 print(f"  {k}: {v}")
-        for corner, figs in summary["figures"].items():
-            print(f"  {corner}: " + ", ".join(f"{k} {v:.4g}" for k, v in figs.items()
-                                                if not k.startswith("eye_height_") or k == "eye_height_mV"))
-        print(f"  agreement checked at (Gb/s): {char['agreement_rate_Gbps']}")
+        print_figures(char)
+        for m in char["misses"]:
+            print(f"  NOT MET {m['figure']}: target {m['target']}, measured {m['measured']}")
         for p in problems:
             print(f"  FAIL {p}")
         failed |= bool(problems)
+    from .library import check_library_rows
+    from .not_met import read_rows
+    for p in check_library_rows(read_rows()):      # unbuilt cells, views, items, damaged copies
+        print(f"  FAIL NOT_MET.md: {p}")
+        failed = True
     return 1 if failed else 0
 
 

@@ -4,12 +4,19 @@ name and area, a schematic view, the signal list, the characterization corners, 
 column per corner and the unit on every row.
 
 Measured figures only: the caller passes what its benches measured; no target is written here.
-Every figure name ends in its unit (swing_mVppd, delay_A_to_out_rise_ps); a name without a known
-unit, a missing corner or figure, or a value that is not a finite number is an error.
+Every figure name ends in its unit (settled_swing_mVppd, delay_A_to_TX_rise_ps); a name without a
+known unit, a missing corner or figure, or a value that is not a finite number is an error, except
+that an eye figure (eye_...) may be the word "closed": a closed eye is reported as closed.
+
+The committed measured table holds both netlist forms (exitswing/sim/forms.py): the sign-off
+form's figures, the other form's, and the stimulus eye at A of the sign-off runs. The datasheet
+shows the sign-off form and, for the headline figures, the other form beside it with the
+difference, so that a reader sees the modelling margin.
 """
 from __future__ import annotations
 
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -18,10 +25,12 @@ import numpy as np
 from exitswing import SPEC_FILE
 from exitswing.template import HEIGHT_UM
 
-UNITS = ("mVppd", "mV", "V", "ps", "ns", "mA", "uA", "mW", "uW", "Gbps", "um2", "um", "fF", "ohm", "C")
+UNITS = ("mVppd", "mV", "V", "ps", "ns", "mA", "uA", "mW", "uW", "pJ", "Gbps", "um2", "um", "fF", "ohm", "C")
+CLOSED = "closed"
 # rows in this order (by name prefix), then any other figure alphabetically
-ROW_ORDER = ("swing", "eye_height", "eye_width", "supply_current", "tail_current", "power_predriver",
-             "power_output", "power", "delay_A_to_out", "delay", "inv1_delay", "inv", "max_rate", "area")
+ROW_ORDER = ("settled_swing", "dc_swing", "swing", "eye_height", "eye_width", "max_rate", "supply_current",
+             "tail_current", "predriver_current", "output_stage_current", "power_predriver",
+             "power_output", "power", "energy", "delay_A_to", "delay", "inv1_delay", "inv", "area")
 EDGE_ORDER = {"": 0, "rise": 1, "fall": 2}
 
 
@@ -43,7 +52,9 @@ def _row_key(name: str) -> tuple:
     if edge not in ("rise", "fall"):
         base, edge = stem, ""
     rank = next((i for i, prefix in enumerate(ROW_ORDER) if base.startswith(prefix)), len(ROW_ORDER))
-    return rank, base, EDGE_ORDER[edge]
+    rate = re.search(r"_(\d+(?:p\d+)?)Gbps$", base)       # per-rate rows in rate order, after the plain one
+    rate_Gbps = float(rate.group(1).replace("p", ".")) if rate else 0.0
+    return rank, base[:rate.start()] if rate else base, rate_Gbps, EDGE_ORDER[edge]
 
 
 def spec_corners() -> dict[str, dict]:
@@ -63,13 +74,18 @@ def _checked(figures_by_corner: dict[str, dict[str, float]], corners: dict[str, 
         if set(figures) != names:
             raise FiguresError(f"corner {corner}: missing {sorted(names - set(figures))}")
         for name, value in figures.items():
+            if value == CLOSED and name.startswith("eye_"):
+                continue
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise FiguresError(f"corner {corner}: {name} = {value!r} is not a finite number")
     return sorted(names, key=lambda n: (_row_key(n), n))
 
 
-def _number(value: float) -> str:
-    """Four significant digits (trailing zeros kept: 301.0, not 301), never an exponent."""
+def _number(value: float | str) -> str:
+    """Four significant digits (trailing zeros kept: 301.0, not 301), never an exponent; the word
+    closed as it is."""
+    if value == CLOSED:
+        return CLOSED
     text = np.format_float_positional(float(value), precision=4, unique=False, fractional=False, trim="k")
     return text.rstrip(".")
 
@@ -107,6 +123,66 @@ def write_table(figures_by_corner: dict[str, dict[str, float]], out: Path, *, ar
     return text
 
 
+def _difference(signoff, other, name: str) -> str:
+    if CLOSED in (signoff, other):
+        return "same" if signoff == other else "open/closed"
+    diff = float(other) - float(signoff)
+    if unit_of(name) in ("Gbps",):
+        return f"{diff:+g}"
+    rel = f", {diff / float(signoff) * 100:+.1f} %" if float(signoff) else ""
+    return f"{_number(diff)}{rel}" if diff < 0 else f"+{_number(diff)}{rel}"
+
+
+def format_forms(measured: dict, headline: tuple[str, ...], corners: dict[str, dict] | None = None) -> str:
+    """Headline figures on both netlist forms: sign-off value, other form's value, difference."""
+    corners = spec_corners() if corners is None else corners
+    signoff, other = measured["signoff_form"], _other_form(measured)
+    lines = ["| figure | unit | " + " | ".join(f"{c}: {signoff} / {other} (difference)" for c in corners) + " |",
+             "|---|---|" + "---:|" * len(corners)]
+    for name in headline:
+        cells = []
+        for c in corners:
+            a, b = measured[signoff][c][name], measured[other][c][name]
+            cells.append(f"{_number(a)} / {_number(b)} ({_difference(a, b, name)})")
+        lines.append(f"| {name} | {unit_of(name)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def _other_form(measured: dict) -> str:
+    forms = [k for k, v in measured.items() if isinstance(v, dict) and k not in ("stimulus_eye_A_fraction",)
+             and k != measured["signoff_form"]]
+    if len(forms) != 1:
+        raise FiguresError(f"expected the sign-off form and one other, got {forms}")
+    return forms[0]
+
+
+def _stimulus_table(stimulus: dict[str, dict[str, float]], corners: dict[str, dict]) -> str:
+    tags = sorted({t for s in stimulus.values() for t in s}, key=lambda t: float(t[:-4].replace("p", ".")))
+    lines = ["| rate | " + " | ".join(corners) + " |", "|---|" + "---:|" * len(corners)]
+    for tag in tags:
+        lines.append(f"| {tag} | " + " | ".join(f"{stimulus[c][tag]:.3f}" for c in corners) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def write_measured(measured: dict, out: Path, corners: dict[str, dict] | None = None) -> str:
+    """The committed measured table (cells/<NAME>/<NAME>_measured.md): both netlist forms in full,
+    then the stimulus eye at A of the sign-off runs. Returns the text."""
+    corners = spec_corners() if corners is None else corners
+    out = Path(out)
+    signoff, other = measured["signoff_form"], _other_form(measured)
+    area = measured["area_um2"]
+    text = (f"# {out.stem.replace('_measured', '')}: measured figures\n\n"
+            "Measured values only, after extraction; columns are corners (MOS models, resistor models, "
+            "VDD, temperature). The word closed is a closed eye.\n\n"
+            f"## Sign-off netlist form: {signoff}\n\n" + format_table(measured[signoff], area_um2=area, corners=corners)
+            + f"\n## Other netlist form: {other}\n\n" + format_table(measured[other], area_um2=area, corners=corners)
+            + "\n## Bench check: stimulus eye at A (x VDD), sign-off runs\n\n"
+            + _stimulus_table(measured["stimulus_eye_A_fraction"], corners))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return text
+
+
 def _schematic(cell: str, pins: dict) -> list[str]:
     """An ASCII box as in the kit's sram datasheets: inputs left, outputs right, supplies below."""
     left = [n for n, p in pins.items() if p["direction"] == "INPUT"]
@@ -124,10 +200,10 @@ def _schematic(cell: str, pins: dict) -> list[str]:
     return rows
 
 
-def write_datasheet(cell: str, cell_spec: dict, figures_by_corner: dict[str, dict[str, float]], area_um2: float,
-                    out: Path, eye_png: str | None = None, *, bench: str, extraction: str,
+def write_datasheet(cell: str, cell_spec: dict, measured: dict, out: Path, *, headline: tuple[str, ...],
+                    eye_png: str | None = None, bench: str, extraction: str,
                     corners: dict[str, dict] | None = None) -> str:
-    """Write the cell's datasheet of measured figures; returns the text.
+    """Write the cell's datasheet of measured figures (measured: as write_measured's); returns the text.
 
     bench: how the figures were measured (drive, load, bias, what was simulated); extraction: the
     parasitic engine and mode of the netlist simulated (e.g. "klayout-pex 0.6.12, 2.5D, CC").
@@ -137,9 +213,12 @@ def write_datasheet(cell: str, cell_spec: dict, figures_by_corner: dict[str, dic
     corners = spec_corners() if corners is None else corners
     if not bench.strip() or not extraction.strip():
         raise FiguresError("say the bench and the extraction engine the figures come from")
-    if not math.isfinite(area_um2) or area_um2 <= 0:
+    area_um2 = measured["area_um2"]
+    if not isinstance(area_um2, (int, float)) or not math.isfinite(area_um2) or area_um2 <= 0:
         raise FiguresError(f"area {area_um2!r} um2 is not a positive number")
-    table = format_table(figures_by_corner, corners=corners)
+    signoff = measured["signoff_form"]
+    table = format_table(measured[signoff], area_um2=area_um2, corners=corners)
+    forms = format_forms(measured, headline, corners)
     pins = cell_spec["pins"]
     width_um = area_um2 / HEIGHT_UM
     lines = [
@@ -177,9 +256,15 @@ def write_datasheet(cell: str, cell_spec: dict, figures_by_corner: dict[str, dic
         f"- Bench: {bench.strip()}",
         f"- Parasitic extraction: {extraction.strip()}",
         "",
-        "## Measured figures",
+        f"## Measured figures (sign-off netlist form: {signoff})",
         "",
         table,
+        "## Netlist forms: the modelling margin",
+        "",
+        f"The headline figures on the sign-off form ({signoff}) and on the other form ({_other_form(measured)}), "
+        "with the difference (other minus sign-off).",
+        "",
+        forms,
         "## Eye diagram",
         "",
         f"Build output, not committed: `{eye_png}`" if eye_png else "No eye diagram was made for this datasheet.",

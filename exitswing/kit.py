@@ -1,6 +1,8 @@
 """Where the installed IHP SG13G2 kit lives. Every path into the kit goes through here.
 
-A missing or unknown kit is an error that says `nokit`, never a silent default.
+A missing or unknown kit is an error that says `nokit` and names the PDK_ROOT given, never a
+silent default. The kit's name is written here once (KIT_NAME); every tool the project runs gets
+PDK from tool_env(), whatever PDK the caller's environment holds.
 """
 from __future__ import annotations
 
@@ -12,17 +14,22 @@ KIT_NAME = "ihp-sg13g2"
 
 
 class NoKitError(RuntimeError):
-    """Raised when PDK_ROOT does not hold the SG13G2 kit (message starts with 'nokit:')."""
+    """Raised when PDK_ROOT does not hold the SG13G2 kit (message starts with 'nokit:' and names
+    the PDK_ROOT given)."""
+
+
+# A file every install of the kit has, and the first one the project reads (the rule table).
+_KIT_MARKER = Path("libs.tech", "klayout", "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
 
 
 def kit_root() -> Path:
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise NoKitError("nokit: PDK_ROOT is not set; point it at the folder holding ihp-sg13g2")
+        raise NoKitError(f"nokit: PDK_ROOT is not set; point it at the folder holding {KIT_NAME}")
     root = Path(pdk_root) / KIT_NAME
-    marker = root / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
-    if not marker.is_file():
-        raise NoKitError(f"nokit: {root} is not an {KIT_NAME} kit (no {marker.name} under it)")
+    if not (root / _KIT_MARKER).is_file():
+        raise NoKitError(f"nokit: PDK_ROOT={pdk_root} holds no {KIT_NAME} kit "
+                         f"(no {KIT_NAME}/{_KIT_MARKER} under it)")
     return root
 
 
@@ -48,7 +55,8 @@ def klayout_python() -> str:
 
 
 def tool_env() -> dict[str, str]:
-    """Environment for kit tools: PDK names this kit (the machine default may be another kit)."""
+    """Environment for every tool the project runs: PDK names this kit whatever the caller's PDK
+    is (this machine's default names another installed kit), PDK_ROOT the one checked here."""
     env = dict(os.environ)
     env["PDK_ROOT"] = str(kit_root().parent)
     env["PDK"] = KIT_NAME

@@ -1,16 +1,19 @@
-"""CMOS2CML_X1 after extraction: ngspice at the typical and slow corners through the reference
-link, the gates on the figures, and the committed measured table against a fresh run."""
+"""CMOS2CML_X1 after extraction: ngspice on both netlist forms at every spec corner through the
+reference link, the gates on the figures, NOT_MET.md and the committed measured table against a
+fresh run."""
 from __future__ import annotations
 
+import copy
 import json
 import math
 
 import pytest
 
-from exitswing.build import cell_dir, characterise_cell
+from exitswing.build import cell_dir, characterise_cell, figure_problems
 from exitswing.datasheet import format_table
 from exitswing.not_met import compare, rate_misses, read_rows, spec_misses, swing_misses
-from exitswing.sim.characterise import rate_tag, split
+from exitswing.sim.agreement import COMPARED, agreement
+from exitswing.sim.characterise import INDEPENDENT, STIMULUS, rate_tag, split
 from exitswing.sim.deckcheck import check_deck
 from exitswing.sim.netlist import Dut
 from exitswing.sim.runner import DECK
@@ -18,6 +21,8 @@ from exitswing.sim.spec import load_spec
 
 CELL = "CMOS2CML_X1"
 SPEC = load_spec()
+CORNERS = list(SPEC.corners)
+FORMS = list(SPEC.extraction.forms)
 
 
 @pytest.fixture(scope="module")
@@ -25,57 +30,122 @@ def char(runs, run_root):
     return characterise_cell(CELL, runs["pex"], run_root / "char", jobs=8)
 
 
+def test_three_corners_both_forms():
+    assert CORNERS == ["typical", "slow", "fast"]
+    fast = SPEC.corner("fast")
+    assert (fast.mos_lib, fast.res_lib, fast.vdd_V, fast.temp_C) == ("mos_ff", "res_bcs", 1.32, -40.0)
+    assert SPEC.extraction.signoff_form == "per_finger" and FORMS == ["per_finger", "multi_finger"]
+
+
 def test_no_gate_failed(char):
-    # sense, figure agreement with the independent benches, NOT_MET.md in step
+    # sense, stimulus eye at A, agreement with the independent benches, NOT_MET.md in step
     assert char["problems"] == []
 
 
-@pytest.mark.parametrize("corner", ["typical", "slow"])
-def test_output_follows_input(char, corner):
-    assert split(char["figures"][corner])[0]["sense"] == 1
+@pytest.mark.parametrize("form", FORMS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_output_follows_input(char, form, corner):
+    assert split(char["figures"][form][corner])[0]["sense"] == 1
 
 
-@pytest.mark.parametrize("corner", ["typical", "slow"])
-def test_simulated_decks_match_the_spec(char, run_root, corner):
+@pytest.mark.parametrize("form", FORMS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_simulated_decks_match_the_spec(char, run_root, form, corner):
     """What the benches actually simulated (.lib sections, VDD, temperature, line, loads, bias)
-    against spec.toml, read back from every deck written for this corner."""
+    against spec.toml, read back from every deck written for this form and corner."""
     sim = run_root / "char"
-    dut = Dut.from_netlist(sim / f"{CELL}_pex_merged.spice", CELL)
-    decks = sorted((sim / corner).glob(f"*/{DECK}"))
-    assert len(decks) == 4 + len(SPEC.max_rate.rates_Gbps)   # prbs, tail-off, dc, edge, pulse, other rates
+    dut = Dut.from_netlist(sim / f"{CELL}_{form}_bench.spice", CELL)
+    decks = sorted((sim / form / corner).glob(f"*/{DECK}"))
+    # prbs, the other rates, power, history, dc, edge, pulse
+    assert len(decks) == len(SPEC.max_rate.rates_Gbps) + 5
     for deck in decks:
         assert check_deck(deck, SPEC, SPEC.corner(corner), dut) == [], deck
-    assert (sim / corner / f"eye_{rate_tag(SPEC.prbs.rate_Gbps)}.png").stat().st_size > 0
+    assert (sim / form / corner / f"eye_{rate_tag(SPEC.prbs.rate_Gbps)}.png").stat().st_size > 0
 
 
-def test_agreement_checked_where_the_eye_is_open(char):
-    # at the spec rate where the eye is open there, else at the corner's maximum rate (never 0)
-    for corner, rate in char["agreement_rate_Gbps"].items():
-        assert rate > 0, corner
+@pytest.mark.parametrize("form", FORMS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_stimulus_eye_open_at_every_rate(char, form, corner):
+    stim = split(char["figures"][form][corner])[2]
+    assert set(stim) == {rate_tag(r) for r in SPEC.max_rate.rates_Gbps}
+    assert min(stim.values()) >= SPEC.bench.stimulus_eye_min_fraction_of_vdd
+
+
+def test_a_stimulus_just_under_the_limit_is_a_bench_failure(char):
+    figs = dict(char["figures"]["per_finger"]["slow"])
+    tag = rate_tag(SPEC.prbs.rate_Gbps)
+    limit = SPEC.bench.stimulus_eye_min_fraction_of_vdd
+    figs[STIMULUS + tag] = limit
+    assert not [p for p in figure_problems("per_finger", "slow", figs, SPEC) if "stimulus" in p]
+    figs[STIMULUS + tag] = limit - 1e-3
+    assert [p for p in figure_problems("per_finger", "slow", figs, SPEC) if "bench failure" in p]
+
+
+def _indep(char, form, corner):
+    return split(char["figures"][form][corner])[:2]
+
+
+@pytest.mark.parametrize("form", FORMS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_swapping_rise_and_fall_fails(char, form, corner):
+    own, indep = _indep(char, form, corner)
+    assert agreement(own, indep, SPEC) == []
+    for edge in ("delay_A_to_TX", "inv1_delay"):
+        swapped = dict(own)
+        swapped[f"{edge}_rise_ps"], swapped[f"{edge}_fall_ps"] = own[f"{edge}_fall_ps"], own[f"{edge}_rise_ps"]
+        bad = agreement(swapped, indep, SPEC)
+        assert any(p.startswith(f"{edge}_rise_ps") for p in bad), (edge, bad)
+
+
+@pytest.mark.parametrize("form", FORMS)
+def test_swapping_slow_and_fast_fails(char, form):
+    """Every compared figure but the (binary) sense differs between slow and fast by more than
+    its tolerance: the fast figures against the slow independent benches fail one by one."""
+    fast, _ = _indep(char, form, "fast")
+    _, slow_indep = _indep(char, form, "slow")
+    bad = {p.split(":")[0] for p in agreement(fast, slow_indep, SPEC)}
+    assert bad == set(COMPARED) - {"sense"}
 
 
 def test_not_met_lists_exactly_the_misses(char):
-    prbs = {c: split(f)[0] for c, f in char["figures"].items()}
-    misses = spec_misses(CELL, prbs, SPEC)
+    signoff = {c: split(f)[0] for c, f in char["figures"][SPEC.extraction.signoff_form].items()}
+    misses = spec_misses(CELL, signoff, SPEC)
+    assert misses == char["misses"]
     assert compare(misses, read_rows(), CELL) == []
 
 
+def test_a_stale_measured_number_in_not_met_fails(char):
+    rows = read_rows()
+    figure_rows = [r for r in rows if r["cell"] == CELL and r["figure"] in {m["figure"] for m in char["misses"]}]
+    assert figure_rows
+    for factor, stale in ((1.009, False), (1.011, True), (0.989, True)):
+        damaged = copy.deepcopy(rows)
+        for r in damaged:
+            if r["figure"] == figure_rows[0]["figure"]:
+                r["measured"] = f"{float(r['measured']) * factor:.4f}"
+        assert bool(compare(char["misses"], damaged, CELL)) == stale, factor
+
+
 def test_not_met_gate_catches_an_unlisted_miss_and_a_stale_row():
-    fake = {"typical": {"swing_mVppd": SPEC.swing.min_mVppd - 1}, "slow": {"swing_mVppd": SPEC.swing.max_mVppd + 1}}
+    lo, hi = SPEC.swing.min_mVppd, SPEC.swing.max_mVppd
+    fake = {"typical": {"settled_swing_mVppd": lo - 1}, "slow": {"settled_swing_mVppd": lo},
+            "fast": {"settled_swing_mVppd": hi + 1}}
     misses = swing_misses(CELL, fake, SPEC)
-    assert len(misses) == 2                       # 1 mV under and 1 mV over the window
-    assert len(compare(misses, [], CELL)) == 2    # neither listed
-    at_limits = {"typical": {"swing_mVppd": SPEC.swing.min_mVppd}, "slow": {"swing_mVppd": SPEC.swing.max_mVppd}}
-    assert swing_misses(CELL, at_limits, SPEC) == []
-    stale = [{"figure": misses[0]["figure"], "target": "", "measured": "", "cell": CELL}]
+    assert [m["figure"].split(", ")[1] for m in misses] == ["typical corner", "fast corner"]
+    assert len(compare(misses, [], CELL)) == 2                       # neither listed
+    at_limits = {"typical": {"settled_swing_mVppd": lo}, "fast": {"settled_swing_mVppd": hi}}
+    assert swing_misses(CELL, at_limits, SPEC) == []                 # the window's edges are inside
+    stale = [{"figure": misses[0]["figure"], "target": misses[0]["target"], "measured": "1", "cell": CELL}]
     assert len(compare([], stale, CELL)) == 1
     rate = SPEC.prbs.rate_Gbps
     below = sorted(r for r in SPEC.max_rate.rates_Gbps if r < rate)[-1]
-    assert len(rate_misses(CELL, {"typical": {"max_rate_Gbps": below}}, SPEC)) == 1
-    assert rate_misses(CELL, {"typical": {"max_rate_Gbps": rate}}, SPEC) == []
+    assert len(rate_misses(CELL, {"fast": {"max_rate_Gbps": below}}, SPEC)) == 1
+    assert rate_misses(CELL, {"fast": {"max_rate_Gbps": rate}}, SPEC) == []
 
 
-def _close(a: float, b: float, key: str) -> bool:
+def _close(a, b, key: str) -> bool:
+    if isinstance(a, str) or isinstance(b, str):
+        return a == b
     tol = max(0.01 * abs(b), 0.5 if key.endswith("_ps") else 0.0)
     return math.isclose(a, b, rel_tol=0, abs_tol=tol + 1e-12)
 
@@ -85,32 +155,50 @@ def _committed() -> dict:
 
 
 def test_committed_table_matches_fresh_run(char):
-    committed, fresh = _committed(), char["table"]
-    assert sorted(committed) == sorted(fresh)
-    for corner in fresh:
-        figs = {k: v for k, v in committed[corner].items() if k != "area_um2"}
-        assert sorted(figs) == sorted(fresh[corner])
-        bad = {k: (figs[k], v) for k, v in fresh[corner].items() if not _close(figs[k], v, k)}
-        assert not bad, f"{corner}: committed vs fresh {bad}"
+    committed = _committed()
+    assert committed["signoff_form"] == SPEC.extraction.signoff_form
+    for form in FORMS:
+        fresh = char["table"][form]
+        assert sorted(committed[form]) == sorted(fresh)
+        for corner in fresh:
+            figs = committed[form][corner]
+            assert sorted(figs) == sorted(fresh[corner])
+            bad = {k: (figs[k], v) for k, v in fresh[corner].items() if not _close(figs[k], v, k)}
+            assert not bad, f"{form} {corner}: committed vs fresh {bad}"
+    for corner, stim in char["stimulus"][SPEC.extraction.signoff_form].items():
+        assert committed["stimulus_eye_A_fraction"][corner] == pytest.approx(stim, abs=0.005)
 
 
 def test_committed_area_is_the_lef_size():
     lef = (cell_dir(CELL) / f"{CELL}.lef").read_text()
     w, h = (float(x) for x in lef.split("SIZE", 1)[1].split(";", 1)[0].split("BY"))
-    for figs in _committed().values():
-        assert figs["area_um2"] == pytest.approx(round(w * h, 2))
+    assert _committed()["area_um2"] == pytest.approx(round(w * h, 2))
 
 
 def test_committed_table_gate_catches_1_percent():
-    v = _committed()["typical"]["swing_mVppd"]
-    assert _close(v * 1.0099, v, "swing_mVppd") and not _close(v * 1.0101, v, "swing_mVppd")
-    key = "delay_A_to_out_ps"
-    d = _committed()["typical"][key]
+    v = _committed()["per_finger"]["typical"]["settled_swing_mVppd"]
+    assert _close(v * 1.0099, v, "settled_swing_mVppd") and not _close(v * 1.0101, v, "settled_swing_mVppd")
+    key = "delay_A_to_TX_ps"
+    d = _committed()["per_finger"]["typical"][key]
     tol = max(0.01 * d, 0.5)
     assert _close(d + 0.99 * tol, d, key) and not _close(d + 1.01 * tol, d, key)
     assert not _close(d / 2, d, key)     # a delay halved
+    assert not _close("closed", 250.0, "eye_height_mV")
 
 
 def test_markdown_table_is_the_json():
     md = (cell_dir(CELL) / f"{CELL}_measured.md").read_text()
-    assert format_table(_committed()) in md
+    committed = _committed()
+    for form in FORMS:
+        assert format_table(committed[form], area_um2=committed["area_um2"]) in md
+
+
+def test_figures_are_named_once(char):
+    """No figure name means two things: the table's names are the figures' own, and the
+    independent counterparts are kept apart by their prefix."""
+    figs = char["figures"]["per_finger"]["typical"]
+    own, indep, _ = split(figs)
+    assert not any(k.startswith(INDEPENDENT) for k in own)
+    assert set(char["table"]["per_finger"]["typical"]) <= set(own)
+    for old in ("swing_mVppd", "supply_current_mA", "delay_A_to_out_ps", "power_output_mW"):
+        assert old not in own

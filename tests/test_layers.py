@@ -75,7 +75,7 @@ def test_no_kit_is_nokit(tmp_path, monkeypatch):
 
 
 def test_kit_without_a_layer_file_is_nokit(tmp_path, monkeypatch):
-    decks = tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
+    decks = tmp_path / kit.KIT_NAME / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
     decks.mkdir(parents=True)
     shutil.copy(kit.drc_dir() / "rule_decks" / "sg13g2_tech_default.json", decks)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

@@ -4,6 +4,7 @@ The kit cell is streamed out of PDK_ROOT into a tmp folder at test time, never c
 """
 import re
 import subprocess
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -151,16 +152,99 @@ def test_instance_connects_by_name(kpex_result):
 
 def test_unknown_kit_is_nokit(inverter, tmp_path, monkeypatch):
     folder, gds, cdl = inverter
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(NoKitError, match="nokit"):
         pex.extract_kpex(gds, CELL, cdl, tmp_path / "kpex")
     with pytest.raises(NoKitError, match="nokit"):
         pex.extract_magic(gds, CELL, tmp_path / "magic")
 
 
-def test_no_python312_is_a_clear_error(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    monkeypatch.setenv("PYENV_ROOT", str(tmp_path))
-    monkeypatch.setattr(pex, "PYENV_ROOT_DEFAULT", str(tmp_path))
-    with pytest.raises(pex.PexError, match="no Python 3.12"):
-        pex._python312()
+# ---- the Python 3.12 for klayout-pex: EXITSWING_PYTHON312, python3.12 on PATH, then pyenv ---------
+
+def _fake_python(path: Path, major_minor: str = "3 12") -> Path:
+    """A stand-in interpreter that answers the version probe as `major_minor`."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f'#!/bin/sh\necho "{major_minor}"\necho "{path}"\n')
+    path.chmod(0o755)
+    return path
+
+
+def _fake_pyenv(bin_dir: Path, prefix: Path) -> None:
+    """A stand-in pyenv whose `prefix 3.12` names `prefix`."""
+    _fake_python(prefix / "bin" / "python3.12")
+    pyenv = bin_dir / "pyenv"
+    pyenv.write_text(f'#!/bin/sh\n[ "$1" = prefix ] && [ "$2" = 3.12 ] && echo "{prefix}" && exit 0\nexit 1\n')
+    pyenv.chmod(0o755)
+
+
+@pytest.fixture
+def bare_path(tmp_path, monkeypatch) -> Path:
+    """PATH with no python3.12 and no pyenv, and no EXITSWING_PYTHON312."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    monkeypatch.setenv("PATH", str(bin_dir))
+    monkeypatch.delenv(pex.PYTHON312_ENV, raising=False)
+    return bin_dir
+
+
+def test_no_python312_anywhere_is_a_clear_error(bare_path):
+    with pytest.raises(pex.PexError) as error:
+        pex.find_python312()
+    text = str(error.value)
+    for said in ("no Python 3.12", "EXITSWING_PYTHON312 is not set", "no python3.12 on PATH",
+                 "no pyenv on PATH", "Fix: set EXITSWING_PYTHON312="):
+        assert said in text, text
+
+
+def test_env_var_wins(bare_path, tmp_path, monkeypatch):
+    chosen = _fake_python(tmp_path / "chosen" / "python")
+    _fake_python(bare_path / "python3.12")
+    _fake_pyenv(bare_path, tmp_path / "pyenv-3.12")
+    monkeypatch.setenv(pex.PYTHON312_ENV, str(chosen))
+    assert pex.find_python312() == str(chosen)
+
+
+@pytest.mark.parametrize("version", ["3 11", "3 13"])
+def test_env_var_not_312_is_an_error(bare_path, tmp_path, monkeypatch, version):
+    # just past 3.12 on each side; a wrong explicit choice is not passed over for PATH's
+    _fake_python(bare_path / "python3.12")
+    monkeypatch.setenv(pex.PYTHON312_ENV, str(_fake_python(tmp_path / "wrong" / "python", version)))
+    with pytest.raises(pex.PexError, match="EXITSWING_PYTHON312=.* is not a Python 3.12"):
+        pex.find_python312()
+
+
+def test_path_before_pyenv(bare_path, tmp_path):
+    on_path = _fake_python(bare_path / "python3.12")
+    _fake_pyenv(bare_path, tmp_path / "pyenv-3.12")
+    assert pex.find_python312() == str(on_path)
+
+
+def test_pyenv_when_path_has_none(bare_path, tmp_path):
+    _fake_pyenv(bare_path, tmp_path / "pyenv-3.12")
+    assert pex.find_python312() == str(tmp_path / "pyenv-3.12" / "bin" / "python3.12")
+
+
+def test_path_python312_that_is_not_312_is_passed_over(bare_path, tmp_path):
+    _fake_python(bare_path / "python3.12", "3 11")
+    with pytest.raises(pex.PexError, match=r"python3\.12 on PATH .* is not a 3\.12"):
+        pex.find_python312()
+    _fake_pyenv(bare_path, tmp_path / "pyenv-3.12")
+    assert pex.find_python312() == str(tmp_path / "pyenv-3.12" / "bin" / "python3.12")
+
+
+def test_this_machine_finds_a_real_312():
+    exe = pex.find_python312()
+    assert subprocess.run([exe, "-c", "import sys; assert sys.version_info[:2] == (3, 12)"]).returncode == 0
+
+
+def test_pyenv_without_prefix_resolution_takes_the_newest_312(bare_path, tmp_path):
+    # an older pyenv cannot resolve `prefix 3.12`: the newest 3.12.x it lists, numerically (10 > 9)
+    for version in ("3.12.9", "3.12.10"):
+        _fake_python(tmp_path / version / "bin" / "python3.12")
+    pyenv = bare_path / "pyenv"
+    pyenv.write_text('#!/bin/sh\n'
+                     'if [ "$1" = versions ]; then printf "3.11.7\\n3.12.9\\n3.12.10\\n3.13.0\\n3.12-dev\\n"; exit 0; fi\n'
+                     f'if [ "$1" = prefix ] && [ "$2" != 3.12 ]; then echo "{tmp_path}/$2"; exit 0; fi\n'
+                     'exit 1\n')
+    pyenv.chmod(0o755)
+    assert pex.find_python312() == str(tmp_path / "3.12.10" / "bin" / "python3.12")

@@ -11,20 +11,21 @@ import pytest
 from exitswing import CELLS_DIR
 from exitswing.sim import benches, independent, measure
 from exitswing.sim.agreement import sense_ok
-from exitswing.sim.netlist import Dut, damaged_swap
+from exitswing.sim.benches import bench_dut
+from exitswing.sim.netlist import damaged_swap
 from exitswing.sim.runner import run_many
 from exitswing.sim.spec import load_spec
 
 SPEC = load_spec()
-DUT = Dut.from_netlist(CELLS_DIR / "CMOS2CML_X1" / "CMOS2CML_X1.spice", "CMOS2CML_X1")
-REORDERED = Dut.from_netlist(Path(__file__).parent / "cases" / "sim" / "CMOS2CML_X1_reordered.spice", "CMOS2CML_X1")
+SCHEMATIC = CELLS_DIR / "CMOS2CML_X1" / "CMOS2CML_X1.spice"
+REORDERED = Path(__file__).parent / "cases" / "sim" / "CMOS2CML_X1_reordered.spice"
 TEST_PATTERNS = 1
 JOBS = 2          # ngspice processes at once (the machine is shared)
 
 
 def test_swapped_outputs_fail_the_sense_check(tmp_path):
     """OUTP and OUTN exchanged in the port mapping: both the PRBS correlation and the DC bench must say so."""
-    swapped = damaged_swap(DUT, "OUTP", "OUTN")
+    swapped = damaged_swap(bench_dut(SCHEMATIC, "CMOS2CML_X1", tmp_path / "dut.spice"), "OUTP", "OUTN")
     corner = SPEC.corner("typical")
     prbs = benches.write_prbs_bench(swapped, SPEC, corner, SPEC.prbs.rate_Gbps, tmp_path / "prbs",
                                     ref_chain=False, patterns=TEST_PATTERNS)
@@ -39,10 +40,12 @@ def test_swapped_outputs_fail_the_sense_check(tmp_path):
 def test_reordered_ports_simulate_like_the_schematic(tmp_path):
     """A netlist whose ports come in another order is connected by name: same DC answer."""
     corner = SPEC.corner("typical")
-    a = benches.write_dc_bench(DUT, SPEC, corner, tmp_path / "schematic")
-    b = benches.write_dc_bench(REORDERED, SPEC, corner, tmp_path / "reordered")
+    a = benches.write_dc_bench(bench_dut(SCHEMATIC, "CMOS2CML_X1", tmp_path / "s.spice"), SPEC, corner,
+                               tmp_path / "schematic")
+    b = benches.write_dc_bench(bench_dut(REORDERED, "CMOS2CML_X1", tmp_path / "r.spice"), SPEC, corner,
+                               tmp_path / "reordered")
     run_many([a.run_dir, b.run_dir], JOBS)
     fa, fb = independent.dc_figures(a, SPEC), independent.dc_figures(b, SPEC)
     assert fb["sense"] == 1
     assert fb["dc_swing_mVppd"] == pytest.approx(fa["dc_swing_mVppd"], abs=1.0)
-    assert fb["dc_tail_current_mA"] == pytest.approx(fa["dc_tail_current_mA"], rel=0.01)
+    assert fb["tail_current_mA"] == pytest.approx(fa["tail_current_mA"], rel=0.01)

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from exitswing import CELLS_DIR, SPEC_FILE
-from exitswing.sim.benches import dut_nets
+from exitswing.sim.benches import bench_dut, dut_nets
 from exitswing.sim.netlist import Dut, NetlistError, damaged_swap, spice_number, subckt_ports, to_ngspice
 from exitswing.sim.prbs import prbs_bits, pwl_points
 from exitswing.sim.spec import SpecError, load_spec
@@ -19,7 +19,7 @@ SCHEMATIC = CELLS_DIR / "CMOS2CML_X1" / "CMOS2CML_X1.spice"
 
 def test_spec_loads_every_section():
     spec = load_spec()
-    assert set(spec.corners) == {"typical", "slow"}
+    assert list(spec.corners) == ["typical", "slow", "fast"]
     assert spec.corner("slow").mos_lib == "mos_ss"
     assert spec.prbs.taps == (7, 6) and spec.sim.threads == 1
     assert spec.bias.iref_uA == 250.0
@@ -38,7 +38,9 @@ def _edited_spec(tmp_path: Path, old: str, new: str) -> Path:
     ("edge_ps = 20.0", ""),                        # missing
     ("threads = 1 ", "threads = 2 "),              # the one-thread rule
     ("seed = 0x5B", "seed = 0"),                   # an LFSR stuck at zero
-    ('driver_cells = ["sg13g2_inv_2", "sg13g2_inv_8"]', 'driver_cells = ["sg13g2_inv_8"]'),  # A inverted
+    ('driver_cells = ["sg13g2_inv_16", "sg13g2_inv_16"]', 'driver_cells = ["sg13g2_inv_16"]'),  # A inverted
+    ('signoff_form = "per_finger"', 'signoff_form = "multi_finger"'),  # one form twice
+    ("vbn_decap_pF = 10.0", ""),                   # missing
 ])
 def test_spec_refuses(tmp_path, old, new):
     with pytest.raises(SpecError):
@@ -47,7 +49,7 @@ def test_spec_refuses(tmp_path, old, new):
 
 def test_unknown_corner_is_an_error():
     with pytest.raises(SpecError):
-        load_spec().corner("fast")
+        load_spec().corner("fastest")
 
 
 # --- PRBS ---------------------------------------------------------------------------------------
@@ -105,17 +107,17 @@ def test_continuation_lines_are_joined():
     assert "XM1 a b 0 0 sg13_lv_nmos w=1u l=0.13u" in text
 
 
-def test_dut_is_connected_by_port_name():
-    schematic = Dut.from_netlist(SCHEMATIC, "CMOS2CML_X1")
-    reordered = Dut.from_netlist(CASES / "CMOS2CML_X1_reordered.spice", "CMOS2CML_X1")
-    assert schematic.instance("XDUT", dut_nets(schematic, "a", "vbn", "", "vdd")) == \
-        "XDUT a vbn txp txn vdd 0 CMOS2CML_X1"
+def test_dut_is_connected_by_port_name(tmp_path):
+    schematic = bench_dut(SCHEMATIC, "CMOS2CML_X1", tmp_path / "s.spice")
+    reordered = bench_dut(CASES / "CMOS2CML_X1_reordered.spice", "CMOS2CML_X1", tmp_path / "r.spice")
+    assert schematic.instance("XDUT", dut_nets(schematic, "a", "vbn")) == \
+        "XDUT a vbn txp txn vdd vss vload CMOS2CML_X1"
     # another port order, and the substrate port of an extracted netlist tied to ground
-    assert reordered.instance("XDUT", dut_nets(reordered, "a", "vbn", "", "vdd")) == \
-        "XDUT 0 txn vdd a txp vbn 0 CMOS2CML_X1"
+    assert reordered.instance("XDUT", dut_nets(reordered, "a", "vbn")) == \
+        "XDUT vss txn vdd a txp vbn 0 vload CMOS2CML_X1"
     swapped = damaged_swap(schematic, "OUTP", "OUTN")
-    assert swapped.instance("XDUT", dut_nets(swapped, "a", "vbn", "", "vdd")) == \
-        "XDUT a vbn txn txp vdd 0 CMOS2CML_X1"
+    assert swapped.instance("XDUT", dut_nets(swapped, "a", "vbn")) == \
+        "XDUT a vbn txn txp vdd vss vload CMOS2CML_X1"
 
 
 def test_dut_port_mismatch_is_an_error(tmp_path):

@@ -12,7 +12,7 @@ Why kpex and not Magic:
   therefore kept as the independent cross-check (compare_caps / check_cross): a factor-of-2
   error in either engine moves the ratio out of the window below.
 
-Shape of a kpex netlist (ihp-sg13g2, 0.6.12):
+Shape of a kpex netlist (SG13G2 kit, kpex 0.6.12):
     .SUBCKT <cell> <ports in kpex's order, not the schematic's>
     X$1 D G S B sg13_lv_nmos w=7.4e-07 l=1.3e-07 as=.. ad=.. ps=.. pd=..   (one line per finger)
     X$3 VDD \\$5 ntap1        X$4 VSS sub! ptap1        X$n A B SUB rppd w= l= ps= b= m=
@@ -24,7 +24,6 @@ the net the taps reach (VSS in a kit stdcell). Unnamed nets are written '\\$5'; 
 from __future__ import annotations
 
 import fcntl
-import glob
 import os
 import re
 import shutil
@@ -36,11 +35,10 @@ from pathlib import Path
 import gdstk
 
 from exitswing import BUILD_DIR, ROOT
-from exitswing.kit import kit_root, tool_env
+from exitswing.kit import KIT_NAME, kit_root, tool_env
 
 KPEX_VERSION = "0.6.12"
 KPEX_VENV = ROOT / ".venv-kpex"
-PYENV_ROOT_DEFAULT = "/root/.pyenv"  # where this machine and CI keep pyenv's 3.12 (HOME may be empty)
 # kpex adds the substrate as a port of its own when the layout names it with a ptap1 tie
 SUBSTRATE_PORT = "sub!"
 # Magic / kpex total capacitance of a port net: seen 1.17-1.40 on sg13g2_inv_1 and 1.2-1.6 on
@@ -151,19 +149,87 @@ def _require_cell(gds: Path, cell: str) -> None:
 
 # ---------------------------------------------------------------- klayout-pex
 
-def _python312() -> str:
-    """A Python 3.12 interpreter (klayout-pex 0.6.12 needs it): python3.12 on PATH or pyenv's."""
-    candidates = [shutil.which("python3.12")] if shutil.which("python3.12") else []
-    for pyenv_root in (os.environ.get("PYENV_ROOT"), PYENV_ROOT_DEFAULT):
-        if pyenv_root:
-            candidates += sorted(glob.glob(f"{pyenv_root}/versions/3.12*/bin/python3.12"))
-    for exe in candidates:
-        probe = subprocess.run([exe, "-c", "import sys; print(sys.version_info[:2] == (3, 12))"],
-                               capture_output=True, text=True)
-        if probe.returncode == 0 and probe.stdout.strip() == "True":
+# Where the Python 3.12 for klayout-pex comes from, tried in this order (README, Packages).
+PYTHON312_ENV = "EXITSWING_PYTHON312"
+_PROBE = "import sys; print(*sys.version_info[:2]); print(sys.executable)"
+_PYENV_312 = re.compile(r"3\.12\.(\d+)")  # a released 3.12.x in `pyenv versions --bare`
+
+
+def _probe_python312(exe: str) -> str | None:
+    """The real interpreter behind `exe` (a pyenv shim resolves to its version's binary) when it
+    runs and is 3.12; None otherwise."""
+    try:
+        probe = subprocess.run([exe, "-c", _PROBE], capture_output=True, text=True,
+                               stdin=subprocess.DEVNULL)
+    except OSError:
+        return None
+    lines = probe.stdout.split("\n")
+    if probe.returncode != 0 or len(lines) < 2 or lines[0].split() != ["3", "12"]:
+        return None
+    return lines[1].strip() or exe
+
+
+def _pyenv_312_prefixes(pyenv: str) -> list[str]:
+    """Install folders of pyenv's 3.12: `pyenv prefix 3.12`, else the newest 3.12.x that
+    `pyenv versions --bare` lists. pyenv reads PYENV_ROOT from the environment itself."""
+    def run(*args: str) -> subprocess.CompletedProcess:
+        return subprocess.run([pyenv, *args], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+    prefix = run("prefix", "3.12")
+    if prefix.returncode == 0 and prefix.stdout.strip():
+        return prefix.stdout.strip().split(os.pathsep)
+    listed = run("versions", "--bare")
+    versions = [v.strip() for v in listed.stdout.splitlines() if _PYENV_312.fullmatch(v.strip())]
+    if not versions:
+        return []
+    newest = max(versions, key=lambda v: int(_PYENV_312.fullmatch(v).group(1)))
+    prefix = run("prefix", newest)
+    return prefix.stdout.strip().split(os.pathsep) if prefix.returncode == 0 and prefix.stdout.strip() else []
+
+
+def find_python312() -> str:
+    """The Python 3.12 interpreter that klayout-pex 0.6.12 needs, found in this order:
+
+    1. the environment variable EXITSWING_PYTHON312, a path to the interpreter; when it is set
+       it must be a 3.12 (a wrong one is an error, not a reason to look elsewhere);
+    2. `python3.12` on PATH;
+    3. pyenv, when a `pyenv` command is on PATH: `pyenv prefix 3.12`, else the newest 3.12.x of
+       `pyenv versions --bare`, then <prefix>/bin/python3.12 (pyenv reads PYENV_ROOT from the
+       environment, as it always does).
+
+    Every candidate is run and must report version 3.12. Returns the real interpreter's path.
+    Raises PexError naming each lookup tried and how to fix it when none gives a 3.12.
+    """
+    tried = []
+    given = os.environ.get(PYTHON312_ENV)
+    if given:
+        exe = _probe_python312(given)
+        if exe is None:
+            raise PexError(f"{PYTHON312_ENV}={given} is not a Python 3.12 that runs "
+                           f"(klayout-pex {KPEX_VERSION} needs 3.12): point it at one or unset it")
+        return exe
+    tried.append(f"{PYTHON312_ENV} is not set")
+    on_path = shutil.which("python3.12")
+    if on_path:
+        exe = _probe_python312(on_path)
+        if exe:
             return exe
-    raise PexError("no Python 3.12 found (python3.12 on PATH or $PYENV_ROOT/versions/3.12*): "
-                   f"klayout-pex {KPEX_VERSION} needs it")
+        tried.append(f"python3.12 on PATH ({on_path}) is not a 3.12 that runs")
+    else:
+        tried.append("no python3.12 on PATH")
+    pyenv = shutil.which("pyenv")
+    if pyenv:
+        prefixes = _pyenv_312_prefixes(pyenv)
+        for prefix in prefixes:
+            exe = _probe_python312(str(Path(prefix) / "bin" / "python3.12"))
+            if exe:
+                return exe
+        tried.append(f"pyenv ({pyenv}) has no 3.12 that runs" + (f" (tried {prefixes})" if prefixes else ""))
+    else:
+        tried.append("no pyenv on PATH")
+    raise PexError(f"no Python 3.12 found for klayout-pex {KPEX_VERSION}: " + "; ".join(tried) +
+                   f". Fix: set {PYTHON312_ENV}=/path/to/python3.12, or put python3.12 on PATH, "
+                   "or install one with pyenv (pyenv install 3.12) and put pyenv on PATH")
 
 
 def ensure_kpex() -> Path:
@@ -176,13 +242,13 @@ def ensure_kpex() -> Path:
         if ready.is_file() and ready.read_text().strip() == KPEX_VERSION and kpex.is_file():
             return kpex
         shutil.rmtree(KPEX_VENV, ignore_errors=True)
-        env = dict(os.environ)
+        env = tool_env()
         # CI has an empty HOME: keep the caches in the build folder
         env["PIP_CACHE_DIR"] = str(BUILD_DIR / "pip-cache")
         env["UV_CACHE_DIR"] = str(BUILD_DIR / "uv-cache")
         env.pop("VIRTUAL_ENV", None)
         python = KPEX_VENV / "bin" / "python"
-        for command in ([_python312(), "-m", "venv", str(KPEX_VENV)],
+        for command in ([find_python312(), "-m", "venv", str(KPEX_VENV)],
                         [str(python), "-m", "pip", "install", "--quiet", "uv"],
                         [str(KPEX_VENV / "bin" / "uv"), "pip", "install", "--quiet",
                          "--python", str(python), f"klayout-pex=={KPEX_VERSION}"]):
@@ -211,7 +277,7 @@ def extract_kpex(gds: Path, cell: str, schematic: Path, out_dir: Path, threads: 
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / f"{cell}_kpex.spice"
     netlist.unlink(missing_ok=True)  # never read a stale one
-    command = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
+    command = [str(kpex), "extract", "--pdk", KIT_NAME, "--gds", str(gds), "--cell", cell,
                "--schematic", str(schematic), "--2.5D", "--mode", "CC", "--threads", str(threads),
                "--out-dir", str(out_dir), "--out-netlist", str(netlist)]
     start = time.monotonic()
@@ -246,7 +312,7 @@ quit -noprompt
 def extract_magic(gds: Path, cell: str, out_dir: Path) -> PexResult:
     """Magic 8.3 capacitance-only extraction (ground and coupling), the cross-check of kpex."""
     env = tool_env()  # nokit first
-    rcfile = kit_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    rcfile = kit_root() / "libs.tech" / "magic" / f"{KIT_NAME}.magicrc"
     gds, out_dir = Path(gds).resolve(), Path(out_dir).resolve()
     _require_cell(gds, cell)  # Magic would make an empty cell of an unknown name
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -288,49 +354,3 @@ def check_cross(ratios: dict[str, float],
     outside = {net: round(r, 3) for net, r in ratios.items() if not low <= r <= high}
     if outside:
         raise PexError(f"Magic/kpex capacitance ratio outside [{low}, {high}]: {outside}")
-
-
-# -- parallel fingers ------------------------------------------------------------------------
-
-_MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-_SUMMED = ("w", "as", "ad", "ps", "pd")
-
-
-def merge_fingers(netlist: Path, out: Path) -> Path:
-    """Merge MOS fingers that share all four nets (kpex writes one device per finger) into one
-    device with the summed w, as, ad, ps, pd and ng = the finger count. Exact for a capacitance-only
-    extraction, where parallel fingers meet on the same nets: the kit's PSP model takes w as the
-    total width and ng as the finger count. Makes the post-layout benches several times faster."""
-    merged: dict[tuple, dict] = {}
-    order: list = []
-    for line in _logical_lines(netlist):
-        tokens = line.split()
-        if len(tokens) >= 6 and tokens[0][0] in "Xx" and tokens[5] in _MOS_MODELS:
-            name, d, g, s, b, model = tokens[:6]
-            params = dict(t.split("=", 1) for t in tokens[6:])
-            values = {k: spice_number(params.get(k, "0")) for k in _SUMMED}
-            if d > s:   # orient source/drain the same way for every finger
-                d, s = s, d
-                values["as"], values["ad"] = values["ad"], values["as"]
-                values["ps"], values["pd"] = values["pd"], values["ps"]
-            key = (model, d, g, s, b, params.get("l"), params.get("m", "1"))
-            if key not in merged:
-                merged[key] = {"name": name, "ng": 0, **{k: 0.0 for k in _SUMMED}}
-                order.append(key)
-            dev = merged[key]
-            dev["ng"] += int(spice_number(params.get("ng", "1")))
-            for k in _SUMMED:
-                dev[k] += values[k]
-        else:
-            order.append(line)
-    lines = []
-    for item in order:
-        if isinstance(item, tuple):
-            model, d, g, s, b, l_m, m = item
-            dev = merged[item]
-            sums = " ".join(f"{k}={dev[k]:.6g}" for k in _SUMMED)
-            lines.append(f"{dev['name']} {d} {g} {s} {b} {model} l={l_m} ng={dev['ng']} m={m} {sums}")
-        else:
-            lines.append(item)
-    out.write_text("\n".join(lines) + "\n")
-    return out

@@ -1,11 +1,16 @@
-"""Gates on the figures: agreement of each PRBS figure with its independent counterpart, the
-swing window, and the output sense.
+"""Gates on the figures: agreement of each figure with its independent counterpart, and the
+output sense.
 
-Tolerances come from spec.toml [agreement]: a figure in ps agrees when it is within
-max(rel_tol x |independent|, delay_abs_ps) of the independent value (the field's "x % or y ps,
-whichever is larger"); any other figure within rel_tol x |independent|; `sense` and
-`max_rate_Gbps` must be equal (rates are list entries, and neighbours differ by > rel_tol).
-A value exactly at its limit agrees.
+Each compared figure has its own tolerance from spec.toml [agreement] (why each holds: README,
+"Agreement"):
+- delays (A to TX, inv1 stage; rise, fall, mean): |a - b| <= settled_delay_abs_ps;
+- settled_swing_mVppd against the DC swing: swing_rel of the DC swing;
+- tail_current_mA (loads' side, DC bench) against the VSS side (edge bench): tail_current_rel;
+- currents, powers, energy per bit against the power bench: power_rel;
+- eye_height_mV against the isolated bits: rel_tol;
+- eye_width_ps: rel_tol or eye_width_abs_ps, whichever is larger;
+- sense and max_rate_Gbps: equal.
+A closed eye (the word CLOSED) agrees only with a closed eye. A value exactly at its limit agrees.
 """
 from __future__ import annotations
 
@@ -13,51 +18,65 @@ import math
 
 from exitswing.sim.spec import Spec
 
-# Every figure characterise() reports that has an independent counterpart.
-COMPARED = (
-    "swing_mVppd", "sense", "eye_height_mV", "eye_width_ps", "max_rate_Gbps",
-    "supply_current_mA", "tail_current_mA",
-    "total_power_mW", "predriver_power_mW", "output_stage_power_mW",
-    "delay_tx_rise_ps", "delay_tx_fall_ps", "delay_tx_ps",
-    "delay_rx_beyond_line_rise_ps", "delay_rx_beyond_line_fall_ps", "delay_rx_beyond_line_ps",
-    "ref_inv_rise_ps", "ref_inv_fall_ps", "ref_inv_delay_ps",
-)
+CLOSED = "closed"
+DELAYS = ("delay_A_to_TX_rise_ps", "delay_A_to_TX_fall_ps", "delay_A_to_TX_ps",
+          "inv1_delay_rise_ps", "inv1_delay_fall_ps", "inv1_delay_ps")
+POWER = ("predriver_current_mA", "output_stage_current_mA", "power_predriver_mW",
+         "power_output_stage_mW", "power_total_mW", "energy_per_bit_pJ")
 EXACT = ("sense", "max_rate_Gbps")
+# Every figure that has an independent counterpart.
+COMPARED = ("settled_swing_mVppd", "tail_current_mA", "eye_height_mV", "eye_width_ps") + DELAYS + POWER + EXACT
 # Room for binary rounding only, so that a value exactly at its limit passes.
 _ROUNDING = 1e-9
 
 
 def tolerance(key: str, independent_value: float, spec: Spec) -> float:
+    ag = spec.agreement
     if key in EXACT:
         return 0.0
-    rel = spec.agreement.rel_tol * abs(independent_value)
-    if key.endswith("_ps"):
-        return max(rel, spec.agreement.delay_abs_ps)
-    return rel
+    if key in DELAYS:
+        return ag.settled_delay_abs_ps
+    if key == "settled_swing_mVppd":
+        return ag.swing_rel * abs(independent_value)
+    if key == "tail_current_mA":
+        return ag.tail_current_rel * abs(independent_value)
+    if key == "eye_width_ps":
+        return max(ag.rel_tol * abs(independent_value), ag.eye_width_abs_ps)
+    if key in POWER:
+        return ag.power_rel * abs(independent_value)
+    if key == "eye_height_mV":
+        return ag.rel_tol * abs(independent_value)
+    raise KeyError(f"no tolerance for {key}")
 
 
-def agreement(prbs_figures: dict, independent_figures: dict, spec: Spec) -> list[str]:
+def agreement(figures: dict, independent_figures: dict, spec: Spec) -> list[str]:
     """Disagreements, one line each; an empty list means every compared figure agrees.
     A figure missing on either side, or NaN, is a disagreement."""
     problems = []
     for key in COMPARED:
-        if key not in prbs_figures or key not in independent_figures:
-            problems.append(f"{key}: missing ({'PRBS' if key not in prbs_figures else 'independent'})")
+        if key not in figures or key not in independent_figures:
+            problems.append(f"{key}: missing ({'figures' if key not in figures else 'independent'})")
             continue
-        a, b = float(prbs_figures[key]), float(independent_figures[key])
+        a, b = figures[key], independent_figures[key]
+        if a == CLOSED or b == CLOSED:
+            if a != b:
+                problems.append(f"{key}: {a} here, {b} on the independent bench")
+            continue
+        a, b = float(a), float(b)
         if math.isnan(a) or math.isnan(b):
-            problems.append(f"{key}: not measured (PRBS {a}, independent {b})")
+            problems.append(f"{key}: not measured ({a}, independent {b})")
             continue
         limit = tolerance(key, b, spec)
         if abs(a - b) > limit * (1 + _ROUNDING) + _ROUNDING * abs(b):
-            problems.append(f"{key}: PRBS {a:.4g}, independent {b:.4g}, allowed +-{limit:.3g}")
+            problems.append(f"{key}: {a:.4g}, independent {b:.4g}, allowed +-{limit:.3g}")
     return problems
-
-
-def swing_window_ok(swing_mVppd: float, spec: Spec) -> bool:
-    return spec.swing.min_mVppd <= swing_mVppd <= spec.swing.max_mVppd
 
 
 def sense_ok(sense_correlation: float, spec: Spec) -> bool:
     """OUTP-OUTN follows A (not its inverse): correlation at or above the spec's minimum."""
     return sense_correlation >= spec.bench.sense_min_correlation
+
+
+def stimulus_ok(stimulus_eye_fraction: float, spec: Spec) -> bool:
+    """The bench's stimulus eye at A reaches [bench] stimulus_eye_min_fraction_of_vdd."""
+    return stimulus_eye_fraction >= spec.bench.stimulus_eye_min_fraction_of_vdd

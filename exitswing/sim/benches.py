@@ -4,10 +4,16 @@ kit's .spiceinit beside it. Kit models and standard cells are included by path f
 Conditions come from spec.toml only. The reference link (textbook problem 3d): the DUT's OUTP/OUTN
 drive a TX cap each, one ideal lossless line per leg, an RX cap each and a termination to VDD each.
 
-Supplies, so that power can be split honestly:
-  VDUT   the DUT's VDD pin and the RX terminations (all of the link current comes from it)
+Supplies, each at the corner's VDD, so that power can be split honestly (the DUT is the
+bench-only copy of exitswing.sim.forms.split_load_supply, whose rppd loads hang on a port VDDLOAD):
+  VDUT   the DUT's VDD pin: the pre-driver (and the substrate/well ties)
+  VLOAD  the DUT's VDDLOAD port: the rppd loads
+  VTERM  the RX terminations of the link
+  VSSDUT a 0 V source in the DUT's VSS pin, to read what leaves the cell there
   VSTIM  the kit inverter chains (stimulus and reference, not part of the DUT)
   VBIAS  the ideal reference current of the bench mirror that makes VBN
+Everything the loads and terminations deliver flows through the pair into the tail: the output
+stage's current is I(VLOAD) + I(VTERM).
 """
 from __future__ import annotations
 
@@ -16,6 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from exitswing import kit
+from exitswing.sim.forms import LOAD_SUPPLY_PORT, split_load_supply
 from exitswing.sim.netlist import Dut
 from exitswing.sim.prbs import prbs_bits, pwl_points
 from exitswing.sim.runner import WAVES, write_run_folder
@@ -63,10 +70,11 @@ def _bias(spec: Spec, vbn: str) -> list[str]:
         "* bench mirror: ideal reference current into a diode-connected nmos makes VBN",
         f"IREF vbias {vbn} {_num(b.iref_uA * 1e-6)}",
         f"XMBIAS {vbn} {vbn} 0 0 sg13_lv_nmos w={_num(b.diode_w_um)}u l={_num(b.diode_l_um)}u ng={b.diode_ng} m=1",
+        f"CVBN {vbn} 0 {_num(b.vbn_decap_pF * 1e-12)}",
     ]
 
 
-def _link(spec: Spec, suffix: str, vdd: str) -> list[str]:
+def _link(spec: Spec, suffix: str, vterm: str) -> list[str]:
     """TX caps, one ideal lossless line per leg, RX caps, RX terminations to the DUT's VDD net.
 
     The line is ngspice's LTRA with R = G = 0 (its lossless case): L = Z0*TD, C = TD/Z0 per metre,
@@ -84,7 +92,7 @@ def _link(spec: Spec, suffix: str, vdd: str) -> list[str]:
             f"CTX{leg.upper()}{suffix} {tx} 0 {_num(ln.c_tx_fF * 1e-15)}",
             f"OLINE{leg.upper()}{suffix} {tx} 0 {rx} 0 {model}",
             f"CRX{leg.upper()}{suffix} {rx} 0 {_num(ln.c_rx_fF * 1e-15)}",
-            f"RTERM{leg.upper()}{suffix} {rx} {vdd} {_num(ln.rx_term_ohm)}",
+            f"RTERM{leg.upper()}{suffix} {rx} {vterm} {_num(ln.rx_term_ohm)}",
         ]
     return lines
 
@@ -94,14 +102,29 @@ def _link(spec: Spec, suffix: str, vdd: str) -> list[str]:
 SUBSTRATE_PORTS = ("sub!",)
 
 
-def dut_nets(dut: Dut, a: str, vbn: str, suffix: str, vdd: str) -> dict[str, str]:
-    nets = {"A": a, "VBN": vbn, "OUTP": f"txp{suffix}", "OUTN": f"txn{suffix}", "VDD": vdd, "VSS": "0"}
+def dut_nets(dut: Dut, a: str, vbn: str) -> dict[str, str]:
+    nets = {"A": a, "VBN": vbn, "OUTP": "txp", "OUTN": "txn", "VDD": "vdd", LOAD_SUPPLY_PORT: "vload",
+            "VSS": "vss"}
     nets.update({p: "0" for p in dut.ports if p.lower() in SUBSTRATE_PORTS})
     return nets
 
 
-def _dut(dut: Dut, name: str, a: str, vbn: str, suffix: str, vdd: str) -> str:
-    return dut.instance(name, dut_nets(dut, a, vbn, suffix, vdd))
+def _supplies(vdd_V: float) -> list[str]:
+    v = _num(vdd_V)
+    return [f"VDUT vdd 0 {v}", f"VLOAD vload 0 {v}", f"VTERM vterm 0 {v}", "VSSDUT vss 0 0",
+            f"VSTIM vstim 0 {v}", f"VBIAS vbias 0 {v}"]
+
+
+SUPPLY_VECTORS = ["i(vdut)", "i(vload)", "i(vterm)", "i(vssdut)"]
+
+
+def _dut(dut: Dut, a: str, vbn: str) -> str:
+    return dut.instance("XDUT", dut_nets(dut, a, vbn))
+
+
+def bench_dut(netlist: Path, subckt: str, out: Path) -> Dut:
+    """The bench-only copy of a DUT netlist with its loads on VDDLOAD (see the module text)."""
+    return Dut.from_netlist(split_load_supply(netlist, subckt, out), subckt)
 
 
 def _driver_chain(spec: Spec, src: str, out: str, prefix: str) -> list[str]:
@@ -142,12 +165,33 @@ def _prepare(dut: Dut, run_dir: Path) -> Path:
     return dut.write_ngspice(run_dir / DUT_SUBCKT_FILE)
 
 
+def _source_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path, title: str,
+                  points: list[tuple[float, float]], tstop: float, vectors: list[str],
+                  extra: list[str] | tuple = ()) -> None:
+    """A transient deck: the ideal source's PWL `points` through the kit driver chain into A, the
+    DUT biased by the bench mirror, the link, `extra` elements; `vectors` written every tstep."""
+    dut_file = _prepare(dut, run_dir)
+    lines = _header(title, corner, dut_file)
+    lines += [
+        *_supplies(corner.vdd_V),
+        "VSRC src 0 PWL(" + " ".join(f"{_num(a)} {_num(b)}" for a, b in points) + ")",
+        *_driver_chain(spec, "src", "a", "drv"),
+        *_bias(spec, "vbn"),
+        _dut(dut, "a", "vbn"),
+        *_link(spec, "", "vterm"),
+        *extra,
+    ]
+    tstep = spec.sim.tstep_ps * 1e-12
+    # tmax = tstep: waveforms are read on a tstep grid, so no output step may be longer.
+    lines += _control(f".tran {_num(tstep)} {_num(tstop)} 0 {_num(tstep)}", vectors)
+    write_run_folder(run_dir, "\n".join(lines) + "\n", spec.sim.threads)
+
+
 @dataclass
 class PrbsBench:
     run_dir: Path
     corner: Corner
     rate_Gbps: float
-    tail_on: bool
     ref_chain: bool
     bits: list[int]          # source bits; bit k holds from t0 + k*UI
     t0_s: float
@@ -160,11 +204,10 @@ class PrbsBench:
 
 
 def write_prbs_bench(dut: Dut, spec: Spec, corner: Corner, rate_Gbps: float, run_dir: Path,
-                     tail_on: bool = True, ref_chain: bool = True,
-                     patterns: int | None = None) -> PrbsBench:
-    """PRBS source -> kit inverter chain -> A; DUT; link. A reference FO chain on the same source
-    (ref_chain=False leaves it out of runs that only need the eye: it lengthens the run).
-    tail_on=False ties VBN to ground (tail off) for the pre-driver-only power."""
+                     ref_chain: bool = True, patterns: int | None = None, offset_bits: int = 0) -> PrbsBench:
+    """PRBS source -> kit inverter chain -> A; DUT biased by the bench mirror; link. A reference
+    FO chain on the same source (ref_chain=False leaves it out of runs that only need the eye).
+    offset_bits starts the sequence that many bits later (the independent power bench)."""
     pr = spec.prbs
     patterns = pr.patterns if patterns is None else patterns
     period = 2 ** pr.order - 1
@@ -172,36 +215,17 @@ def write_prbs_bench(dut: Dut, spec: Spec, corner: Corner, rate_Gbps: float, run
     edge = pr.edge_ps * 1e-12
     tail_ui = math.ceil((spec.link.delay_ns * 1e-9 + LATENCY_MARGIN_S) / ui) + 1
     n_bits = pr.settle_ui + patterns * period + tail_ui
-    bits = prbs_bits(pr.order, pr.taps, pr.seed, n_bits)
+    bits = prbs_bits(pr.order, pr.taps, pr.seed, n_bits + offset_bits)[offset_bits:]
     t0 = ui
     tstop = t0 + n_bits * ui
-    dut_file = _prepare(dut, run_dir)
-    pwl = " ".join(f"{_num(t)} {_num(v)}" for t, v in pwl_points(bits, t0, ui, edge, corner.vdd_V))
-    lines = _header(f"PRBS {pr.order} bench at {rate_Gbps} Gb/s, tail {'on' if tail_on else 'off'}",
-                    corner, dut_file)
-    lines += [
-        f"VDUT vdd 0 {_num(corner.vdd_V)}",
-        f"VSTIM vstim 0 {_num(corner.vdd_V)}",
-        f"VBIAS vbias 0 {_num(corner.vdd_V)}",
-        f"VSRC src 0 PWL({pwl})",
-        *_driver_chain(spec, "src", "a", "drv"),
-    ]
-    if tail_on:
-        lines += _bias(spec, "vbn")
-        lines.append(_dut(dut, "XDUT", "a", "vbn", "", "vdd"))
-    else:
-        lines.append("* tail off: VBN grounded, the DUT draws pre-driver current only")
-        lines.append(_dut(dut, "XDUT", "a", "0", "", "vdd"))
-    lines += _link(spec, "", "vdd")
-    vectors = ["v(src)", "v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "i(vdut)"]
+    vectors = ["v(src)", "v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", *SUPPLY_VECTORS]
+    extra = []
     if ref_chain:
-        lines += _ref_chain(spec, "src")
+        extra = _ref_chain(spec, "src")
         vectors += [f"v({n})" for n in ref_chain_nets(spec)]
-    tstep = spec.sim.tstep_ps * 1e-12
-    # tmax = tstep: the eye is folded on a tstep grid, so no output step may be longer.
-    lines += _control(f".tran {_num(tstep)} {_num(tstop)} 0 {_num(tstep)}", vectors)
-    write_run_folder(run_dir, "\n".join(lines) + "\n", spec.sim.threads)
-    return PrbsBench(run_dir, corner, rate_Gbps, tail_on, ref_chain, bits, t0, ui, edge, pr.settle_ui,
+    _source_bench(dut, spec, corner, run_dir, f"PRBS {pr.order} bench at {rate_Gbps} Gb/s, sequence from bit "
+                  f"{offset_bits}", pwl_points(bits, t0, ui, edge, corner.vdd_V), tstop, vectors, extra)
+    return PrbsBench(run_dir, corner, rate_Gbps, ref_chain, bits, t0, ui, edge, pr.settle_ui,
                      patterns * period, period, tstop)
 
 
@@ -212,23 +236,18 @@ class DcBench:
 
 
 def write_dc_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path) -> DcBench:
-    """Operating points with A at 0 and at VDD (one .dc sweep of two points), for the DUT biased
-    by the mirror and for a second copy with VBN grounded (tail off) on its own supply."""
+    """Operating points with A at 0 and at VDD (one .dc sweep of two points), DUT biased by the
+    bench mirror, every supply read."""
     dut_file = _prepare(dut, run_dir)
     lines = _header("DC bench: A at 0 and at VDD", corner, dut_file)
     lines += [
-        f"VDUT vdd 0 {_num(corner.vdd_V)}",
-        f"VDUTOFF vdd_off 0 {_num(corner.vdd_V)}",
-        f"VBIAS vbias 0 {_num(corner.vdd_V)}",
+        *_supplies(corner.vdd_V),
         "VA a 0 0",
         *_bias(spec, "vbn"),
-        _dut(dut, "XDUT", "a", "vbn", "", "vdd"),
-        *_link(spec, "", "vdd"),
-        "* tail-off copy: VBN grounded",
-        _dut(dut, "XDUTOFF", "a", "0", "_off", "vdd_off"),
-        *_link(spec, "_off", "vdd_off"),
+        _dut(dut, "a", "vbn"),
+        *_link(spec, "", "vterm"),
     ]
-    vectors = ["v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "i(vdut)", "i(vdutoff)", "i(vbias)"]
+    vectors = ["v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", *SUPPLY_VECTORS]
     lines += _control(f".dc VA 0 {_num(corner.vdd_V)} {_num(corner.vdd_V)}", vectors)
     write_run_folder(run_dir, "\n".join(lines) + "\n", spec.sim.threads)
     return DcBench(run_dir, corner)
@@ -251,38 +270,67 @@ def edge_window_s(spec: Spec) -> float:
 
 def write_edge_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path) -> EdgeBench:
     """One rising and one falling step from the ideal source, through the same kit inverter chain
-    into A, for the biased DUT and a tail-off copy (its own chain and supply); plus the FO chain."""
+    into A, each after a settled window; plus the reference FO chain."""
     window = edge_window_s(spec)
     edge = spec.prbs.edge_ps * 1e-12
     t_rise = 0.5e-9
     t_fall = t_rise + window
     tstop = t_fall + window
     vdd = corner.vdd_V
-    dut_file = _prepare(dut, run_dir)
-    lines = _header("single-edge bench: one rising and one falling step on A", corner, dut_file)
-    lines += [
-        f"VDUT vdd 0 {_num(vdd)}",
-        f"VDUTOFF vdd_off 0 {_num(vdd)}",
-        f"VSTIM vstim 0 {_num(vdd)}",
-        f"VBIAS vbias 0 {_num(vdd)}",
-        f"VSRC src 0 PWL(0 0 {_num(t_rise)} 0 {_num(t_rise + edge)} {_num(vdd)} "
-        f"{_num(t_fall)} {_num(vdd)} {_num(t_fall + edge)} 0)",
-        *_driver_chain(spec, "src", "a", "drv"),
-        *_bias(spec, "vbn"),
-        _dut(dut, "XDUT", "a", "vbn", "", "vdd"),
-        *_link(spec, "", "vdd"),
-        "* tail-off copy with its own driver chain: pre-driver charge per edge",
-        *_driver_chain(spec, "src", "a_off", "drvoff"),
-        _dut(dut, "XDUTOFF", "a_off", "0", "_off", "vdd_off"),
-        *_link(spec, "_off", "vdd_off"),
-        *_ref_chain(spec, "src"),
-    ]
-    tstep = spec.sim.tstep_ps * 1e-12
-    vectors = ["v(src)", "v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "i(vdut)", "v(a_off)",
-               "i(vdutoff)"] + [f"v({n})" for n in ref_chain_nets(spec)]
-    lines += _control(f".tran {_num(tstep)} {_num(tstop)} 0 {_num(tstep)}", vectors)
-    write_run_folder(run_dir, "\n".join(lines) + "\n", spec.sim.threads)
+    points = [(0.0, 0.0), (t_rise, 0.0), (t_rise + edge, vdd), (t_fall, vdd), (t_fall + edge, 0.0)]
+    vectors = ["v(src)", "v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", *SUPPLY_VECTORS] + \
+        [f"v({n})" for n in ref_chain_nets(spec)]
+    _source_bench(dut, spec, corner, run_dir, "single-edge bench: one rising and one falling step on A",
+                  points, tstop, vectors, _ref_chain(spec, "src"))
     return EdgeBench(run_dir, corner, t_rise, t_fall, window, edge)
+
+
+@dataclass
+class HistoryBench:
+    run_dir: Path
+    corner: Corner
+    edges: list[tuple[float, bool]]   # (start of the source's step, rising) of each replayed edge
+    ui_s: float
+    edge_s: float
+
+
+def history_bits(spec: Spec, rate_Gbps: float) -> int:
+    """Bits of PRBS history replayed before an edge: the line's round trip (a reflection of an
+    edge that long ago reaches the TX at this edge's crossing) plus four."""
+    return math.ceil(2 * spec.link.delay_ns * 1e-9 * rate_Gbps * 1e9) + 4
+
+
+def write_history_bench(dut: Dut, spec: Spec, corner: Corner, rate_Gbps: float, sequence: list[int],
+                        edge_bits: list[int], run_dir: Path) -> HistoryBench:
+    """Each listed edge of `sequence` (bit index k: bit k differs from bit k-1) replayed on its
+    own: a quiet window at the level of the first history bit, the history_bits bits before the
+    edge, the edge and settled_run_bits bits after it; the segments follow each other."""
+    ui = 1e-9 / rate_Gbps
+    edge = spec.prbs.edge_ps * 1e-12
+    quiet = edge_window_s(spec)
+    n_hist = history_bits(spec, rate_Gbps)
+    after = spec.prbs.settled_run_bits
+    vdd = corner.vdd_V
+    points, edges, t = [(0.0, sequence[edge_bits[0] - n_hist] * vdd)], [], 0.0
+    for k in edge_bits:
+        if k - n_hist < 0 or k + after > len(sequence) or sequence[k] == sequence[k - 1]:
+            raise ValueError(f"bit {k} is not an edge with {n_hist} bits before and {after} after it")
+        segment = sequence[k - n_hist:k + after]
+        level = segment[0] * vdd
+        if points[-1][1] != level:          # step to the quiet level at the start of the window
+            points += [(t, points[-1][1]), (t + edge, level)]
+        t0 = t + quiet
+        for j in range(1, len(segment)):
+            if segment[j] != segment[j - 1]:
+                tj = t0 + j * ui
+                points += [(tj, segment[j - 1] * vdd), (tj + edge, segment[j] * vdd)]
+        edges.append((t0 + n_hist * ui, bool(sequence[k])))
+        t = t0 + len(segment) * ui
+    tstop = t + quiet
+    _source_bench(dut, spec, corner, run_dir,
+                  f"history bench: {len(edge_bits)} PRBS edges replayed with {n_hist} bits of history",
+                  points, tstop, ["v(src)", "v(a)", "v(txp)", "v(txn)"])
+    return HistoryBench(run_dir, corner, edges, ui, edge)
 
 
 @dataclass
@@ -316,20 +364,6 @@ def write_pulse_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path) -> Pu
             points += [(t, level), (t + edge, vdd - level), (t + ui, vdd - level), (t + ui + edge, level)]
             t += window
     tstop = t
-    dut_file = _prepare(dut, run_dir)
-    lines = _header("isolated-bit bench: one 1 after 0s and one 0 after 1s per rate", corner, dut_file)
-    lines += [
-        f"VDUT vdd 0 {_num(vdd)}",
-        f"VSTIM vstim 0 {_num(vdd)}",
-        f"VBIAS vbias 0 {_num(vdd)}",
-        "VSRC src 0 PWL(" + " ".join(f"{_num(a)} {_num(b)}" for a, b in points) + ")",
-        *_driver_chain(spec, "src", "a", "drv"),
-        *_bias(spec, "vbn"),
-        _dut(dut, "XDUT", "a", "vbn", "", "vdd"),
-        *_link(spec, "", "vdd"),
-    ]
-    tstep = spec.sim.tstep_ps * 1e-12
-    lines += _control(f".tran {_num(tstep)} {_num(tstop)} 0 {_num(tstep)}",
-                      ["v(src)", "v(a)", "v(rxp)", "v(rxn)"])
-    write_run_folder(run_dir, "\n".join(lines) + "\n", spec.sim.threads)
+    _source_bench(dut, spec, corner, run_dir, "isolated-bit bench: one 1 after 0s and one 0 after 1s per rate",
+                  points, tstop, ["v(src)", "v(a)", "v(rxp)", "v(rxn)"])
     return PulseBench(run_dir, corner, iso1, iso0, window, edge)

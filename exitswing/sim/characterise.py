@@ -1,18 +1,21 @@
-"""Characterise a CMOS-to-CML DUT at one corner: every bench, measured, as one flat dict.
+"""Characterise a CMOS-to-CML DUT: every bench at every corner, measured, as flat dicts.
 
-Runs (one folder each under run_root/<corner>/, one ngspice process each, `jobs` at once;
+Runs (one folder each under <run_root>/<corner>/, one ngspice process each, `jobs` at once;
 jobs=None means one per CPU, so on a shared machine pass your share):
-  prbs_<rate>          biased, with the reference chain, at [prbs] rate_Gbps
-  prbs_<rate>_tailoff  VBN grounded, for the pre-driver current
-  eye_<rate>           biased, eye only, at each other [max_rate] rate
-  dc, edge, pulse      the independent benches
+  prbs_<rate>          at [prbs] rate_Gbps, patterns periods, with the reference chain
+  eye_<rate>           at each other [max_rate] rate, sweep_patterns periods, eye only
+  power                the independent power bench: the spec rate, half a period on, one period
+  history              the independent delay bench: each settled edge replayed with its history
+  dc, edge, pulse      the DC bench and the independent benches (independent.py)
 
-Keys: PRBS figures plain (units in the names), the independent benches' counterparts prefixed
-`independent_`, run times `runtime_<run>_s` (for reports only: no limit is set in seconds).
-The eye diagram of the main PRBS run is written to run_root/<corner>/eye_<rate>.png.
+Keys of a corner's dict: the figures (units in the names; definitions in measure.py and, for the
+DC bench's, independent.py), the independent counterparts prefixed `independent_`, the stimulus
+check per rate `stimulus_eye_A_fraction_<rate>`, and `runtime_<run>_s` (reported only: no limit
+is set in seconds). The eye diagram of the main PRBS run goes to <run_root>/<corner>/eye_<rate>.png.
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from exitswing.sim import benches, independent, measure
@@ -21,85 +24,119 @@ from exitswing.sim.runner import run_many
 from exitswing.sim.spec import Spec, load_spec
 
 INDEPENDENT = "independent_"
+STIMULUS = "stimulus_eye_A_fraction_"
+RUNTIME = "runtime_"
 
 
 def rate_tag(rate_Gbps: float) -> str:
     return f"{rate_Gbps:g}Gbps".replace(".", "p")
 
 
-def max_rate_Gbps(eye_height_mV: dict[float, float], spec: Spec) -> float:
+def max_rate_Gbps(eye_height_mV: dict[float, object], spec: Spec) -> float:
     """Highest listed rate up to which every rate's eye height is >= fraction x min swing (0 if none)."""
     need_mV = spec.max_rate.eye_fraction_of_min_swing * spec.swing.min_mVppd
     best = 0.0
     for rate in sorted(eye_height_mV):
-        if not eye_height_mV[rate] >= need_mV:
+        h = eye_height_mV[rate]
+        if not measure.is_open(h) or not h >= need_mV:
             break
         best = rate
     return best
 
 
-def characterise(dut: Dut, corner: str, run_root: Path, jobs: int | None = None, *,
-                 patterns: int | None = None, spec: Spec | None = None) -> dict:
-    spec = load_spec() if spec is None else spec
+@dataclass
+class CornerRuns:
+    corner: str
+    main: benches.PrbsBench
+    sweep: dict[float, benches.PrbsBench]
+    power: benches.PrbsBench
+    history: benches.HistoryBench
+    dc: benches.DcBench
+    edge: benches.EdgeBench
+    pulse: benches.PulseBench
+
+    def weighted(self) -> list[tuple[float, Path]]:
+        """(cost estimate, run folder): simulated time, more for the runs with more devices."""
+        runs = [(self.main.tstop_s * 1.5, self.main.run_dir), (1e-9, self.dc.run_dir),
+                (self.edge.window_s * 3, self.edge.run_dir), (self.pulse.window_s * 14, self.pulse.run_dir),
+                (self.power.tstop_s, self.power.run_dir),
+                (len(self.history.edges) * self.edge.window_s * 1.5, self.history.run_dir)]
+        return runs + [(b.tstop_s, b.run_dir) for b in self.sweep.values()]
+
+
+def plan(dut: Dut, corner: str, run_root: Path, spec: Spec) -> CornerRuns:
+    """Write every run folder of one corner (nothing is simulated yet)."""
     c = spec.corner(corner)
     root = Path(run_root) / corner
     rate = spec.prbs.rate_Gbps
-    main = benches.write_prbs_bench(dut, spec, c, rate, root / f"prbs_{rate_tag(rate)}", patterns=patterns)
-    off = benches.write_prbs_bench(dut, spec, c, rate, root / f"prbs_{rate_tag(rate)}_tailoff",
-                                   tail_on=False, ref_chain=False, patterns=patterns)
+    main = benches.write_prbs_bench(dut, spec, c, rate, root / f"prbs_{rate_tag(rate)}")
     sweep = {r: benches.write_prbs_bench(dut, spec, c, r, root / f"eye_{rate_tag(r)}", ref_chain=False,
-                                         patterns=patterns)
+                                         patterns=spec.prbs.sweep_patterns)
              for r in spec.max_rate.rates_Gbps if r != rate}
-    dc = benches.write_dc_bench(dut, spec, c, root / "dc")
-    edge = benches.write_edge_bench(dut, spec, c, root / "edge")
-    pulse = benches.write_pulse_bench(dut, spec, c, root / "pulse")
+    half_period = (2 ** spec.prbs.order - 1) // 2
+    power = benches.write_prbs_bench(dut, spec, c, rate, root / "power", ref_chain=False,
+                                     patterns=1, offset_bits=half_period)
+    period = 2 ** spec.prbs.order - 1
+    # one period of edges (the sequence is periodic), each with its full history in the sequence
+    first = max(main.first_bit, benches.history_bits(spec, rate))
+    edges = independent.settled_edge_bits(main.bits, first, period, spec.prbs.settled_run_bits)
+    history = benches.write_history_bench(dut, spec, c, rate, main.bits, edges, root / "history")
+    return CornerRuns(corner, main, sweep, power, history, benches.write_dc_bench(dut, spec, c, root / "dc"),
+                      benches.write_edge_bench(dut, spec, c, root / "edge"),
+                      benches.write_pulse_bench(dut, spec, c, root / "pulse"))
 
-    # Longest runs first (weights: simulated time, more for the decks with more devices) so the
-    # `jobs` slots stay busy to the end.
-    runs = [(main.tstop_s * 2, main.run_dir), (off.tstop_s, off.run_dir), (1e-9, dc.run_dir),
-            (edge.window_s * 4, edge.run_dir), (pulse.window_s * 16, pulse.run_dir)]
-    runs += [(b.tstop_s, b.run_dir) for b in sweep.values()]
-    runs.sort(key=lambda r: -r[0])
+
+def run_all(plans: list[CornerRuns], jobs: int | None) -> dict[Path, float]:
+    """Every run of every plan, longest first so the `jobs` slots stay busy to the end."""
+    runs = sorted((r for p in plans for r in p.weighted()), key=lambda r: -r[0])
     order = [d for _, d in runs]
-    with_times = dict(zip(order, run_many(order, jobs)))
+    return dict(zip(order, run_many(order, jobs)))
 
-    main_grid = measure.uniform_waves(main, spec)
-    figures = measure.prbs_figures(main, spec, main_grid)
-    measure.eye_png(main, spec, figures, root / f"eye_{rate_tag(rate)}.png", main_grid)
-    off_grid = measure.uniform_waves(off, spec)
-    predriver_mA = measure.supply_current_mA(off, off_grid)
-    vdd = c.vdd_V
-    tail_mA = figures["supply_current_mA"] - predriver_mA
-    figures.update({
-        "tail_current_mA": tail_mA,
-        "predriver_current_mA": predriver_mA,
-        "total_power_mW": vdd * figures["supply_current_mA"],
-        "predriver_power_mW": vdd * predriver_mA,
-        "output_stage_power_mW": vdd * tail_mA,
-    })
+
+def measure_corner(runs: CornerRuns, spec: Spec, seconds: dict[Path, float] | None = None) -> dict:
+    """The corner's flat dict (module text) from its finished runs."""
+    rate = spec.prbs.rate_Gbps
+    grid = measure.uniform_waves(runs.main, spec)
+    figures = measure.prbs_figures(runs.main, spec, grid)
+    measure.eye_png(runs.main, spec, figures, runs.main.run_dir.parent / f"eye_{rate_tag(rate)}.png", grid)
+    stimulus = {rate: figures.pop("stimulus_eye_A_fraction")}
     heights = {rate: figures["eye_height_mV"]}
-    for r, b in sweep.items():
-        heights[r] = measure.prbs_figures(b, spec, with_delays=False)["eye_height_mV"]
+    for r, b in runs.sweep.items():
+        f = measure.prbs_figures(b, spec, with_delays=False)
+        heights[r], stimulus[r] = f["eye_height_mV"], f["stimulus_eye_A_fraction"]
     for r in sorted(heights):
         figures[f"eye_height_{rate_tag(r)}_mV"] = heights[r]
+        figures[STIMULUS + rate_tag(r)] = stimulus[r]
     figures["max_rate_Gbps"] = max_rate_Gbps(heights, spec)
 
-    dc_fig = independent.dc_figures(dc, spec)
-    edge_fig = independent.edge_figures(edge, spec)
-    pulse_fig = independent.pulse_figures(pulse, spec)
-    for key, value in independent.independent_figures(dc_fig, edge_fig, pulse_fig, spec, vdd, rate).items():
+    dc = independent.dc_figures(runs.dc, spec)
+    figures["dc_swing_mVppd"] = dc["dc_swing_mVppd"]
+    figures["tail_current_mA"] = dc["tail_current_mA"]
+    edge = independent.edge_figures(runs.edge, spec)
+    pulses = independent.pulse_figures(runs.pulse, spec)
+    power = independent.power_figures(runs.power)
+    history = independent.history_figures(runs.history, spec)
+    for key, value in independent.independent_figures(dc, edge, history, power, pulses, spec, rate).items():
         figures[INDEPENDENT + key] = value
-    for r, (height_V, _) in pulse_fig.items():
-        figures[f"{INDEPENDENT}eye_height_{rate_tag(r)}_mV"] = height_V * 1e3
-    for key in ("predriver_charge_rise_fC", "predriver_charge_fall_fC", "tail_charge_rise_fC", "tail_charge_fall_fC"):
-        figures[INDEPENDENT + key] = edge_fig[key]
-    for run_dir, seconds in with_times.items():
-        figures[f"runtime_{run_dir.name}_s"] = seconds
+    for r, (height, _) in pulses.items():
+        figures[f"{INDEPENDENT}eye_height_{rate_tag(r)}_mV"] = height * 1e3 if measure.is_open(height) else height
+    for run_dir, s in (seconds or {}).items():
+        if run_dir.parent == runs.main.run_dir.parent:
+            figures[f"{RUNTIME}{run_dir.name}_s"] = s
     return figures
 
 
-def split(figures: dict) -> tuple[dict, dict]:
-    """(PRBS figures, independent figures) of a characterise() result."""
-    prbs = {k: v for k, v in figures.items() if not k.startswith((INDEPENDENT, "runtime_"))}
+def characterise(dut: Dut, corner: str, run_root: Path, jobs: int | None = None, *,
+                 spec: Spec | None = None) -> dict:
+    """One corner, planned, run and measured."""
+    spec = load_spec() if spec is None else spec
+    runs = plan(dut, corner, run_root, spec)
+    return measure_corner(runs, spec, run_all([runs], jobs))
+
+
+def split(figures: dict) -> tuple[dict, dict, dict]:
+    """(figures, independent figures, stimulus eye by rate tag) of a corner's dict."""
+    own = {k: v for k, v in figures.items() if not k.startswith((INDEPENDENT, STIMULUS, RUNTIME))}
     indep = {k[len(INDEPENDENT):]: v for k, v in figures.items() if k.startswith(INDEPENDENT)}
-    return prbs, indep
+    stim = {k[len(STIMULUS):]: v for k, v in figures.items() if k.startswith(STIMULUS)}
+    return own, indep, stim

@@ -11,6 +11,7 @@ import math
 from pathlib import Path
 
 from exitswing import kit
+from exitswing.sim.forms import LOAD_SUPPLY_PORT
 from exitswing.sim.netlist import Dut, logical_lines, spice_number
 from exitswing.sim.spec import Corner, Spec
 
@@ -90,11 +91,16 @@ def check_deck(deck: Path, spec: Spec, corner: Corner, dut: Dut) -> list[str]:
     for inst in duts:
         nets = dict(zip([p.upper() for p in dut.ports], inst[1:-1]))
         name = inst[0]
-        if nets["VSS"] != "0":
-            problems.append(f"{name}: VSS on {nets['VSS']}, not ground")
-        vdd = supply_value(nets["VDD"])
-        if vdd is None or not _same(vdd, corner.vdd_V):
-            problems.append(f"{name}: VDD source {vdd}, spec {corner.vdd_V}")
+        vss = nets["VSS"]
+        if vss != "0" and supply_value(vss) != 0.0:
+            problems.append(f"{name}: VSS on {vss}, neither ground nor a 0 V source to ground")
+        for supply in ("VDD", LOAD_SUPPLY_PORT):
+            if supply not in nets:
+                problems.append(f"{name}: no port {supply}")
+                continue
+            vdd = supply_value(nets[supply])
+            if vdd is None or not _same(vdd, corner.vdd_V):
+                problems.append(f"{name}: {supply} source {vdd}, spec {corner.vdd_V}")
         for port in ("OUTP", "OUTN"):
             tx = nets[port]
             c_tx = caps(tx)
@@ -112,15 +118,16 @@ def check_deck(deck: Path, spec: Spec, corner: Corner, dut: Dut) -> list[str]:
             c_rx = caps(rx)
             if len(c_rx) != 1 or not _same(c_rx[0], ln_spec.c_rx_fF * 1e-15):
                 problems.append(f"{name}.{port}: RX caps {c_rx}, spec {ln_spec.c_rx_fF} fF")
-            terms = [spice_number(e[3]) for e in elements
-                     if e[0][0].upper() == "R" and sorted(e[1:3]) == sorted([rx, nets["VDD"]])]
-            others = [e[0] for e in elements if e[0][0].upper() == "R" and rx in e[1:3]
-                      and sorted(e[1:3]) != sorted([rx, nets["VDD"]])]
-            if len(terms) != 1 or others or not _same(terms[0], ln_spec.rx_term_ohm):
-                problems.append(f"{name}.{port}: RX termination to VDD {terms} (other R {others}), "
-                                f"spec {ln_spec.rx_term_ohm} ohm")
+            # the termination goes from the RX node to a node held at VDD by a source of its own
+            rs = [e for e in elements if e[0][0].upper() == "R" and rx in e[1:3]]
+            terms = [spice_number(e[3]) for e in rs
+                     if _same(supply_value(e[2] if e[1] == rx else e[1]) or -1.0, corner.vdd_V)]
+            if len(rs) != 1 or len(terms) != 1 or not _same(terms[0], ln_spec.rx_term_ohm):
+                problems.append(f"{name}.{port}: RX termination to VDD {terms} (R on the RX node "
+                                f"{[e[0] for e in rs]}), spec {ln_spec.rx_term_ohm} ohm")
 
     # every other DC supply is at VDD; the swept source of a .dc runs 0 -> VDD; PWL edges as spec
+    ground_sources = {dict(zip([p.upper() for p in dut.ports], inst[1:-1]))["VSS"] for inst in duts}
     swept = {}
     for ln in lines:
         tokens = ln.split()
@@ -145,6 +152,8 @@ def check_deck(deck: Path, spec: Spec, corner: Corner, dut: Dut) -> list[str]:
                 problems.append(f"{e[0]}: swept {start}..{stop}, spec 0..{corner.vdd_V}")
         else:
             value = spice_number(e[4] if e[3].lower() == "dc" else e[3])
+            if e[1] in ground_sources and _same(value, 0.0):
+                continue      # the 0 V source in the DUT's VSS pin, there to read its current
             if not _same(value, corner.vdd_V):
                 problems.append(f"{e[0]}: {value} V, spec VDD {corner.vdd_V}")
 
@@ -155,6 +164,10 @@ def check_deck(deck: Path, spec: Spec, corner: Corner, dut: Dut) -> list[str]:
             if not _same(spice_number(e[3]), bias.iref_uA * 1e-6):
                 problems.append(f"{e[0]}: {e[3]} A, spec iref {bias.iref_uA} uA")
         if e[0].upper() == "XMBIAS":
+            decaps = [spice_number(c[3]) for c in elements
+                      if c[0][0].upper() == "C" and sorted(c[1:3]) == sorted([e[1], "0"])]
+            if len(decaps) != 1 or not _same(decaps[0], bias.vbn_decap_pF * 1e-12):
+                problems.append(f"VBN decoupling {decaps}, spec {bias.vbn_decap_pF} pF")
             p = _params(e[5:])
             if e[1] != e[2] or e[5].lower() != "sg13_lv_nmos" or \
                     not _same(spice_number(p["w"]), bias.diode_w_um * 1e-6) or \

@@ -1,21 +1,35 @@
-"""Figures from the independent benches, by code of their own (nothing here calls measure.py),
-to be compared with the PRBS figures.
+"""The DC bench's figures, and the independent benches' counterparts of the PRBS figures, by code
+of their own (nothing here calls measure.py). Each definition is written once, here.
 
-- DC bench (.dc of A over 0 and VDD): swing_mVppd = Vdiff_RX(A=VDD) - Vdiff_RX(A=0) (signed, so a
-  swapped output gives a negative swing); sense = its sign; supply current = mean over the two
-  states of -I(VDUT); tail current = that minus the same for the tail-off copy.
-- Single-edge bench (one rising, one falling step through the same driver chain):
-  * delay per edge: A's 50 % crossing to the first zero crossing of Vdiff (TX, RX) in the same
-    direction after it; at the RX the spec's line delay is subtracted (delay_rx_beyond_line_ps);
-  * kit inverter stage: reference stage 1 output to stage 2 output, per output direction;
-  * pre-driver charge per edge: integral of the tail-off copy's supply current above its level
-    before the edge, over the edge's window. At a rate R the pre-driver draws
-    static + (Q_rise + Q_fall) / 2 x (transitions per second of the PRBS).
+- DC bench (.dc of A over 0 and VDD), figures of their own:
+  * dc_swing_mVppd = Vdiff_RX(A=VDD) - Vdiff_RX(A=0), signed (a swapped output gives a negative
+    swing); sense = its sign;
+  * tail_current_mA: the tail device's DC current, read on the loads' side: -I(VLOAD) - I(VTERM)
+    (all that the loads and terminations deliver flows through the pair into the tail), the
+    mean over A low and A high;
+  * predriver_static_mA = -I(VDUT), the mean over the two states.
+- History bench (history_figures): every settled edge of one PRBS period (settled_run_bits
+  equal bits before it and as many after it, chosen here by code of its own) replayed on its
+  own after a quiet window, with the 2 x line delay + 4 bits of PRBS history before it, so the
+  reflection of an earlier edge that reaches the TX at this edge's crossing is there too: delay
+  per edge = A's 50 % crossing to the first TX differential zero crossing in the same direction
+  after it, the mean over the replayed edges of that direction. (A lone edge with no history
+  agrees within 0.01 ps with the PRBS edges that no reflection reaches, but PRBS7 at 10 Gb/s has
+  no such falling edge, and reflections move the others by up to 6 ps at slow.)
+- Single-edge bench (one rising, one falling step through the same driver chain, each after a
+  window long enough to settle everything, line reflections included):
+  * inv1 stage: reference stage 1 output to stage 2 output, per output direction;
+  * tail current read on the VSS side: I(VSSDUT) + I(VDUT) (what leaves the VSS pin less what the
+    pre-driver draws from VDD), averaged over the 200 ps before each step;
+- Power bench: the same PRBS at the spec rate started half a period later (another bench and
+  deck), one period measured: each supply's current is the trapezoid integral of ngspice's own
+  time points over exactly one PRBS period, divided by its length (currents, powers, energy).
+  A model of charge per edge times edges per second was tried first and missed the PRBS figure
+  by 14 % at typical and 43 % at slow: short bits do not swing the pre-driver's nodes fully.
 - Isolated-bit bench (per rate, one 1 after a long run of 0s and one 0 after a long run of 1s):
-  the lowest 1 and the highest 0 of a driver whose memory is shorter than the PRBS runs. The eye
-  opening at time p after the bit starts is V1(p) - V0(p); eye height is its maximum, eye width
-  the span around it above [bench] eye_width_threshold_mV (at most one UI). Unlike superposing
-  step responses, this keeps the pre-driver's incomplete swings on short bits.
+  the lowest 1 and the highest 0 of a link whose memory is shorter than the PRBS runs. At time p
+  after the bit starts: eye height = max of V1(p) - V0(p) (CLOSED when not positive); eye width =
+  the span of p, at most one UI, where a 0 mV slicer decides both right (V1 > 0 > V0).
   max rate: the highest listed rate up to which every rate's eye height is at least
   eye_fraction_of_min_swing x min_mVppd.
 """
@@ -23,10 +37,12 @@ from __future__ import annotations
 
 import numpy as np
 
-from exitswing.sim.benches import DcBench, EdgeBench, PulseBench
-from exitswing.sim.prbs import prbs_bits
+from exitswing.sim.benches import DcBench, EdgeBench, HistoryBench, PrbsBench, PulseBench
 from exitswing.sim.runner import read_waves
 from exitswing.sim.spec import Spec
+
+CLOSED = "closed"
+SETTLED_BEFORE_STEP_S = 200e-12
 
 
 class IndependentError(RuntimeError):
@@ -40,14 +56,11 @@ def dc_figures(bench: DcBench, spec: Spec) -> dict:
         raise IndependentError(f"DC bench: expected A = 0 and VDD, got {a}")
     vdiff = w["v(rxp)"] - w["v(rxn)"]
     swing = float(vdiff[1] - vdiff[0])
-    on = float(np.mean(-w["i(vdut)"]))
-    off = float(np.mean(-w["i(vdutoff)"]))
     return {
         "dc_swing_mVppd": swing * 1e3,
         "sense": 1 if swing > 0 else -1,
-        "dc_supply_current_mA": on * 1e3,
-        "dc_predriver_current_mA": off * 1e3,
-        "dc_tail_current_mA": (on - off) * 1e3,
+        "tail_current_mA": float(np.mean(-w["i(vload)"] - w["i(vterm)"])) * 1e3,
+        "predriver_static_mA": float(np.mean(-w["i(vdut)"])) * 1e3,
     }
 
 
@@ -62,11 +75,26 @@ def _first_cross(t: np.ndarray, v: np.ndarray, level: float, after: float, risin
     return float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
 
 
-def transitions_per_bit(spec: Spec) -> float:
-    pr = spec.prbs
-    period = 2 ** pr.order - 1
-    bits = prbs_bits(pr.order, pr.taps, pr.seed, period + 1)
-    return sum(bits[i] != bits[i + 1] for i in range(period)) / period
+def power_figures(bench: PrbsBench) -> dict:
+    """Mean supply currents over exactly one PRBS period of the power bench (module text)."""
+    w = read_waves(bench.run_dir / "waves.txt")
+    t = w["time"]
+    start = bench.t0_s + bench.first_bit * bench.ui_s
+    stop = start + bench.period_bits * bench.ui_s
+    if stop > t[-1]:
+        raise IndependentError("power bench: the measured period runs past the simulated time")
+
+    def mean(i: np.ndarray) -> float:
+        grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+        return float(np.trapezoid(np.interp(grid, t, i), grid) / (stop - start))
+
+    pre = -mean(w["i(vdut)"])
+    out = -mean(w["i(vload)"] + w["i(vterm)"])
+    vdd = bench.corner.vdd_V
+    return {"predriver_current_mA": pre * 1e3, "output_stage_current_mA": out * 1e3,
+            "power_predriver_mW": vdd * pre * 1e3, "power_output_stage_mW": vdd * out * 1e3,
+            "power_total_mW": vdd * (pre + out) * 1e3,
+            "energy_per_bit_pJ": vdd * (pre + out) / (bench.rate_Gbps * 1e9) * 1e12}
 
 
 def edge_figures(bench: EdgeBench, spec: Spec) -> dict:
@@ -76,95 +104,97 @@ def edge_figures(bench: EdgeBench, spec: Spec) -> dict:
     v = {k: np.interp(t, w["time"], w[k]) for k in w if k != "time"}
     vdd = bench.corner.vdd_V
     vdiff_tx = v["v(txp)"] - v["v(txn)"]
-    vdiff_rx = v["v(rxp)"] - v["v(rxn)"]
-    line_s = spec.link.delay_ns * 1e-9
+    i_tail_vss = v["i(vssdut)"] + v["i(vdut)"]
     out: dict = {}
+    tails = []
     for edge, t_step, rising in (("rise", bench.t_rise_s, True), ("fall", bench.t_fall_s, False)):
-        t_a = _first_cross(t, v["v(a)"], vdd / 2, t_step, rising)
-        out[f"delay_tx_{edge}_ps"] = (_first_cross(t, vdiff_tx, 0.0, t_a, rising) - t_a) * 1e12
-        out[f"delay_rx_beyond_line_{edge}_ps"] = (_first_cross(t, vdiff_rx, 0.0, t_a, rising) - t_a - line_s) * 1e12
         # reference chain: a rising source makes stage 1 fall and stage 2 rise
         t_r1 = _first_cross(t, v["v(ref1)"], vdd / 2, t_step, not rising)
-        out[f"ref_inv_{'rise' if rising else 'fall'}_ps"] = (_first_cross(t, v["v(ref2)"], vdd / 2, t_r1, rising) - t_r1) * 1e12
-        # pre-driver charge of this edge, above the static level just before it
-        i_off = -v["i(vdutoff)"]
-        before = (t >= t_step - 200e-12) & (t < t_step)
-        during = (t >= t_step) & (t < t_step + bench.window_s)
-        out[f"predriver_charge_{edge}_fC"] = float(np.sum(i_off[during] - i_off[before].mean()) * dt * 1e15)
-        # tail charge of this edge: the biased DUT's supply current less the tail-off copy's,
-        # against its settled value at the end of the window (the tail sags while the pair
-        # switches, which the DC bench cannot show)
-        i_tail = -v["i(vdut)"] - i_off
-        settled = (t >= t_step + bench.window_s - 200e-12) & (t < t_step + bench.window_s)
-        out[f"tail_charge_{edge}_fC"] = float(np.sum(i_tail[during] - i_tail[settled].mean()) * dt * 1e15)
-    for key in ("delay_tx", "delay_rx_beyond_line"):
-        out[f"{key}_ps"] = (out[f"{key}_rise_ps"] + out[f"{key}_fall_ps"]) / 2
-    out["ref_inv_delay_ps"] = (out["ref_inv_rise_ps"] + out["ref_inv_fall_ps"]) / 2
-
+        out[f"inv1_delay_{edge}_ps"] = (_first_cross(t, v["v(ref2)"], vdd / 2, t_r1, rising) - t_r1) * 1e12
+        before = (t >= t_step - SETTLED_BEFORE_STEP_S) & (t < t_step)
+        tails.append(float(i_tail_vss[before].mean()))
+    out["tail_current_vss_side_mA"] = float(np.mean(tails)) * 1e3
+    out["inv1_delay_ps"] = (out["inv1_delay_rise_ps"] + out["inv1_delay_fall_ps"]) / 2
     return out
 
 
-def pulse_figures(bench: PulseBench, spec: Spec) -> dict[float, tuple[float, float]]:
-    """rate -> (worst-case eye height V, eye width s) from the isolated bits."""
+def settled_edge_bits(sequence: list[int], first: int, count: int, run: int) -> list[int]:
+    """Bit indices k in [first, first + count) where bit k differs from bit k-1, the `run` bits
+    before k equal each other and bit k is held for `run` bits."""
+    out = []
+    for k in range(max(first, run), min(first + count, len(sequence) - run + 1)):
+        before = sequence[k - run:k]
+        held = sequence[k:k + run]
+        if len(set(before)) == 1 and len(set(held)) == 1 and before[0] != held[0]:
+            out.append(k)
+    return out
+
+
+def history_figures(bench: HistoryBench, spec: Spec) -> dict:
+    w = read_waves(bench.run_dir / "waves.txt")
+    dt = spec.sim.tstep_ps * 1e-12
+    t = np.arange(0.0, w["time"][-1], dt)
+    a = np.interp(t, w["time"], w["v(a)"])
+    vdiff_tx = np.interp(t, w["time"], w["v(txp)"] - w["v(txn)"])
+    vdd = bench.corner.vdd_V
+    delays: dict[str, list[float]] = {"rise": [], "fall": []}
+    for t_step, rising in bench.edges:
+        t_a = _first_cross(t, a, vdd / 2, t_step, rising)
+        delays["rise" if rising else "fall"].append((_first_cross(t, vdiff_tx, 0.0, t_a, rising) - t_a) * 1e12)
+    if not delays["rise"] or not delays["fall"]:
+        raise IndependentError("history bench: no rising or no falling edge replayed")
+    out = {f"delay_A_to_TX_{e}_ps": float(np.mean(d)) for e, d in delays.items()}
+    out["delay_A_to_TX_ps"] = (out["delay_A_to_TX_rise_ps"] + out["delay_A_to_TX_fall_ps"]) / 2
+    return out
+
+
+def pulse_figures(bench: PulseBench, spec: Spec) -> dict[float, tuple]:
+    """rate -> (eye height V or CLOSED, eye width s or CLOSED) from the isolated bits."""
     w = read_waves(bench.run_dir / "waves.txt")
     dt = spec.sim.tstep_ps * 1e-12
     t = np.arange(0.0, w["time"][-1], dt)
     vdiff = np.interp(t, w["time"], w["v(rxp)"] - w["v(rxn)"])
     n_win = int(round(bench.window_s / dt))
-    threshold = spec.bench.eye_width_threshold_mV * 1e-3
     out = {}
     for rate in sorted(bench.iso1_start_s):
         i1 = int(round(bench.iso1_start_s[rate] / dt))
         i0 = int(round(bench.iso0_start_s[rate] / dt))
         if max(i1, i0) + n_win > len(t):
             raise IndependentError("isolated-bit bench: a window runs past the simulated time")
-        # lowest 1 minus highest 0 at the same time after the bit's start
-        opening = vdiff[i1:i1 + n_win] - vdiff[i0:i0 + n_win]
-        best = int(np.argmax(opening))
-        n_ui = int(round(1e-9 / rate / dt))
-        lo = hi = best
-        if opening[best] > threshold:
-            while lo > 0 and opening[lo - 1] > threshold:
-                lo -= 1
-            while hi < n_win - 1 and opening[hi + 1] > threshold:
-                hi += 1
-            width = min(hi - lo + 1, n_ui) * dt     # an eye is at most one UI wide
-        else:
-            width = 0.0
-        out[rate] = (float(opening[best]), float(width))
+        v1, v0 = vdiff[i1:i1 + n_win], vdiff[i0:i0 + n_win]
+        opening = v1 - v0
+        right = (v1 > 0.0) & (v0 < 0.0)
+        longest = run = 0
+        for f in right:
+            run = run + 1 if f else 0
+            longest = max(longest, run)
+        width = min(longest, int(round(1e-9 / rate / dt))) * dt      # an eye is at most one UI wide
+        height = float(opening.max())
+        out[rate] = (height if height > 0 else CLOSED, float(width) if width > 0 else CLOSED)
     return out
 
 
-def independent_figures(dc: dict, edge: dict, pulses: dict[float, tuple[float, float]], spec: Spec,
-                        vdd_V: float, rate_Gbps: float) -> dict:
-    """Independent counterparts of the PRBS figures at rate_Gbps (keys as in characterise)."""
-    flips_per_s = transitions_per_bit(spec) * rate_Gbps * 1e9
-    charge_fC = (edge["predriver_charge_rise_fC"] + edge["predriver_charge_fall_fC"]) / 2
-    predriver_mA = dc["dc_predriver_current_mA"] + charge_fC * 1e-15 * flips_per_s * 1e3
-    tail_charge_fC = (edge["tail_charge_rise_fC"] + edge["tail_charge_fall_fC"]) / 2
-    tail_mA = dc["dc_tail_current_mA"] + tail_charge_fC * 1e-15 * flips_per_s * 1e3
-    supply_mA = predriver_mA + tail_mA
-    height_V, width_s = pulses[rate_Gbps]
+def independent_figures(dc: dict, edge: dict, history: dict, power: dict, pulses: dict[float, tuple],
+                        spec: Spec, rate_Gbps: float) -> dict:
+    """Independent counterparts of the PRBS and DC figures at rate_Gbps (keys as the figures')."""
+    height, width = pulses[rate_Gbps]
     need_V = spec.max_rate.eye_fraction_of_min_swing * spec.swing.min_mVppd * 1e-3
     max_rate = 0.0
     for rate in sorted(spec.max_rate.rates_Gbps):
-        if pulses[rate][0] < need_V:
+        h = pulses[rate][0]
+        if h == CLOSED or h < need_V:
             break
         max_rate = rate
     figures = {
-        "swing_mVppd": dc["dc_swing_mVppd"],
+        "settled_swing_mVppd": dc["dc_swing_mVppd"],
         "sense": dc["sense"],
-        "eye_height_mV": height_V * 1e3,
-        "eye_width_ps": width_s * 1e12,
+        "tail_current_mA": edge["tail_current_vss_side_mA"],
+        "eye_height_mV": height * 1e3 if height != CLOSED else CLOSED,
+        "eye_width_ps": width * 1e12 if width != CLOSED else CLOSED,
         "max_rate_Gbps": max_rate,
-        "supply_current_mA": supply_mA,
-        "tail_current_mA": tail_mA,
-        "total_power_mW": vdd_V * supply_mA,
-        "predriver_power_mW": vdd_V * predriver_mA,
-        "output_stage_power_mW": vdd_V * tail_mA,
+        **power,
+        **history,
     }
-    for key in ("delay_tx_rise_ps", "delay_tx_fall_ps", "delay_tx_ps",
-                "delay_rx_beyond_line_rise_ps", "delay_rx_beyond_line_fall_ps", "delay_rx_beyond_line_ps",
-                "ref_inv_rise_ps", "ref_inv_fall_ps", "ref_inv_delay_ps"):
+    for key in ("inv1_delay_rise_ps", "inv1_delay_fall_ps", "inv1_delay_ps"):
         figures[key] = edge[key]
     return figures

@@ -1,29 +1,40 @@
-"""Figures from a PRBS bench run (numpy on the wrdata output).
+"""Figures from a PRBS bench run (numpy on the wrdata output). Each figure has one meaning,
+written here once, beside its code (the independent benches' counterparts: independent.py).
 
-Definitions (all on the uniform tstep grid the waveforms are interpolated onto):
-- Alignment: the RX differential voltage vdiff = V(rxp) - V(rxn) is cross-correlated with the
-  ideal NRZ source (+-1) over the measured bits, for lags up to the line delay plus 500 ps; the
-  lag of the largest |correlation| is the source-to-RX latency. Bit k
-  of the source is then sampled at its RX bit centre + phase p, p in [-UI/2, UI/2).
-- Eye (after settle_ui bits, over patterns x 127 bits): at each phase, eye height =
-  min(vdiff over 1-bits) - max(vdiff over 0-bits). The best phase is the one of largest height;
-  eye_height_mV is that height. eye_width_ps is the contiguous span of phases around the best one
-  (wrapping across the UI boundary) whose height exceeds [bench] eye_width_threshold_mV.
-- swing_mVppd: at the best phase, mean(vdiff over 1-bits) - mean(vdiff over 0-bits). vdiff is
-  already differential, so this is the peak-to-peak differential swing (twice the single-ended).
-- Sense: Pearson correlation of (V(a) - VDD/2) with V(txp) - V(txn) at the lag of largest |r|;
-  the sense is correct when r >= [bench] sense_min_correlation (a swapped output gives r ~ -1).
-- Delay, per edge: A's 50 % crossing to the next zero crossing of the TX (or RX) differential
-  voltage in the same direction, searched within +-UI/2 of A's crossing plus the correlation lag;
-  rise = A rising (OUTP-OUTN rising), fall = A falling. At the RX the spec's line delay is
-  subtracted (delay_rx_beyond_line_*). Averaged over the edges of the measured
-  bits that the output answered; *_edges_missed counts those it did not (a closed eye).
-- Reference chain ([bench] ref_cell, each stage loaded to ref_fanout): per stage delay from the 50 % crossing of
-  stage 1's output to stage 2's output within one UI; rise = output rising. ref_inv_delay_ps is
-  the mean of rise and fall.
-- Currents: averages of -I(VDUT) (DUT pin plus RX terminations) over an exact number of PRBS
-  periods after settle. Pre-driver current = the same average in the tail-off run (VBN grounded);
-  tail current = biased minus tail-off average.
+All waveforms are interpolated onto the uniform tstep grid. vdiff = V(rxp) - V(rxn) at the RX.
+- Alignment: vdiff is cross-correlated with the ideal NRZ source (+-1) over the measured bits,
+  for lags up to the line delay plus 500 ps; the lag of the largest |r| is the source-to-RX
+  latency, and the eye centre (phase 0) is each bit's centre at that lag. Bit k is sampled at its
+  centre + phase p, p in [-UI/2, UI/2).
+- Measured bits: settle_ui bits dropped, then patterns x 127 bits. A bit is *settled* when the
+  [prbs] settled_run_bits bits before it and the bit after it equal it (at slow the RX edge
+  takes more than half a UI, so a bit followed by a change is already on its way at its centre:
+  measured 306 against a DC swing of 335 mVppd without the bit after, 336 with it).
+- eye_height_mV: at each phase, min(vdiff over 1-bits) - max(vdiff over 0-bits); the best
+  phase is the one where this is largest, and eye_height_mV is that value. When it is not
+  positive the eye is closed and the figure is the word CLOSED, not a negative number.
+- eye_width_ps: the longest run of phases (wrapping across the UI) at which a slicer at 0 mV
+  decides every measured bit correctly (min over 1-bits > 0 > max over 0-bits); CLOSED when none.
+- settled_swing_mVppd: at the eye centre (phase 0), mean of vdiff over settled 1-bits minus
+  mean over settled 0-bits. vdiff is differential, so this is peak-to-peak differential. (The DC swing,
+  A held high and low, is independent.dc_figures' dc_swing_mVppd.)
+- Sense: Pearson r of (V(a) - VDD/2) with V(txp) - V(txn) at the lag of largest |r|; correct
+  when r >= [bench] sense_min_correlation (a swapped output gives r ~ -1).
+- delay_A_to_TX_rise_ps / _fall_ps: for each settled edge of the source (settled_run_bits equal
+  bits before it AND as many after it: at slow the A-to-TX delay is longer than one UI, so an
+  edge followed by a single bit is cut off before the TX crosses), A's 50 % crossing in that
+  direction (the first after the source edge) to the TX differential zero crossing in the same
+  direction nearest A's crossing plus the correlation lag, within +-UI/2; the mean over those
+  edges. rise = A rising (OUTP-OUTN rising). delay_A_to_TX_ps is the mean of the two.
+- inv1 (the kit's [bench] ref_cell, FO ref_fanout, in the same bench): stage 1 output to stage 2
+  output at 50 %, over the same settled source edges; rise = stage 2 output rising.
+- Currents, each the mean over the measured bits (an exact number of PRBS periods) of its own
+  supply: predriver_current_mA = -I(VDUT) (the DUT's VDD pin without the loads);
+  output_stage_current_mA = -I(VLOAD) - I(VTERM) (the loads and the RX terminations, whose
+  current all flows through the pair into the tail). Powers are VDD times these;
+  power_total_mW their sum; energy_per_bit_pJ = power_total_mW / rate.
+- Stimulus (a check of the bench, not a cell figure): the eye at A, at A's best phase, min(V(A)
+  over 1-bits) - max(V(A) over 0-bits), as a fraction of VDD (stimulus_eye_A_fraction).
 """
 from __future__ import annotations
 
@@ -85,33 +96,25 @@ def _crossings(t: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, 
     return times[rising], times[~rising]
 
 
-def _edge_delays(starts: np.ndarray, ends: np.ndarray, expected: float, half_window: float) -> np.ndarray:
-    """For each start, the end crossing nearest start+expected within +-half_window (NaN if none)."""
-    out = np.full(len(starts), np.nan)
-    if len(ends) == 0:
-        return out
-    for i, t in enumerate(starts):
-        j = np.searchsorted(ends, t + expected)
-        best = None
-        for c in (j - 1, j):
-            if 0 <= c < len(ends) and abs(ends[c] - t - expected) <= half_window:
-                if best is None or abs(ends[c] - t - expected) < abs(best - t - expected):
-                    best = ends[c]
-        if best is not None:
-            out[i] = best - t
-    return out
+CLOSED = "closed"     # the value of eye_height_mV / eye_width_ps when the eye is closed
 
 
-def _mean_ps(values: np.ndarray) -> float:
-    """Mean over the edges that were answered by a crossing (NaN if none was)."""
-    found = values[~np.isnan(values)]
-    return float(np.mean(found) * 1e12) if len(found) else float("nan")
+def settled_mask(bits: np.ndarray, k: np.ndarray, run: int) -> np.ndarray:
+    """True for bit indices k whose `run` predecessors all equal bit k (the bits must exist)."""
+    if (k - run).min() < 0:
+        raise MeasureError(f"bit {int(k.min())} has fewer than {run} bits before it")
+    same = np.ones(len(k), dtype=bool)
+    for j in range(1, run + 1):
+        same &= bits[k - j] == bits[k]
+    return same
 
 
-def eye(bench: PrbsBench, grid: dict[str, np.ndarray], lag_s: float, dt: float) -> dict:
-    """Eye samples: vdiff[bit, phase] for the measured bits, with the source bit values."""
+def eye(bench: PrbsBench, grid: dict[str, np.ndarray], lag_s: float, dt: float,
+        signal: str = "vdiff_rx") -> dict:
+    """Eye samples: signal[bit, phase] for the measured bits, with the source bit values.
+    signal: 'vdiff_rx' (V(rxp) - V(rxn)) or a vector name such as 'v(a)'."""
     t = grid["time"]
-    vdiff = grid["v(rxp)"] - grid["v(rxn)"]
+    v = grid["v(rxp)"] - grid["v(rxn)"] if signal == "vdiff_rx" else grid[signal]
     ui = bench.ui_s
     n_phase = int(round(ui / dt))
     phases = (np.arange(n_phase) - n_phase // 2) * (ui / n_phase)
@@ -120,36 +123,49 @@ def eye(bench: PrbsBench, grid: dict[str, np.ndarray], lag_s: float, dt: float) 
     times = centres[:, None] + phases[None, :]
     if times.max() > t[-1]:
         raise MeasureError(f"latency {lag_s * 1e12:.0f} ps does not fit the simulated time")
-    samples = np.interp(times, t, vdiff)
-    bits = np.asarray(bench.bits)[k]
-    return {"phases_s": phases, "samples_V": samples, "bits": bits}
+    bits = np.asarray(bench.bits)
+    return {"phases_s": phases, "samples_V": np.interp(times, t, v), "bits": bits[k], "k": k,
+            "all_bits": bits}
 
 
-def eye_figures(e: dict, threshold_V: float) -> dict:
-    ones, zeros = e["samples_V"][e["bits"] == 1], e["samples_V"][e["bits"] == 0]
+def _longest_circular_run(flags: np.ndarray) -> int:
+    if flags.all():
+        return len(flags)
+    doubled = np.r_[flags, flags]
+    best = run = 0
+    for f in doubled:
+        run = run + 1 if f else 0
+        best = max(best, run)
+    return min(best, len(flags))
+
+
+def eye_figures(e: dict, settled_run_bits: int) -> dict:
+    """eye_height_mV, eye_width_ps (or CLOSED), settled_swing_mVppd, best_phase_ps (module text)."""
+    samples, bits = e["samples_V"], e["bits"]
+    ones, zeros = samples[bits == 1], samples[bits == 0]
     if len(ones) == 0 or len(zeros) == 0:
         raise MeasureError("the measured bits hold no ones or no zeros")
     height = ones.min(axis=0) - zeros.max(axis=0)
     best = int(np.argmax(height))
-    n = len(height)
-    is_open = height > threshold_V
-    span = 0
-    if is_open[best]:
-        span = 1
-        for step in (1, -1):
-            i = best
-            while span < n:
-                i = (i + step) % n
-                if not is_open[i]:
-                    break
-                span += 1
+    sliced_right = (ones.min(axis=0) > 0.0) & (zeros.max(axis=0) < 0.0)
     dphase = e["phases_s"][1] - e["phases_s"][0]
+    width_ps = _longest_circular_run(sliced_right) * dphase * 1e12
+    all_bits, k = e["all_bits"], e["k"]
+    settled = settled_mask(all_bits, k, settled_run_bits) & (all_bits[k + 1] == all_bits[k])
+    centre = int(np.argmin(np.abs(e["phases_s"])))
+    s1, s0 = samples[settled & (bits == 1), centre], samples[settled & (bits == 0), centre]
+    if len(s1) == 0 or len(s0) == 0:
+        raise MeasureError("no settled ones or zeros among the measured bits")
     return {
-        "eye_height_mV": float(height[best] * 1e3),
-        "eye_width_ps": float(span * dphase * 1e12),
-        "swing_mVppd": float((ones[:, best].mean() - zeros[:, best].mean()) * 1e3),
+        "eye_height_mV": float(height[best] * 1e3) if height[best] > 0 else CLOSED,
+        "eye_width_ps": float(width_ps) if width_ps > 0 else CLOSED,
+        "settled_swing_mVppd": float((s1.mean() - s0.mean()) * 1e3),
         "best_phase_ps": float(e["phases_s"][best] * 1e12),
     }
+
+
+def is_open(value) -> bool:
+    return value != CLOSED
 
 
 def _window(bench: PrbsBench, t: np.ndarray) -> np.ndarray:
@@ -159,77 +175,136 @@ def _window(bench: PrbsBench, t: np.ndarray) -> np.ndarray:
     return (t >= start) & (t < stop)
 
 
-def supply_current_mA(bench: PrbsBench, grid: dict[str, np.ndarray]) -> float:
-    """Mean of -I(VDUT) over the measured bits (an exact number of PRBS periods)."""
-    return float(-grid["i(vdut)"][_window(bench, grid["time"])].mean() * 1e3)
+def mean_current_mA(bench: PrbsBench, grid: dict[str, np.ndarray], *sources: str) -> float:
+    """Mean of the current delivered by the named sources (-I) over the measured bits."""
+    w = _window(bench, grid["time"])
+    return float(-sum(grid[f"i({s})"][w] for s in sources).mean() * 1e3)
 
 
 def uniform_waves(bench: PrbsBench, spec: Spec) -> dict[str, np.ndarray]:
     return _uniform(read_waves(bench.run_dir / "waves.txt"), spec.sim.tstep_ps * 1e-12)
 
 
+def stimulus_eye(bench: PrbsBench, spec: Spec, grid: dict[str, np.ndarray]) -> float:
+    """The eye at A as a fraction of VDD (module text): a check of the bench's stimulus."""
+    dt = spec.sim.tstep_ps * 1e-12
+    start, length = _span(bench, dt)
+    src = _nrz(bench, grid["time"])
+    lag, _ = _best_lag(src, grid["v(a)"] - bench.corner.vdd_V / 2, start, length, int(round(bench.ui_s / dt)) * 4)
+    e = eye(bench, grid, lag * dt, dt, signal="v(a)")
+    ones, zeros = e["samples_V"][e["bits"] == 1], e["samples_V"][e["bits"] == 0]
+    return float((ones.min(axis=0) - zeros.max(axis=0)).max() / bench.corner.vdd_V)
+
+
+def _span(bench: PrbsBench, dt: float) -> tuple[int, int]:
+    start = int(math.ceil((bench.t0_s + bench.first_bit * bench.ui_s) / dt))
+    return start, int(bench.measured_bits * bench.ui_s / dt)
+
+
+def _settled_edges(bench: PrbsBench, spec: Spec) -> tuple[np.ndarray, np.ndarray]:
+    """Middle-of-edge times of the source's settled rising and falling edges in the measured bits:
+    settled_run_bits equal bits before the edge and as many after it (the new level is held)."""
+    bits = np.asarray(bench.bits)
+    run = spec.prbs.settled_run_bits
+    k = np.arange(bench.first_bit, bench.first_bit + bench.measured_bits)
+    k = k[k + run - 1 < len(bits)]
+    edge = bits[k] != bits[k - 1]
+    before = settled_mask(bits, k - 1, run - 1)          # bits k-1 .. k-run equal
+    after = settled_mask(bits, k + run - 1, run - 1)     # bits k .. k+run-1 equal
+    settled = edge & before & after
+    t = bench.t0_s + k * bench.ui_s + bench.edge_s / 2
+    rising = bits[k] == 1
+    return t[settled & rising], t[settled & ~rising]
+
+
+def _first_after(times: np.ndarray, starts: np.ndarray, within: float) -> np.ndarray:
+    """For each start, the first of `times` in [start, start + within] (NaN if none)."""
+    out = np.full(len(starts), np.nan)
+    if len(times) == 0:
+        return out
+    j = np.searchsorted(times, starts)
+    hit = times[np.minimum(j, len(times) - 1)]
+    good = (j < len(times)) & (hit - starts <= within)
+    out[good] = hit[good]
+    return out
+
+
+def _nearest(times: np.ndarray, targets: np.ndarray, half_window: float) -> np.ndarray:
+    """For each target, the nearest of `times` within +-half_window (NaN if none)."""
+    out = np.full(len(targets), np.nan)
+    if len(times) == 0:
+        return out
+    j = np.searchsorted(times, targets)
+    for i, (tt, jj) in enumerate(zip(targets, j)):
+        cands = [times[c] for c in (jj - 1, jj) if 0 <= c < len(times) and abs(times[c] - tt) <= half_window]
+        if cands:
+            out[i] = min(cands, key=lambda c: abs(c - tt))
+    return out
+
+
+def _mean_ps(values: np.ndarray) -> float:
+    if len(values) == 0 or np.isnan(values).any():
+        raise MeasureError(f"a settled edge had no answering crossing ({int(np.isnan(values).sum())} "
+                           f"of {len(values)})")
+    return float(np.mean(values) * 1e12)
+
+
 def prbs_figures(bench: PrbsBench, spec: Spec, grid: dict[str, np.ndarray] | None = None,
                  with_delays: bool = True) -> dict:
-    """Figures of one biased PRBS run (see the module text for definitions)."""
+    """Figures of one PRBS run (see the module text for definitions)."""
     if grid is None:
         grid = uniform_waves(bench, spec)
     dt = spec.sim.tstep_ps * 1e-12
     t = grid["time"]
     vdd = bench.corner.vdd_V
     ui_n = int(round(bench.ui_s / dt))
-    start = int(math.ceil((bench.t0_s + bench.first_bit * bench.ui_s) / dt))
-    length = int(bench.measured_bits * bench.ui_s / dt)
+    start, length = _span(bench, dt)
     src = _nrz(bench, t)
     vdiff_tx = grid["v(txp)"] - grid["v(txn)"]
     vdiff_rx = grid["v(rxp)"] - grid["v(rxn)"]
 
-    # Latency source -> RX for the eye: up to the line delay plus the room left for the DUT.
     max_lag_rx = int((spec.link.delay_ns * 1e-9 + LATENCY_MARGIN_S) / dt)
     lag_rx, _ = _best_lag(src, vdiff_rx, start, length, max_lag_rx)
-    e = eye(bench, grid, lag_rx * dt, dt)
-    figures = eye_figures(e, spec.bench.eye_width_threshold_mV * 1e-3)
+    figures = eye_figures(eye(bench, grid, lag_rx * dt, dt), spec.prbs.settled_run_bits)
+    figures["stimulus_eye_A_fraction"] = stimulus_eye(bench, spec, grid)
 
-    # Sense: A against the TX differential output.
     a = grid["v(a)"] - vdd / 2
     # lags up to half a PRBS period (or what the run holds): unique for a periodic sequence
     lag_tx, r_tx = _best_lag(a, vdiff_tx, start, length, ui_n * (bench.period_bits // 2))
     figures["sense_correlation"] = r_tx
     figures["sense"] = 1 if r_tx >= spec.bench.sense_min_correlation else -1
-    figures["supply_current_mA"] = supply_current_mA(bench, grid)
     figures["latency_rx_ps"] = lag_rx * dt * 1e12
+    pre = mean_current_mA(bench, grid, "vdut")
+    out = mean_current_mA(bench, grid, "vload", "vterm")
+    figures.update({
+        "predriver_current_mA": pre,
+        "output_stage_current_mA": out,
+        "power_predriver_mW": vdd * pre,
+        "power_output_stage_mW": vdd * out,
+        "power_total_mW": vdd * (pre + out),
+        "energy_per_bit_pJ": vdd * (pre + out) * 1e-3 / (bench.rate_Gbps * 1e9) * 1e12,
+    })
     if not with_delays:
         return figures
 
-    t0 = bench.t0_s + bench.first_bit * bench.ui_s
-    t1 = t0 + bench.measured_bits * bench.ui_s
-    a_rise, a_fall = _crossings(t, grid["v(a)"], vdd / 2)
-    a_rise = a_rise[(a_rise >= t0) & (a_rise < t1)]
-    a_fall = a_fall[(a_fall >= t0) & (a_fall < t1)]
-    lag_a, _ = _best_lag(src, grid["v(a)"] - vdd / 2, start, length, ui_n * 4)
-    line_s = spec.link.delay_ns * 1e-9
-    for key, vdiff, lag, offset in (("delay_tx", vdiff_tx, lag_tx * dt, 0.0),
-                                    ("delay_rx_beyond_line", vdiff_rx, (lag_rx - lag_a) * dt, line_s)):
-        rise, fall = _crossings(t, vdiff, 0.0)
-        d_rise = _edge_delays(a_rise, rise, lag, bench.ui_s / 2) - offset
-        d_fall = _edge_delays(a_fall, fall, lag, bench.ui_s / 2) - offset
-        figures[f"{key}_rise_ps"] = _mean_ps(d_rise)
-        figures[f"{key}_fall_ps"] = _mean_ps(d_fall)
-        figures[f"{key}_ps"] = (figures[f"{key}_rise_ps"] + figures[f"{key}_fall_ps"]) / 2
-        # an A edge with no output crossing near it is a bit the output never delivered
-        figures[f"{key}_edges_missed"] = int(np.isnan(d_rise).sum() + np.isnan(d_fall).sum())
+    src_rise, src_fall = _settled_edges(bench, spec)
+    a_rise_all, a_fall_all = _crossings(t, grid["v(a)"], vdd / 2)
+    tx_rise, tx_fall = _crossings(t, vdiff_tx, 0.0)
+    for edge, src_edges, a_edges, tx_edges in (("rise", src_rise, a_rise_all, tx_rise),
+                                               ("fall", src_fall, a_fall_all, tx_fall)):
+        t_a = _first_after(a_edges, src_edges, bench.ui_s)
+        t_tx = _nearest(tx_edges, t_a + lag_tx * dt, bench.ui_s / 2)
+        figures[f"delay_A_to_TX_{edge}_ps"] = _mean_ps(t_tx - t_a)
+    figures["delay_A_to_TX_ps"] = (figures["delay_A_to_TX_rise_ps"] + figures["delay_A_to_TX_fall_ps"]) / 2
 
-    # Kit inverter reference chain: stage 1 output -> stage 2 output.
+    # the kit inverter: a rising source makes stage 1 fall and stage 2 rise
     r1_rise, r1_fall = _crossings(t, grid["v(ref1)"], vdd / 2)
     r2_rise, r2_fall = _crossings(t, grid["v(ref2)"], vdd / 2)
-    r1_rise = r1_rise[(r1_rise >= t0) & (r1_rise < t1)]
-    r1_fall = r1_fall[(r1_fall >= t0) & (r1_fall < t1)]
-    # the answer to an input edge lies within one UI after it: search [t, t + UI]
-    inv_rise = _edge_delays(r1_fall, r2_rise, bench.ui_s / 2, bench.ui_s / 2)   # output rising
-    inv_fall = _edge_delays(r1_rise, r2_fall, bench.ui_s / 2, bench.ui_s / 2)
-    figures["ref_inv_rise_ps"] = _mean_ps(inv_rise)
-    figures["ref_inv_fall_ps"] = _mean_ps(inv_fall)
-    figures["ref_inv_delay_ps"] = (figures["ref_inv_rise_ps"] + figures["ref_inv_fall_ps"]) / 2
-    figures["ref_inv_edges_missed"] = int(np.isnan(inv_rise).sum() + np.isnan(inv_fall).sum())
+    for edge, src_edges, r1, r2 in (("rise", src_rise, r1_fall, r2_rise), ("fall", src_fall, r1_rise, r2_fall)):
+        t1 = _first_after(r1, src_edges, bench.ui_s)
+        t2 = _first_after(r2, t1, bench.ui_s)
+        figures[f"inv1_delay_{edge}_ps"] = _mean_ps(t2 - t1)
+    figures["inv1_delay_ps"] = (figures["inv1_delay_rise_ps"] + figures["inv1_delay_fall_ps"]) / 2
     return figures
 
 
@@ -254,9 +329,10 @@ def eye_png(bench: PrbsBench, spec: Spec, figures: dict, path: Path,
     ax.axvline(figures["best_phase_ps"], color="tab:red", lw=0.8)
     ax.set_xlabel("time from bit centre (ps)")
     ax.set_ylabel("V(rxp) - V(rxn) (mV)")
-    ax.set_title(f"{bench.corner.name}, {bench.rate_Gbps:g} Gb/s PRBS{spec.prbs.order}: "
-                 f"eye {figures['eye_height_mV']:.0f} mV x {figures['eye_width_ps']:.0f} ps, "
-                 f"swing {figures['swing_mVppd']:.0f} mVppd", fontsize=9)
+    h, w = figures["eye_height_mV"], figures["eye_width_ps"]
+    eye_text = f"eye {h:.0f} mV x {w:.0f} ps" if is_open(h) and is_open(w) else f"eye {h} / {w}"
+    ax.set_title(f"{bench.corner.name}, {bench.rate_Gbps:g} Gb/s PRBS{spec.prbs.order}: {eye_text}, "
+                 f"settled swing {figures['settled_swing_mVppd']:.0f} mVppd", fontsize=9)
     ax.grid(alpha=0.3)
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=100)

@@ -45,6 +45,8 @@ class Prbs:
     edge_ps: float
     settle_ui: int
     patterns: int
+    sweep_patterns: int
+    settled_run_bits: int
 
 
 @dataclass(frozen=True)
@@ -61,8 +63,25 @@ class MaxRate:
 
 @dataclass(frozen=True)
 class Agreement:
+    settled_delay_abs_ps: float
+    swing_rel: float
+    tail_current_rel: float
+    power_rel: float
     rel_tol: float
-    delay_abs_ps: float
+    eye_width_abs_ps: float
+
+
+FORMS = ("per_finger", "multi_finger")
+
+
+@dataclass(frozen=True)
+class Extraction:
+    signoff_form: str
+    other_form: str
+
+    @property
+    def forms(self) -> tuple[str, str]:
+        return (self.signoff_form, self.other_form)
 
 
 @dataclass(frozen=True)
@@ -77,21 +96,23 @@ class Bias:
     diode_w_um: float
     diode_l_um: float
     diode_ng: int
+    vbn_decap_pF: float
 
 
 @dataclass(frozen=True)
 class Bench:
     driver_cells: tuple[str, ...]
+    stimulus_eye_min_fraction_of_vdd: float
     ref_cell: str
     ref_stages: int
     ref_fanout: int
-    eye_width_threshold_mV: float
     sense_min_correlation: float
 
 
 @dataclass(frozen=True)
 class Spec:
     corners: dict[str, Corner]
+    extraction: Extraction
     link: Link
     prbs: Prbs
     swing: Swing
@@ -125,12 +146,13 @@ def _build(cls, table: dict, where: str, **extra):
 def load_spec(path: Path = SPEC_FILE) -> Spec:
     with open(path, "rb") as fh:
         raw = tomllib.load(fh)
-    sections = {"corners", "link", "prbs", "swing", "max_rate", "agreement", "sim", "bias", "bench"}
+    sections = {"corners", "extraction", "link", "prbs", "swing", "max_rate", "agreement", "sim", "bias", "bench", "library"}
     if set(raw) != sections:
         raise SpecError(f"{path}: sections {sorted(raw)}, expected {sorted(sections)}")
     spec = Spec(
         corners={name: _build(Corner, table, f"corners.{name}", name=name)
                  for name, table in raw["corners"].items()},
+        extraction=_build(Extraction, raw["extraction"], "extraction"),
         link=_build(Link, raw["link"], "link"),
         prbs=_build(Prbs, raw["prbs"], "prbs"),
         swing=_build(Swing, raw["swing"], "swing"),
@@ -147,6 +169,8 @@ def load_spec(path: Path = SPEC_FILE) -> Spec:
         raise SpecError("[link] rx_term_to: the benches terminate to VDD only")
     if len(spec.bench.driver_cells) % 2:
         raise SpecError("[bench] driver_cells: an even count keeps A in phase with the source")
+    if sorted(spec.extraction.forms) != sorted(FORMS):
+        raise SpecError(f"[extraction] sign-off and other form must be {FORMS}, one each")
     if not 0 < spec.prbs.seed < 2 ** spec.prbs.order:
         raise SpecError("[prbs] seed must be a non-zero state of `order` bits")
     return spec

@@ -1,43 +1,41 @@
-# Written for the tests: a pair of figure sets that agree (rounded from a 5 Gb/s typical run of the
-# hand-written CMOS2CML_X1), with rise and fall delays far enough apart that a swap must show.
-[prbs]
-swing_mVppd = 437.0
+# Written for the tests: a pair of figure sets that agree (rounded from the per_finger typical run
+# of CMOS2CML_X1 at 10 Gb/s), with rise and fall delays far enough apart that a swap must show.
+[figures]
+settled_swing_mVppd = 425.0
 sense = 1
-eye_height_mV = 416.0
-eye_width_ps = 197.0
-max_rate_Gbps = 5.0
-supply_current_mA = 8.40
-tail_current_mA = 8.10
-total_power_mW = 10.08
-predriver_power_mW = 0.311
-output_stage_power_mW = 9.72
-delay_tx_rise_ps = 120.0
-delay_tx_fall_ps = 100.0
-delay_tx_ps = 110.0
-delay_rx_beyond_line_rise_ps = 127.0
-delay_rx_beyond_line_fall_ps = 104.0
-delay_rx_beyond_line_ps = 115.5
-ref_inv_rise_ps = 24.6
-ref_inv_fall_ps = 30.9
-ref_inv_delay_ps = 27.75
+tail_current_mA = 8.38
+eye_height_mV = 250.0
+eye_width_ps = 66.0
+max_rate_Gbps = 10.0
+predriver_current_mA = 1.38
+output_stage_current_mA = 7.39
+power_predriver_mW = 1.656
+power_output_stage_mW = 8.868
+power_total_mW = 10.524
+energy_per_bit_pJ = 1.0524
+delay_A_to_TX_rise_ps = 122.0
+delay_A_to_TX_fall_ps = 128.0
+delay_A_to_TX_ps = 125.0
+inv1_delay_rise_ps = 24.6
+inv1_delay_fall_ps = 25.9
+inv1_delay_ps = 25.25
 
 [independent]
-swing_mVppd = 419.0
+settled_swing_mVppd = 419.0
 sense = 1
-eye_height_mV = 432.0
-eye_width_ps = 198.0
-max_rate_Gbps = 5.0
-supply_current_mA = 8.64
-tail_current_mA = 8.38
-total_power_mW = 10.37
-predriver_power_mW = 0.313
-output_stage_power_mW = 10.05
-delay_tx_rise_ps = 126.0
-delay_tx_fall_ps = 101.0
-delay_tx_ps = 113.5
-delay_rx_beyond_line_rise_ps = 128.3
-delay_rx_beyond_line_fall_ps = 103.0
-delay_rx_beyond_line_ps = 115.65
-ref_inv_rise_ps = 24.6
-ref_inv_fall_ps = 30.9
-ref_inv_delay_ps = 27.75
+tail_current_mA = 8.37
+eye_height_mV = 258.0
+eye_width_ps = 66.0
+max_rate_Gbps = 10.0
+predriver_current_mA = 1.385
+output_stage_current_mA = 7.395
+power_predriver_mW = 1.662
+power_output_stage_mW = 8.874
+power_total_mW = 10.536
+energy_per_bit_pJ = 1.0536
+delay_A_to_TX_rise_ps = 121.6
+delay_A_to_TX_fall_ps = 128.3
+delay_A_to_TX_ps = 124.95
+inv1_delay_rise_ps = 24.6
+inv1_delay_fall_ps = 25.9
+inv1_delay_ps = 25.25

@@ -18,10 +18,15 @@ LVS, works after extraction, abuts, and routes in a real block.
   installed (run the kit's run_lvs.py yourself). Kit recipes: ../shared/KIT_NOTES.md.
 
 ## How checks work
-- One list of figures not yet met: NOT_MET.md (figure, target, measured, cell); CI prints it. Nothing
-  else may be skipped or xfailed.
+- One list of what is not done: NOT_MET.md (figure or item, target, measured, cell): every missed
+  figure on the sign-off netlist form at every corner, and every cell, view, item and damaged copy
+  of the mission not built yet (spec.toml [library]); CI prints it. Nothing else may be skipped or
+  xfailed.
 - Every gate has a damaged case just past its limit, for each side and kind, that must fail.
-- Each reported figure is compared with an independent simulation (a separate bench).
+- Each reported figure is compared with an independent simulation (a separate bench), at every
+  corner at the spec rate, with a tolerance that says why it holds (README, "Agreement").
+- A figure means one thing, defined once beside its code (exitswing/sim/measure.py, independent.py);
+  a closed eye is the word closed.
 - An unknown kit is an error that says nokit (exitswing.kit.NoKitError), never a silent default.
 - One run folder per worker, one thread per ngspice run, fixed seeds, limits by count not seconds.
 - Test inputs the project writes itself go in tests/cases/, files taken from elsewhere in tests/fixtures/.

@@ -1,10 +1,33 @@
-# Figures not yet met
+# Not met yet: figures, cells, views, items and damaged copies
 
-One list of every spec figure a cell does not yet meet (post-layout, klayout-pex extraction).
-The build and the tests compare it with fresh measurements: an unlisted miss or a stale row fails.
+One list of every spec figure a cell does not yet meet (post-layout, klayout-pex extraction) AND of
+every cell, view, item and damaged copy of the mission not built yet (the `[library]` section of
+spec.toml says what the library must contain).
+The build and the tests compare the figure rows with fresh measurements, and
+tests/test_not_met_library.py compares the other rows with the tree: an unlisted miss or a
+stale row fails either way.
 No release is cut while this list holds a row.
 
 | figure | target | measured | cell |
 |---|---|---|---|
-| RX swing at 10 Gb/s PRBS7, slow corner (mVppd) | 300 to 450 | 198 | CMOS2CML_X1 |
-| maximum rate with RX eye >= 0.5 x 300 mV, slow corner (Gb/s) | >= 10 | 5 | CMOS2CML_X1 |
+| maximum rate with RX eye >= 150 mV, slow corner, per_finger netlist (Gb/s) | >= 10 | 5 | CMOS2CML_X1 |
+| cell CMOS2CML_X2 (CMOS to CML, larger form of CMOS2CML_X1, 300 mVppd into the termination) | built and signed off | not built | CMOS2CML_X2 |
+| cell CML2CMOS_X1 (CML to CMOS: self-biased differential amplifier into an inverter, correct polarity at typical and slow) | built and signed off | not built | CML2CMOS_X1 |
+| cell CML_BIAS (tail bias: mirror from a reference current set by an rppd resistor) | built and signed off | not built | CML_BIAS |
+| cell TERM50 (50 ohm termination: segmented rppd with trim bits over the nominal value +-30 %, DC test 0 to 100 C) | built and signed off | not built | TERM50 |
+| cell CML_BUF (CML buffer, meets the stated swing in the loopback of the demo link) | built and signed off | not built | CML_BUF |
+| cell CML_MUX2 (CML 2:1 multiplexer with the transmission-gate select of the reference 2:1 MUX) | built and signed off | not built | CML_MUX2 |
+| cell SER4_CML (4:1 serialiser from 2.5 Gb/s lanes toward 10 Gb/s) | built and signed off | not built | SER4_CML |
+| cell CML_SEG4 (four-slice segmented driver: quarter tail currents, staggered turn-on for rise-time control) | built and signed off | not built | CML_SEG4 |
+| cell VM_DRV (low-swing NMOS-NMOS voltage-mode driver with replica impedance regulation) | built and signed off | not built | VM_DRV |
+| Liberty view | cells/CMOS2CML_X1/CMOS2CML_X1__{corner}.lib per corner (typical, slow, fast) | missing | CMOS2CML_X1 |
+| Verilog view | cells/CMOS2CML_X1/CMOS2CML_X1.v | missing | CMOS2CML_X1 |
+| demo block: PRBS7 of kit cells placed with OpenROAD -> CMOS2CML -> 1 ns 50 ohm line, 100 fF each end -> CML2CMOS | demo/demo_block.md | not done | demo |
+| demo eye opening after extraction | demo/demo_eye_post_pex.md | not done | demo |
+| demo maximum error-free rate after extraction | demo/demo_max_rate_post_pex.md | not done | demo |
+| make shuttle: density DRC on the merged GDS | demo/shuttle_drc_density.md | not done | demo |
+| SDC, derates, limits and corner-RC pairs compared with the spec | tests/test_demo_sdc.py::test_sdc_derates_limits_and_corner_rc_match_the_spec | not done | demo |
+| damaged copy caught: a Liberty delay halved (CI) | tests/test_liberty.py::test_liberty_delay_halved_is_caught | no test makes it | CMOS2CML_X1 |
+| damaged copy caught: P/N inputs swapped, inverted sense (use case 2) | tests/test_cml2cmos.py::test_pn_swapped_copy_fails_polarity | no test makes it | CML2CMOS_X1 |
+| damaged copy caught: one segment's contact removed (use case 3) | tests/test_term50.py::test_segment_contact_removed_fails | no test makes it | TERM50 |
+| damaged copy caught: tail contact cut (use case 4) | tests/test_cml_buf.py::test_tail_contact_cut_fails | no test makes it | CML_BUF |

@@ -23,6 +23,11 @@ Both install what they use first (`pip install -e .` into Python 3.11: gdstk, nu
 pytest, klayout); the first extraction creates `.venv-kpex` (Python 3.12, klayout-pex 0.6.12 via
 uv). `make library JOBS=N` bounds the parallel ngspice runs (one thread each).
 
+Only `PDK_ROOT` comes from the caller. Every tool (the kit's DRC and LVS, kpex, Magic, ngspice) gets
+`PDK=ihp-sg13g2` from the code (`exitswing.kit.tool_env()`), whatever `PDK` the caller's environment
+holds (this machine's default names another installed kit). A `PDK_ROOT` without the kit under it
+stops `make` at once with a `nokit` error that names that `PDK_ROOT`.
+
 ## What `make` does, per cell (`python3 -m exitswing.build`)
 
 1. `cells/<NAME>/layout.py` draws the cell with gdstk from `exitswing/rules.py` (values parsed from
@@ -38,32 +43,138 @@ uv). `make library JOBS=N` bounds the parallel ngspice runs (one thread each).
 5. klayout-pex 2.5D (capacitance, coupling included) -> `build/<NAME>/pex/`. Magic 8.3 is the
    cross-check (it reads 1.2-1.6x more same-layer coupling); kpex signs off because it recognises
    devices and nets with the kit's own LVS rules.
-6. ngspice on the extracted netlist at each corner of `spec.toml` (typical: mos_tt, res_typ,
-   1.20 V, 27 C; slow: mos_ss, res_wcs, 1.08 V, 125 C): PRBS 2^7-1 through the reference link,
-   independent DC and single-edge benches, the maximum rate over the spec's list.
-7. Views: `cells/<NAME>/<NAME>.lef` (CLASS BLOCK), `<NAME>_measured.md`, `<NAME>_datasheet.md`;
-   the eye diagram PNG stays in `build/`.
+6. ngspice on the extracted netlist, in both netlist forms (below), at each corner of `spec.toml`
+   (typical: mos_tt, res_typ, 1.20 V, 27 C; slow: mos_ss, res_wcs, 1.08 V, 125 C; fast: mos_ff,
+   res_bcs, 1.32 V, -40 C, the kit's own fast standard-cell corner): PRBS 2^7-1 through the
+   reference link at 10 Gb/s and at each rate of the maximum-rate list, and the independent
+   benches, all runs sharing `--jobs` slots. The gates: output sense, the stimulus eye at A, each
+   figure against its independent bench, and NOT_MET.md against the sign-off form's misses.
+7. Views: `cells/<NAME>/<NAME>.lef` (CLASS BLOCK), `<NAME>_measured.md` / `.json` (both forms, every
+   corner, and the stimulus eye), `<NAME>_datasheet.md`; the eye diagrams stay in `build/`.
 
-## Status (CMOS2CML_X1, post-layout, klayout-pex)
+`python3 -m exitswing.build --update-not-met` also writes the cell's measured misses into
+NOT_MET.md (a developer's step; every build and the tests still compare the file with fresh
+figures, numbers included).
 
-Measured by `make` on this machine (8 cores): full table in `cells/CMOS2CML_X1/CMOS2CML_X1_measured.md`.
+## Status (CMOS2CML_X1, post-layout, klayout-pex, sign-off form per_finger)
 
-| figure | typical (tt, 1.20 V, 27 C) | slow (ss, res_wcs, 1.08 V, 125 C) |
-|---|---:|---:|
-| RX swing, 10 Gb/s PRBS7 (mVppd) | 421 | 198 (window 300-450: not met) |
-| RX eye, 10 Gb/s | 324 mV x 62 ps | closed |
-| maximum rate (eye >= 150 mV) | 10 Gb/s | 5 Gb/s (not met) |
-| delay A -> TX crossing (kit sg13g2_inv_1 stage, same bench) | 108 ps (25 ps) | 179 ps (39 ps) |
-| supply / tail current | 8.6 / 7.6 mA | 6.4 / 6.0 mA |
-| power, pre-driver / output stage | 1.26 / 9.08 mW | 0.42 / 6.53 mW |
+Measured by `make` on this machine (8 cores); every figure in `cells/CMOS2CML_X1/CMOS2CML_X1_measured.md`.
 
-Area 70.56 x 7.56 um = 533 um2. The slow-corner rows are in `NOT_MET.md`: at ss / 1.08 V / 125 C the
-rail-to-rail pre-driver cannot follow isolated 10 Gb/s bits. The cell's supply current (8.6 mA)
-is far above what its 0.52 um Metal1 rails carry by the process spec's EM rule (about 0.5 mA): a
-block must strap VDD/VSS to its power grid along the cell.
+| figure | typical (tt, 1.20 V, 27 C) | slow (ss, res_wcs, 1.08 V, 125 C) | fast (ff, res_bcs, 1.32 V, -40 C) |
+|---|---:|---:|---:|
+| settled RX swing, 10 Gb/s PRBS7 (mVppd) | 420 | 336 | 449 |
+| DC swing, A held (mVppd) | 419 | 335 | 448 |
+| RX eye at 10 Gb/s, height x width | 268 mV x 65 ps | closed | 446 mV x 93 ps |
+| maximum rate, eye >= 150 mV (Gb/s) | 10 | 5 (not met) | 16 |
+| delay A -> TX rise / fall (ps) | 126.5 / 131.7 | 196.5 / 204.3 | 86.6 / 88.5 |
+| kit sg13g2_inv_1 stage, same bench (ps) | 25.2 | 39.9 | 16.7 |
+| tail current, DC (mA) | 8.38 | 6.49 | 9.27 |
+| power pre-driver / output stage (mW) | 1.65 / 8.45 | 0.87 / 5.78 | 2.34 / 11.17 |
+| energy per bit at 10 Gb/s (pJ) | 1.01 | 0.67 | 1.35 |
+| multi_finger form: eye at 10 Gb/s / delay rise (ps) | 400 mV / 108.0 | closed / 166.6 | 447 mV / 74.4 |
 
-`make` took 5.5 minutes (DRC 41 s, array DRC 44 s, LVS 13 s, kpex 67 s, XOR 0.2 s, then ngspice
-for both corners); `make test` (and .ci/run) about 10 minutes.
+Area 70.56 x 7.56 um = 533 um2. The one figure row in `NOT_MET.md`: at slow the eye closes above
+5 Gb/s (the rail-to-rail pre-driver cannot follow one-UI bits; issue 6 redesigns it). The cell's
+supply current (about 10 mA at fast) is far above what its 0.52 um Metal1 rails carry by the
+process spec's EM rule (about 0.5 mA): a block must strap VDD/VSS along the cell (issue 7).
+
+`make` took 2.4 minutes on 8 cores (GDS 0.9 s, cell DRC 23 s and array DRC 24 s side by side with
+LVS 7 s and kpex 29 s, XOR 0.1 s, then 113 s of ngspice wall time for both forms at three corners:
+66 runs, 811 CPU-seconds, `--jobs 8`).
+
+## Netlist forms: why kpex's one device per finger signs off
+
+klayout-pex writes one `sg13_lv_nmos`/`pmos` per drawn finger (ng=1, w = the finger's width, the
+finger's own as/ad/ps/pd). The other form merges the fingers of a transistor into the
+multi-finger device the kit's model card describes (w summed, ng = fingers, as/ad/ps/pd summed,
+as `sg13g2_moslv_mod.lib` asks of an extractor: "if as is given externally, no adjustment for ng
+is done -> must be done in the extractor"). They are not the same circuit:
+`sg13g2_moslv_parm.lib` gives the outer gate fringe capacitance as `cfrw = 2e-16/ng`, and PSP
+multiplies a finger's value by nf = ng, so an ng=40 device carries the outer fringe of one
+finger's width where the 40 drawn fingers have 80 gate edges facing their diffusion. One pair
+half is about 101 fF of gate as 40 ng=1 fingers and about 70 fF as one ng=40 device. (Until this
+issue the figures came from the ng merge, described as "exact for capacitance-only extraction":
+it is exact in wiring capacitance, not in the model's gate capacitance.)
+
+The sign-off form is **per_finger**, kpex's netlist as written:
+- each finger is exactly the device the card describes for ng=1, with the diffusion areas the
+  extractor measured for it, and the whole gate fringe of the drawn layout is counted;
+- the kit's own LVS extraction (`run_lvs.py`) combines parallel fingers into one device of the
+  summed W with no ng (so ng=1): it too keeps the full fringe, i.e. it sides with per_finger,
+  not with the ng=N merge;
+- it is the slower form (more gate capacitance): its figures are the conservative ones.
+
+It is simulated with identical parallel fingers (same nets, w, l) folded into one instance of
+m = count with the mean diffusion area and perimeter: PSP evaluates one finger and multiplies by
+m, and JUNCAP's charges and currents are linear in area and perimeter, so this is the same
+circuit. A test compares both on the extracted netlist (equal to 1e-6 of full scale; a whole
+10 Gb/s PRBS run agreed to 10 nV), and the fold runs about 10x faster (28 s against 271 s for one
+10 Gb/s run). Every figure is measured on both forms; the datasheet shows the headline figures
+side by side with the difference. `tests/test_netlist_forms.py` proves that both forms keep each
+transistor's total W, L, finger count, terminals and diffusion areas and perimeters, and change
+nothing else.
+
+## What each figure means (one name, one meaning)
+
+Defined once beside their code (`exitswing/sim/measure.py`, `exitswing/sim/independent.py`):
+- `settled_swing_mVppd`: RX differential level of ones minus zeros at the eye centre, over bits
+  with at least three equal bits before them and an equal bit after (at slow the RX edge takes
+  more than half a UI, so a bit followed by a change is on its way at its centre: 306 against
+  a DC swing of 335 mVppd without that condition); `dc_swing_mVppd`: the RX differential level
+  with A held high minus held low (DC bench).
+- `eye_height_mV`: at the best phase, min of ones minus max of zeros; the word `closed` when
+  not positive. `eye_width_ps`: the widest opening at a 0 mV slicer; `closed` when none.
+  `eye_height_<rate>_mV`: the same at each rate of the list; `max_rate_Gbps`: the highest listed
+  rate up to which every eye height is at least 150 mV.
+- `tail_current_mA`: the tail device's DC current (what the loads and terminations deliver, DC
+  bench).
+- `predriver_current_mA`, `output_stage_current_mA`: the mean over whole PRBS periods of the
+  pre-driver's supply (the DUT's VDD pin) and of the loads' plus the terminations' supplies. The
+  bench feeds them separately through a bench-only copy of the netlist whose rppd loads hang on a
+  port `VDDLOAD` of their own (`exitswing/sim/forms.py: split_load_supply`). Powers are VDD times
+  these; `energy_per_bit_pJ` = total power / rate.
+- `delay_A_to_TX_rise_ps` / `_fall_ps`: A at 50 % to the TX differential zero crossing, over
+  PRBS edges with at least three equal bits on each side (rise = A rising); `inv1_delay_*`: one
+  stage of a chain of the kit's sg13g2_inv_1 (FO1) in the same bench, for comparison.
+
+## The bench proves its stimulus
+
+A is driven from the ideal PRBS source through two kit `sg13g2_inv_16` (A is about one inv_8
+input, 22 fF: the last stage runs at a fanout of about 0.5, the first is driven by the ideal
+source). The eye at A (best phase, min of ones minus max of zeros) must reach 0.8 x VDD at every
+corner and every rate simulated, else the run is a bench failure, not a cell figure. Measured on
+the sign-off form at 10 Gb/s: 0.995 / 0.976 / 0.997 x VDD at typical / slow / fast; at 16 Gb/s,
+the top of the list: 0.972 / 0.947 / 0.993. The old inv_2 -> inv_8 stimulus brought isolated
+bits to 54 % of VDD at slow, and inv_8 -> inv_8 fell to 0.74 x VDD at slow 16 Gb/s. The list stops
+at 16 Gb/s: at 20 Gb/s even inv_16 -> inv_16 leaves only 0.82 x VDD at slow, too near the limit.
+
+VBN comes from a diode-connected sg13_lv_nmos fed by 250 uA and decoupled by 10 pF, as a block
+decouples a bias line: undecoupled, the tail's gate-drain capacitance kicked it by +-80 mV at each
+switching and the tail current in long runs sat 4 % off its DC value.
+
+## Agreement: each figure against a bench of its own, and why each tolerance holds
+
+At every corner, on both forms, at 10 Gb/s (no fallback rate); the values are `spec.toml [agreement]`:
+
+| figure | independent bench | tolerance | why it holds (worst seen) |
+|---|---|---|---|
+| delays A -> TX, rise / fall / mean | history bench: each settled PRBS edge replayed after a quiet window with its 24 bits of history (2 x line delay + 4) | 0.5 ps | the same edge with the same reflections; only the second round trip (40 bits back), attenuated at both ends, is missing (0.12 ps) |
+| inv1 delays | single-edge bench | 0.5 ps | a kit inverter chain with no line: nothing longer than 3 UI remembers (0.01 ps) |
+| settled swing | DC bench (A held) | 2 % | bits held 3 UI before and 1 after sit on the DC level up to reflections (0.34 % at worst) |
+| tail current | single-edge bench, VSS pin less VDD pin before each step | 0.5 % | the same DC operating point read on the other side of the cell: only leakage differs |
+| currents, powers, energy per bit | power bench: the same PRBS started half a period later, one period, trapezoid over ngspice's own time points | 1 % | a whole period of the same periodic sequence (0.04 % at worst) |
+| eye height | isolated-bit bench (one 1 after long 0s, one 0 after long 1s) | 10 % | the isolated bits are the worst patterns of a short-memory link; they read up to 8 % more than PRBS at fast |
+| eye width | isolated-bit bench | 10 % or 3 ps | the same, at a 0 mV slicer, on a 1 ps grid (3 %) |
+| sense, maximum rate | DC sign; isolated bits over the rate list | equal | |
+
+A lone edge with no history agrees within 0.01 ps with the PRBS edges that no reflection reaches,
+but PRBS7 at 10 Gb/s has no settled falling edge that the reflection of an earlier edge (2 ns,
+20 bits, later) misses, and reflections move the others by up to 6 ps at slow: hence the history
+bench. A model of the power as charge per edge times edges per second missed the PRBS figure by
+14 % at typical and 43 % at slow (short bits do not swing the pre-driver fully): hence the power
+bench. The tests prove on the real figures that swapping this cell's own rise and fall delays
+(0.61 ps apart at the closest, multi_finger fast), or its slow and fast figures, fails; 1 ps,
+the tolerance first asked for, would let that pair swap unseen.
 
 ## Layout of the repository
 
@@ -76,11 +187,25 @@ for both corners); `make test` (and .ci/run) about 10 minutes.
   committed views.
 - `tests/` - pytest; `tests/cases/` inputs we write ourselves, `tests/fixtures/` files taken from
   elsewhere; `tests/damage.py` makes the damaged copies each gate must catch.
-- `NOT_MET.md` - the one list of figures not yet met; CI prints it on every run.
+- `NOT_MET.md` - the one list of what is not met yet: every missed figure and every cell, view,
+  item and damaged copy of the mission not built yet (`[library]` in `spec.toml` says what the
+  library must contain, `exitswing/library.py` derives the rows); CI prints it on every run.
 
 ## Packages
 
 Everything named in the mission is served here, with these notes:
-- klayout-pex needs Python 3.12: it is installed in its own venv (`.venv-kpex`) from pyenv's 3.12.
+- klayout (the Python module, for LVS databases and the XOR) is a declared dependency in
+  `pyproject.toml`.
+- klayout-pex needs Python 3.12: it is installed in its own venv (`.venv-kpex`). The 3.12 is found
+  in this order (`exitswing.signoff.pex.find_python312`), each candidate run to check it really is
+  3.12:
+  1. `EXITSWING_PYTHON312`, a path to the interpreter (when set, it must be a 3.12: a wrong one is
+     an error, not passed over);
+  2. `python3.12` on `PATH`;
+  3. pyenv, when a `pyenv` command is on `PATH`: `pyenv prefix 3.12`, else the newest 3.12.x of
+     `pyenv versions --bare` (pyenv reads `PYENV_ROOT` from the environment as usual).
+
+  When none gives a 3.12 the extraction stops with an error naming each lookup tried; set
+  `EXITSWING_PYTHON312`, put `python3.12` on `PATH`, or `pyenv install 3.12`.
 - ngspice, KLayout, Magic and the kit come with the machine image; the kit's `make lvs` flow is
   not used (it fails as installed), `run_lvs.py` is called directly.

@@ -37,40 +37,56 @@ Every figure below was measured; none is a target.
 |---|---|---|---:|---:|
 | typical | mos_tt | res_typ | 1.20 | 27 |
 | slow | mos_ss | res_wcs | 1.08 | 125 |
+| fast | mos_ff | res_bcs | 1.32 | -40 |
 
 ## How it was measured
 
-- Bench: ngspice 45 with the kit's .spiceinit and cornerMOSlv/cornerRES, one thread per run. PRBS 2^7-1 from an ideal source through kit inverters (spec.toml [bench]) into A; VBN from a diode-connected sg13_lv_nmos fed by the spec's reference current; each output through a 100 fF pad load, an ideal lossless 50 ohm 1 ns line and 100 fF, terminated by 50 ohm to VDD at the receiver. Swing = mean of ones minus mean of zeros of V(rxp)-V(rxn) at the best sampling phase; delays from A's 50 % crossing to the TX differential crossing; inv1 = one stage of a chain of the kit's sg13g2_inv_1 in the same bench. Independent DC, single-edge and isolated-bit benches check every figure.
-- Parasitic extraction: klayout-pex 0.6.12, 2.5D engine, capacitance with coupling (CC), on the GDS signed off by the kit's DRC and LVS; parallel fingers merged (exact for capacitance-only extraction).
+- Bench: ngspice 45 with the kit's .spiceinit and cornerMOSlv/cornerRES, one thread per run. PRBS 2^7-1 from an ideal source (20 ps edges) through two kit sg13g2_inv_16 into A (A is about one inv_8 input; the bench checks that the eye at A stays >= 0.8 VDD at every corner and rate reported); VBN from a diode-connected sg13_lv_nmos fed by the spec's reference current and decoupled by 10 pF; each output through a 100 fF pad load, an ideal lossless 50 ohm 1 ns line and 100 fF, terminated by 50 ohm to VDD at the receiver. The pre-driver, the loads and the terminations each have a supply of their own (a bench-only copy of the netlist moves the rppd loads' VDD terminal to a port of its own). Settled swing: ones minus zeros at the eye centre over bits with at least three equal bits before and an equal bit after; DC swing: A held high and low; eye height: min of ones minus max of zeros at the best phase, or closed; eye width: the opening at a 0 mV slicer; tail current: the tail's DC current; currents and powers: each supply's mean over whole PRBS periods; energy per bit: total power over the rate; delays: A at 50 % to the TX differential zero crossing over edges with at least three equal bits on each side; inv1: one stage of a chain of the kit's sg13g2_inv_1 (FO1) in the same bench. Every figure is checked at every corner at 10 Gb/s by a bench of its own: DC (swing), single-edge (tail current on the VSS side, inv1), history (each settled edge replayed with 24 bits of history), power (the PRBS half a period on) and isolated bits (eye, maximum rate).
+- Parasitic extraction: klayout-pex 0.6.12, 2.5D engine, capacitance with coupling (CC), on the GDS signed off by the kit's DRC and LVS. Sign-off form: kpex's one device per drawn finger (identical parallel fingers folded into one m=N instance, which is the same circuit); the other form merges the fingers into one ng=N device, whose model gives the outer gate fringe of one finger only (cfrw = 2e-16/ng). Both forms are measured; the difference is shown below.
 
-## Measured figures
+## Measured figures (sign-off netlist form: per_finger)
 
-| figure | unit | typical (mos_tt, res_typ, 1.20 V, 27 C) | slow (mos_ss, res_wcs, 1.08 V, 125 C) |
-|---|---|---:|---:|
-| swing_mVppd | mVppd | 420.8 | 197.8 |
-| eye_height_mV | mV | 324.0 | -340.3 |
-| eye_height_10Gbps_mV | mV | 324.0 | -340.3 |
-| eye_height_12p5Gbps_mV | mV | -365.5 | -343.0 |
-| eye_height_16Gbps_mV | mV | -437.0 | -360.1 |
-| eye_height_20Gbps_mV | mV | -444.2 | -350.6 |
-| eye_height_2p5Gbps_mV | mV | 418.9 | 335.0 |
-| eye_height_5Gbps_mV | mV | 419.7 | 335.7 |
-| eye_height_8Gbps_mV | mV | 422.5 | -284.2 |
-| eye_width_ps | ps | 62.00 | 0.000 |
-| supply_current_mA | mA | 8.617 | 6.439 |
-| tail_current_mA | mA | 7.569 | 6.049 |
-| power_predriver_mW | mW | 1.257 | 0.4215 |
-| power_output_mW | mW | 9.083 | 6.533 |
-| power_total_mW | mW | 10.34 | 6.954 |
-| delay_A_to_out_ps | ps | 107.9 | 178.6 |
-| delay_A_to_out_rise_ps | ps | 104.2 | 173.7 |
-| delay_A_to_out_fall_ps | ps | 111.6 | 183.4 |
-| inv1_delay_ps | ps | 25.14 | 38.57 |
-| inv1_delay_rise_ps | ps | 24.46 | 37.48 |
-| inv1_delay_fall_ps | ps | 25.81 | 39.67 |
-| max_rate_Gbps | Gbps | 10.00 | 5.000 |
-| area_um2 | um2 | 533.4 | 533.4 |
+| figure | unit | typical (mos_tt, res_typ, 1.20 V, 27 C) | slow (mos_ss, res_wcs, 1.08 V, 125 C) | fast (mos_ff, res_bcs, 1.32 V, -40 C) |
+|---|---|---:|---:|---:|
+| settled_swing_mVppd | mVppd | 420.3 | 335.7 | 448.8 |
+| dc_swing_mVppd | mVppd | 418.8 | 335.0 | 448.0 |
+| eye_height_mV | mV | 267.9 | closed | 446.0 |
+| eye_height_2p5Gbps_mV | mV | 419.0 | 335.0 | 448.1 |
+| eye_height_5Gbps_mV | mV | 418.8 | 319.6 | 448.2 |
+| eye_height_8Gbps_mV | mV | 409.9 | closed | 447.6 |
+| eye_height_10Gbps_mV | mV | 267.9 | closed | 446.0 |
+| eye_height_12p5Gbps_mV | mV | closed | closed | 433.4 |
+| eye_height_16Gbps_mV | mV | closed | closed | 221.0 |
+| eye_width_ps | ps | 65.00 | closed | 93.00 |
+| max_rate_Gbps | Gbps | 10.00 | 5.000 | 16.00 |
+| tail_current_mA | mA | 8.377 | 6.488 | 9.271 |
+| predriver_current_mA | mA | 1.378 | 0.8036 | 1.774 |
+| output_stage_current_mA | mA | 7.039 | 5.354 | 8.465 |
+| power_predriver_mW | mW | 1.654 | 0.8679 | 2.341 |
+| power_output_stage_mW | mW | 8.447 | 5.782 | 11.17 |
+| power_total_mW | mW | 10.10 | 6.650 | 13.51 |
+| energy_per_bit_pJ | pJ | 1.010 | 0.6650 | 1.351 |
+| delay_A_to_TX_ps | ps | 129.1 | 200.4 | 87.55 |
+| delay_A_to_TX_rise_ps | ps | 126.5 | 196.5 | 86.56 |
+| delay_A_to_TX_fall_ps | ps | 131.7 | 204.3 | 88.54 |
+| inv1_delay_ps | ps | 25.24 | 39.90 | 16.68 |
+| inv1_delay_rise_ps | ps | 24.61 | 38.83 | 16.30 |
+| inv1_delay_fall_ps | ps | 25.87 | 40.97 | 17.05 |
+| area_um2 | um2 | 533.4 | 533.4 | 533.4 |
+
+## Netlist forms: the modelling margin
+
+The headline figures on the sign-off form (per_finger) and on the other form (multi_finger), with the difference (other minus sign-off).
+
+| figure | unit | typical: per_finger / multi_finger (difference) | slow: per_finger / multi_finger (difference) | fast: per_finger / multi_finger (difference) |
+|---|---|---:|---:|---:|
+| settled_swing_mVppd | mVppd | 420.3 / 419.6 (-0.6357, -0.2 %) | 335.7 / 336.0 (+0.2207, +0.1 %) | 448.8 / 448.4 (-0.3808, -0.1 %) |
+| eye_height_mV | mV | 267.9 / 399.9 (+132.1, +49.3 %) | closed / closed (same) | 446.0 / 447.1 (+1.073, +0.2 %) |
+| eye_width_ps | ps | 65.00 / 86.00 (+21.00, +32.3 %) | closed / closed (same) | 93.00 / 96.00 (+3.000, +3.2 %) |
+| delay_A_to_TX_rise_ps | ps | 126.5 / 108.0 (-18.51, -14.6 %) | 196.5 / 166.6 (-29.92, -15.2 %) | 86.56 / 74.36 (-12.20, -14.1 %) |
+| delay_A_to_TX_fall_ps | ps | 131.7 / 110.8 (-20.88, -15.9 %) | 204.3 / 172.2 (-32.15, -15.7 %) | 88.54 / 74.97 (-13.57, -15.3 %) |
+| max_rate_Gbps | Gbps | 10.00 / 12.50 (+2.5) | 5.000 / 5.000 (+0) | 16.00 / 16.00 (+0) |
 
 ## Eye diagram
 
-Build output, not committed: `build/CMOS2CML_X1/sim/typical/eye_10Gbps.png`
+Build output, not committed: `build/CMOS2CML_X1/sim/per_finger/typical/eye_10Gbps.png`
