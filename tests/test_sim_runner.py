@@ -14,7 +14,7 @@ from exitswing.sim.runner import (DECK, LOG, STOP_REL_TOL, WAVES, SimError, chec
 CASES = Path(__file__).parent / "cases" / "sim" / "runner"
 TRAN = ".tran 10p 20n\n"                     # the deck of the tran_*.txt waves
 DC = (CASES / "dc_divider.cir").read_text()  # the deck of the dc_*.txt waves
-CLEAN_LOG = (CASES / "rc_good.log").read_text()
+CLEAN_LOG = (CASES / "rc_good_log.txt").read_text()
 
 
 def _lines(name: str) -> list[str]:
@@ -32,7 +32,7 @@ def _waves_ending_at(tmp_path: Path, last_s: float) -> Path:
 
 # --- log ---------------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("log", ["rc_good.log", "bench_dc_good.log"])
+@pytest.mark.parametrize("log", ["rc_good_log.txt", "bench_dc_good_log.txt"])
 def test_clean_log_passes(log):
     assert check_run(TRAN, (CASES / log).read_text(), CASES / "tran_at_tstop.txt") == []
 
@@ -56,10 +56,10 @@ def test_notes_of_good_runs_pass(line):
 
 
 @pytest.mark.parametrize("log, reasons", [
-    ("rc_timestep_too_small.log", ["timestep too small", "aborted"]),
-    ("vsource_loop.log", ["singular matrix", "gmin stepping failed", "source stepping failed",
+    ("rc_timestep_too_small_log.txt", ["timestep too small", "aborted"]),
+    ("vsource_loop_log.txt", ["singular matrix", "gmin stepping failed", "source stepping failed",
                           "timestep too small", "aborted", "solution failed"]),
-    ("floating_node.log", ["singular matrix", "gmin stepping failed", "source stepping failed"]),
+    ("floating_node_log.txt", ["singular matrix", "gmin stepping failed", "source stepping failed"]),
 ])
 def test_real_failed_logs_name_their_reasons(log, reasons):
     problems = check_run(TRAN, (CASES / log).read_text(), CASES / "tran_at_tstop.txt")
@@ -124,7 +124,7 @@ def test_two_analyses_fail():
 # --- dc sweep ------------------------------------------------------------------------------------
 
 def test_dc_complete_passes():
-    assert check_run(DC, (CASES / "bench_dc_good.log").read_text(), CASES / "dc_complete.txt") == []
+    assert check_run(DC, (CASES / "bench_dc_good_log.txt").read_text(), CASES / "dc_complete.txt") == []
 
 
 @pytest.mark.parametrize("waves, words", [
