@@ -37,6 +37,11 @@ def cell_spec(cell: str) -> dict:
         return tomllib.load(f)
 
 
+def probe_nets(cell: str) -> tuple[str, ...]:
+    """Internal nets the cell names by a label for the benches to probe (its spec's [probes])."""
+    return tuple(n for nets in cell_spec(cell).get("probes", {}).values() for n in nets)
+
+
 def schematic(cell: str) -> Path:
     return cell_dir(cell) / f"{cell}.spice"
 
@@ -94,7 +99,7 @@ def signoff_layout(cell: str, out_dir: Path, mp: int = 1) -> dict:
         drc = pool.submit(run_drc, gds, cell, out_dir / "drc", mp)
         drc_array = pool.submit(run_drc, array_gds, array_top, out_dir / "drc_array", mp)
         lvs = pool.submit(run_lvs, gds, cell, schematic(cell), out_dir / "lvs")
-        pex = pool.submit(extract_kpex, gds, cell, schematic(cell), out_dir / "pex", 2)
+        pex = pool.submit(extract_kpex, gds, cell, schematic(cell), out_dir / "pex", 2, probe_nets(cell))
         t_xor = time.monotonic()
         equal = equal_kit_cells(gds, cell)
         t_xor = time.monotonic() - t_xor
@@ -132,7 +137,9 @@ TABLE_FIGURES = (
     "power_predriver_mW", "power_output_stage_mW", "power_total_mW", "energy_per_bit_pJ",
     "delay_A_to_TX_rise_ps", "delay_A_to_TX_fall_ps", "delay_A_to_TX_ps",
     "inv1_delay_rise_ps", "inv1_delay_fall_ps", "inv1_delay_ps",
+    "a_capacitance_fF", "ref_input_capacitance_fF",
 )
+PROBED_FIGURES = ("skew_rise_ps", "skew_fall_ps")     # where the cell names its pair's gates
 # The headline figures whose difference between the netlist forms the datasheet shows.
 HEADLINE_FIGURES = ("settled_swing_mVppd", "eye_height_mV", "eye_width_ps", "delay_A_to_TX_rise_ps",
                     "delay_A_to_TX_fall_ps", "max_rate_Gbps")
@@ -141,7 +148,9 @@ HEADLINE_FIGURES = ("settled_swing_mVppd", "eye_height_mV", "eye_width_ps", "del
 def table_figures(figures: dict) -> dict:
     """The measured-table subset of a corner's figures (numbers, or the word closed for an eye)."""
     out = {k: figures[k] for k in TABLE_FIGURES}
-    out.update({k: v for k, v in figures.items() if k.startswith("eye_height_") and k.endswith("Gbps_mV")})
+    out.update({k: figures[k] for k in PROBED_FIGURES if k in figures})
+    out.update({k: v for k, v in figures.items() if k.startswith(("eye_height_", "eye_width_"))
+                and k.endswith(("Gbps_mV", "Gbps_ps"))})
     return {k: (v if isinstance(v, str) else float(v)) for k, v in out.items()}
 
 
@@ -170,25 +179,29 @@ def characterise_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
     spec misses are checked against NOT_MET.md."""
     from .not_met import compare, read_rows, spec_misses
     from .sim.benches import bench_dut
-    from .sim.characterise import measure_corner, plan, rate_tag, run_all, split
+    from .sim.characterise import bisect_max_rates, measure_corner, plan, rate_tag, run_all, split
     from .sim.forms import form_netlist
     from .sim.spec import load_spec
 
     spec = load_spec()
+    probes = tuple(cell_spec(cell).get("probes", {}).get("pair_gates", ()))
+    from .sim.forms import internal_nets
     _fresh(sim_dir)
     sim_dir.mkdir(parents=True)
     plans = {}
     for form in spec.extraction.forms:
         netlist = form_netlist(form, pex.netlist, sim_dir / f"{cell}_{form}.spice")
+        netlist = internal_nets(netlist, cell, probe_nets(cell), netlist)
         dut = bench_dut(netlist, cell, sim_dir / f"{cell}_{form}_bench.spice")
         for corner in spec.corners:
-            plans[form, corner] = plan(dut, corner, sim_dir / form, spec)
+            plans[form, corner] = plan(dut, corner, sim_dir / form, spec, probes)
     seconds = run_all(list(plans.values()), jobs)
-    figures = {form: {c: measure_corner(plans[form, c], spec, seconds) for c in spec.corners}
-               for form in spec.extraction.forms}
+    flat = {key: measure_corner(p, spec, seconds) for key, p in plans.items()}
+    seconds.update(bisect_max_rates(plans, spec, flat, jobs))
+    figures = {form: {c: flat[form, c] for c in spec.corners} for form in spec.extraction.forms}
     problems = [p for (form, corner) in plans for p in figure_problems(form, corner, figures[form][corner], spec)]
-    signoff = {c: split(f)[0] for c, f in figures[spec.extraction.signoff_form].items()}
-    misses = spec_misses(cell, signoff, spec)
+    misses = [m for form in spec.extraction.forms
+              for m in spec_misses(cell, {c: split(f)[0] for c, f in figures[form].items()}, spec, form)]
     problems += compare(misses, read_rows(), cell)
     tag = rate_tag(spec.prbs.rate_Gbps)
     return {"figures": figures, "misses": misses,
@@ -303,6 +316,8 @@ def main(argv: list[str] | None = None) -> int:
         }
         t_char = time.monotonic()
         char = characterise_cell(cell, res["pex"], out_dir / "sim", jobs=args.jobs)
+        # every figure of every form and corner, independent ones included (build output only)
+        (out_dir / "figures.json").write_text(json.dumps(char["figures"], indent=1, default=str))
         summary["seconds"]["ngspice_wall"] = round(time.monotonic() - t_char, 1)
         summary["seconds"]["ngspice_cpu_sum"] = round(char["sim_seconds"], 1)
         write_views(cell, res["gds"], char)

@@ -160,7 +160,9 @@ def _stimulus_table(stimulus: dict[str, dict[str, float]], corners: dict[str, di
     tags = sorted({t for s in stimulus.values() for t in s}, key=lambda t: float(t[:-4].replace("p", ".")))
     lines = ["| rate | " + " | ".join(corners) + " |", "|---|" + "---:|" * len(corners)]
     for tag in tags:
-        lines.append(f"| {tag} | " + " | ".join(f"{stimulus[c][tag]:.3f}" for c in corners) + " |")
+        # the bisection probes its own rates at each corner: - where a corner did not run the rate
+        lines.append(f"| {tag} | " + " | ".join(f"{stimulus[c][tag]:.3f}" if tag in stimulus[c] else "-"
+                                                for c in corners) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -124,8 +124,10 @@ def _boundary_box(gds: _GdsReader, cell: str) -> db.Box:
     return box
 
 
-def _pin_shapes(gds: _GdsReader, cell: str) -> dict[str, dict[str, list[db.Polygon]]]:
-    """net -> routing layer -> the merged pin shapes (datatype 2) that hold that net's label."""
+def _pin_shapes(gds: _GdsReader, cell: str, internal: frozenset[str] = frozenset()) -> dict[str, dict[str, list[db.Polygon]]]:
+    """net -> routing layer -> the merged pin shapes (datatype 2) that hold that net's label.
+    internal: nets the layout names by a label only (the benches probe them); they are no pins,
+    and such a label on a pin shape is an error."""
     nets: dict[str, dict[str, list[db.Polygon]]] = {}
     for name in routing_layers():
         labels = gds.labels(layer(name, "label"))
@@ -141,6 +143,10 @@ def _pin_shapes(gds: _GdsReader, cell: str) -> dict[str, dict[str, list[db.Polyg
             nets.setdefault(net, {}).setdefault(name, []).append(pin)
             held.update(i for i, (text, point) in enumerate(labels) if pin.inside(point))
         for i, (text, point) in enumerate(labels):
+            if text in internal:
+                if i in held:
+                    raise LefError(f"{cell}: internal net {text} has a {name} pin shape")
+                continue
             if i not in held:
                 raise LefError(f"{cell}: label {text} on {name} at {point} lies on no {name} pin shape")
     return nets
@@ -155,7 +161,8 @@ def write_lef(gds: Path, cell: str, cell_spec: dict, out: Path) -> str:
     """
     reader = _GdsReader(Path(gds), cell)
     boundary = _boundary_box(reader, cell)
-    nets = _pin_shapes(reader, cell)
+    internal = frozenset(n for nets in cell_spec.get("probes", {}).values() for n in nets)
+    nets = _pin_shapes(reader, cell, internal)
     spec_pins: dict = cell_spec["pins"]
     if set(nets) != set(spec_pins):
         raise LefError(f"{cell}: labelled nets {sorted(nets)} differ from the spec's pins {sorted(spec_pins)}")
@@ -302,8 +309,10 @@ def _outside(rect_nm: tuple[int, int, int, int], polygons: list) -> bool:
     return any(p.area() > 1e-8 for p in left)
 
 
-def check_lef(lef: Path, gds: Path, cell: str) -> list[str]:
+def check_lef(lef: Path, gds: Path, cell: str, internal: tuple[str, ...] = ()) -> list[str]:
     """Problems of a LEF abstract against the cell's GDS and the template; [] when there are none.
+    internal: nets the layout names by a label only, for the benches to probe: no PIN, and no pin
+    shape under their label.
 
     Checks: MACRO/FOREIGN/CLASS/ORIGIN/SIZE against the prBoundary; every net labelled in the GDS
     (datatype 25 on a routing layer, origin on its drawn metal) has a PIN; every PIN RECT lies inside
@@ -356,6 +365,12 @@ def check_lef(lef: Path, gds: Path, cell: str) -> list[str]:
                 continue
             area = pin_areas.setdefault((label.text, name), [])
             area += [p for p in pins if _on(label.origin, [p]) and p not in area]
+    for net in internal:
+        if any(pin_areas.get((net, name)) for name in routing_layers()):
+            problems.append(f"GDS: internal net {net} has a pin shape")
+        if net in lef_data["pins"]:
+            problems.append(f"PIN {net}: {net} is an internal net, not a pin")
+        labelled.discard(net)
 
     for net in sorted(labelled - set(lef_data["pins"])):
         problems.append(f"net {net} is labelled in the GDS but has no LEF PIN")
@@ -477,7 +492,8 @@ if __name__ == "__main__":
     name = sys.argv[1]
     start = time.perf_counter()
     regenerate(name, BUILD_DIR / name)
-    found = check_lef(committed_lef(name), BUILD_DIR / name / f"{name}.gds", name)
+    from exitswing.build import probe_nets
+    found = check_lef(committed_lef(name), BUILD_DIR / name / f"{name}.gds", name, probe_nets(name))
     print(f"{committed_lef(name)}: {time.perf_counter() - start:.2f} s build + write + check;",
           "clean" if not found else "\n".join(found))
     sys.exit(1 if found else 0)

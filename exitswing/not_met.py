@@ -15,6 +15,8 @@ from pathlib import Path
 from . import ROOT
 from .library import is_library_row
 
+CLOSED = "closed"
+
 NOT_MET_FILE = ROOT / "NOT_MET.md"
 HEADER = "| figure | target | measured | cell |"
 MEASURED_REL = 0.01      # a listed measured number may differ from a fresh run by this much
@@ -30,28 +32,53 @@ def read_rows(path: Path = NOT_MET_FILE) -> list[dict[str, str]]:
     return rows
 
 
-def swing_misses(cell: str, figures_by_corner: dict[str, dict], spec) -> list[dict[str, str]]:
-    """The settled swing at the spec rate outside the spec's window, at each corner missed."""
+def _row(cell: str, text: str, corner: str, form: str, unit: str, target: str, measured) -> dict[str, str]:
+    return {"figure": f"{text}, {corner} corner, {form} netlist ({unit})", "target": target,
+            "measured": measured, "cell": cell}
+
+
+def spec_misses(cell: str, figures_by_corner: dict[str, dict], spec, form: str | None = None) -> list[dict[str, str]]:
+    """Every spec target ([swing], [targets]) a cell misses at a corner, as NOT_MET rows."""
+    form = form or spec.extraction.signoff_form
+    tg = spec.targets
     lo, hi = spec.swing.min_mVppd, spec.swing.max_mVppd
-    form = spec.extraction.signoff_form
-    return [{"figure": f"settled RX swing at {spec.prbs.rate_Gbps:g} Gb/s PRBS7, {corner} corner, "
-                       f"{form} netlist (mVppd)",
-             "target": f"{lo:g} to {hi:g}", "measured": f"{f['settled_swing_mVppd']:.1f}", "cell": cell}
-            for corner, f in figures_by_corner.items() if not lo <= f["settled_swing_mVppd"] <= hi]
+    rows = []
+    for corner, f in figures_by_corner.items():
+        rate = tg.eye_rate_Gbps[corner]
+        tag = f"{rate:g}Gbps".replace(".", "p")
+        ui_ps = 1e3 / rate
 
+        def miss(text, unit, target, measured):
+            rows.append(_row(cell, text, corner, form, unit, target, measured))
 
-def rate_misses(cell: str, figures_by_corner: dict[str, dict], spec) -> list[dict[str, str]]:
-    """The maximum rate (RX eye >= the spec fraction of the minimum swing) under the spec rate."""
-    target = spec.prbs.rate_Gbps
-    need = spec.max_rate.eye_fraction_of_min_swing * spec.swing.min_mVppd
-    form = spec.extraction.signoff_form
-    return [{"figure": f"maximum rate with RX eye >= {need:g} mV, {corner} corner, {form} netlist (Gb/s)",
-             "target": f">= {target:g}", "measured": f"{f['max_rate_Gbps']:g}", "cell": cell}
-            for corner, f in figures_by_corner.items() if f["max_rate_Gbps"] < target]
-
-
-def spec_misses(cell: str, figures_by_corner: dict[str, dict], spec) -> list[dict[str, str]]:
-    return swing_misses(cell, figures_by_corner, spec) + rate_misses(cell, figures_by_corner, spec)
+        if "settled_swing_mVppd" in f and not lo <= f["settled_swing_mVppd"] <= hi:
+            miss(f"settled RX swing at {spec.prbs.rate_Gbps:g} Gb/s PRBS7", "mVppd", f"{lo:g} to {hi:g}",
+                 f"{f['settled_swing_mVppd']:.1f}")
+        height = f.get(f"eye_height_{tag}_mV")
+        if height is not None and (height == CLOSED or height < tg.eye_height_min_mV):
+            miss(f"RX eye height at {rate:g} Gb/s PRBS7", "mV", f">= {tg.eye_height_min_mV:g}",
+                 height if height == CLOSED else f"{height:.1f}")
+        width = f.get(f"eye_width_{tag}_ps")
+        if width is not None and (width == CLOSED or width / ui_ps < tg.eye_opening_min_UI):
+            miss(f"RX eye opening at 0 mV at {rate:g} Gb/s PRBS7", "UI", f">= {tg.eye_opening_min_UI:g}",
+                 width if width == CLOSED else f"{width / ui_ps:.3f}")
+        if "max_rate_Gbps" in f and f["max_rate_Gbps"] < rate:
+            miss(f"maximum rate with RX eye >= {tg.eye_height_min_mV:g} mV", "Gb/s", f">= {rate:g}",
+                 f"{f['max_rate_Gbps']:g}")
+        for edge in ("rise", "fall"):
+            skew = f.get(f"skew_{edge}_ps")
+            if skew is not None and abs(skew) / ui_ps > tg.skew_max_UI:
+                miss(f"skew at the pair's gates, A {edge}, at {rate:g} Gb/s", "UI",
+                     f"<= {tg.skew_max_UI:g}", f"{abs(skew) / ui_ps:.3f}")
+        cap, ref = f.get("a_capacitance_fF"), f.get("ref_input_capacitance_fF")
+        if cap is not None and cap > ref:
+            miss(f"A input capacitance (a kit {spec.bench.cap_ref_cell} input on the same bench: "
+                 f"{ref:.2f} fF)", "fF", f"<= {ref:.2f}", f"{cap:.2f}")
+        e_max = tg.energy_per_bit_max_pJ.get(corner)
+        if e_max is not None and "energy_per_bit_pJ" in f and f["energy_per_bit_pJ"] > e_max:
+            miss(f"energy per bit at {spec.prbs.rate_Gbps:g} Gb/s", "pJ", f"<= {e_max:g}",
+                 f"{f['energy_per_bit_pJ']:.3f}")
+    return rows
 
 
 def _same_measured(listed: str, fresh: str) -> bool:

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))   # tests/damage.py
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 import damage  # noqa: E402
-from exitswing.build import abutment_array, build_gds, load_generator, schematic  # noqa: E402
+from exitswing.build import abutment_array, build_gds, load_generator, probe_nets, schematic  # noqa: E402
 from exitswing.signoff.drc import run_drc  # noqa: E402
 from exitswing.signoff.lvs import run_lvs  # noqa: E402
 from exitswing.signoff.pex import extract_kpex  # noqa: E402
@@ -55,7 +55,7 @@ def runs(cell_gds, cell_drawing, run_root):
             "lvs_contact": pool.submit(run_lvs, no_contact, CELL, sch, root / "lvs_contact"),
             "lvs_swap": pool.submit(run_lvs, swapped, CELL, sch, root / "lvs_swap"),
             "lvs_tail": pool.submit(run_lvs, tail_cut, CELL, sch, root / "lvs_tail"),
-            "pex": pool.submit(extract_kpex, cell_gds, CELL, sch, root / "pex", 2),
+            "pex": pool.submit(extract_kpex, cell_gds, CELL, sch, root / "pex", 2, probe_nets(CELL)),
         }
         out = {k: f.result() for k, f in jobs.items()}
     out["gaps"] = (gap_at, gap_under)

@@ -11,7 +11,7 @@ import pytest
 
 from exitswing.build import cell_dir, characterise_cell, figure_problems
 from exitswing.datasheet import format_table
-from exitswing.not_met import compare, rate_misses, read_rows, spec_misses, swing_misses
+from exitswing.not_met import compare, read_rows, spec_misses
 from exitswing.sim.agreement import COMPARED, agreement
 from exitswing.sim.characterise import INDEPENDENT, STIMULUS, rate_tag, split
 from exitswing.sim.deckcheck import check_deck
@@ -56,8 +56,8 @@ def test_simulated_decks_match_the_spec(char, run_root, form, corner):
     sim = run_root / "char"
     dut = Dut.from_netlist(sim / f"{CELL}_{form}_bench.spice", CELL)
     decks = sorted((sim / form / corner).glob(f"*/{DECK}"))
-    # prbs, the other rates, power, history, dc, edge, pulse
-    assert len(decks) == len(SPEC.max_rate.rates_Gbps) + 5
+    # prbs, the other rates, power, history, dc, edge, pulse, incap, incap_rc, then the bisection's
+    assert len([d for d in decks if not d.parent.name.startswith("bisect")]) == len(SPEC.max_rate.rates_Gbps) + 7
     for deck in decks:
         assert check_deck(deck, SPEC, SPEC.corner(corner), dut) == [], deck
     assert (sim / form / corner / f"eye_{rate_tag(SPEC.prbs.rate_Gbps)}.png").stat().st_size > 0
@@ -67,7 +67,7 @@ def test_simulated_decks_match_the_spec(char, run_root, form, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_stimulus_eye_open_at_every_rate(char, form, corner):
     stim = split(char["figures"][form][corner])[2]
-    assert set(stim) == {rate_tag(r) for r in SPEC.max_rate.rates_Gbps}
+    assert set(stim) >= {rate_tag(r) for r in SPEC.max_rate.rates_Gbps}      # and the bisection's rates
     assert min(stim.values()) >= SPEC.bench.stimulus_eye_min_fraction_of_vdd
 
 
@@ -108,15 +108,16 @@ def test_swapping_slow_and_fast_fails(char, form):
 
 
 def test_not_met_lists_exactly_the_misses(char):
-    signoff = {c: split(f)[0] for c, f in char["figures"][SPEC.extraction.signoff_form].items()}
-    misses = spec_misses(CELL, signoff, SPEC)
+    misses = [m for form in FORMS
+              for m in spec_misses(CELL, {c: split(f)[0] for c, f in char["figures"][form].items()}, SPEC, form)]
     assert misses == char["misses"]
     assert compare(misses, read_rows(), CELL) == []
 
 
 def test_a_stale_measured_number_in_not_met_fails(char):
     rows = read_rows()
-    figure_rows = [r for r in rows if r["cell"] == CELL and r["figure"] in {m["figure"] for m in char["misses"]}]
+    numeric = {m["figure"] for m in char["misses"] if m["measured"].replace(".", "").isdigit()}
+    figure_rows = [r for r in rows if r["cell"] == CELL and r["figure"] in numeric]
     assert figure_rows
     for factor, stale in ((1.009, False), (1.011, True), (0.989, True)):
         damaged = copy.deepcopy(rows)
@@ -124,23 +125,6 @@ def test_a_stale_measured_number_in_not_met_fails(char):
             if r["figure"] == figure_rows[0]["figure"]:
                 r["measured"] = f"{float(r['measured']) * factor:.4f}"
         assert bool(compare(char["misses"], damaged, CELL)) == stale, factor
-
-
-def test_not_met_gate_catches_an_unlisted_miss_and_a_stale_row():
-    lo, hi = SPEC.swing.min_mVppd, SPEC.swing.max_mVppd
-    fake = {"typical": {"settled_swing_mVppd": lo - 1}, "slow": {"settled_swing_mVppd": lo},
-            "fast": {"settled_swing_mVppd": hi + 1}}
-    misses = swing_misses(CELL, fake, SPEC)
-    assert [m["figure"].split(", ")[1] for m in misses] == ["typical corner", "fast corner"]
-    assert len(compare(misses, [], CELL)) == 2                       # neither listed
-    at_limits = {"typical": {"settled_swing_mVppd": lo}, "fast": {"settled_swing_mVppd": hi}}
-    assert swing_misses(CELL, at_limits, SPEC) == []                 # the window's edges are inside
-    stale = [{"figure": misses[0]["figure"], "target": misses[0]["target"], "measured": "1", "cell": CELL}]
-    assert len(compare([], stale, CELL)) == 1
-    rate = SPEC.prbs.rate_Gbps
-    below = sorted(r for r in SPEC.max_rate.rates_Gbps if r < rate)[-1]
-    assert len(rate_misses(CELL, {"fast": {"max_rate_Gbps": below}}, SPEC)) == 1
-    assert rate_misses(CELL, {"fast": {"max_rate_Gbps": rate}}, SPEC) == []
 
 
 def _close(a, b, key: str) -> bool:

@@ -12,11 +12,12 @@ import gdstk
 import pytest
 
 from exitswing import kit
-from exitswing.build import cell_spec
+from exitswing.build import cell_spec, probe_nets
 from exitswing.lef import (LefError, check_lef, committed_lef, parse_lef,
                            routing_layers, write_lef)
 
 CELL = "CMOS2CML_X1"
+INTERNAL = probe_nets(CELL)       # AP / AN: labelled for the benches, not pins
 CASES_DIR = Path(__file__).parent / "cases" / "lef"
 STEP_NM = 5   # the kit's drawing grid: "just past" a limit is one step past it
 
@@ -69,7 +70,7 @@ def test_committed_lef_equals_regenerated(built, lef_text, tmp_path):
 
 
 def test_committed_lef_is_clean(built):
-    assert check_lef(committed_lef(CELL), built, CELL) == []
+    assert check_lef(committed_lef(CELL), built, CELL, INTERNAL) == []
 
 
 def test_lef_follows_the_kit_block_lef(lef_text):
@@ -102,7 +103,7 @@ def test_the_kit_sram_lef_parses():
 @pytest.mark.parametrize("net", ["A", "OUTN", "VBN"])
 def test_pin_rect_moved_off_its_shape(built, lef_text, tmp_path, net, dx, dy):
     rect = _pin_rect(lef_text, net)
-    found = check_lef(_with(tmp_path, lef_text.replace(rect, _shift_rect(rect, dx, dy))), built, CELL)
+    found = check_lef(_with(tmp_path, lef_text.replace(rect, _shift_rect(rect, dx, dy))), built, CELL, INTERNAL)
     assert any(f"PIN {net} RECT" in p and "not inside the pin shapes" in p for p in found), found
 
 
@@ -110,7 +111,7 @@ def test_pin_rect_shrunk_leaves_pin_shape_uncovered(built, lef_text, tmp_path):
     rect = _pin_rect(lef_text, "A")
     x0, y0, x1, y1 = (float(v) for v in rect.split()[1:5])
     shrunk = f"RECT {x0:.3f} {y0 + 0.005:.3f} {x1:.3f} {y1:.3f} ;"
-    found = check_lef(_with(tmp_path, lef_text.replace(rect, shrunk)), built, CELL)
+    found = check_lef(_with(tmp_path, lef_text.replace(rect, shrunk)), built, CELL, INTERNAL)
     assert any(p.startswith("PIN A: the GDS pin shape") and "not covered" in p for p in found), found
 
 
@@ -142,7 +143,7 @@ def test_gds_label_moved_off_its_metal(built, tmp_path, side):
         label.origin = {"left": (x0 - s, y), "right": (x1 + s, y), "bottom": (x, y0 - s), "top": (x, y1 + s)}[side]
 
     off = _damaged_gds(built, tmp_path, lambda c: move(c, STEP_NM))
-    found = check_lef(committed_lef(CELL), off, CELL)
+    found = check_lef(committed_lef(CELL), off, CELL, INTERNAL)
     # off its metal, or (where the drawn net's metal runs on past the pin shape) off its pin shape
     assert any(("label A" in p and "not on its metal" in p) or "pin shapes holding label A" in p
                for p in found), found
@@ -150,14 +151,14 @@ def test_gds_label_moved_off_its_metal(built, tmp_path, side):
         write_lef(off, CELL, cell_spec(CELL), tmp_path / "x.lef")
     # one step inside the edge is still on the metal and the pin shape
     inside = _damaged_gds(built, tmp_path, lambda c: move(c, -STEP_NM))
-    assert check_lef(committed_lef(CELL), inside, CELL) == []
+    assert check_lef(committed_lef(CELL), inside, CELL, INTERNAL) == []
 
 
 @pytest.mark.parametrize("sites", [1, -1])
 def test_size_changed_by_one_site(built, lef_text, tmp_path, sites):
     w, h = re.search(r"SIZE (\S+) BY (\S+) ;", lef_text).groups()
     damaged = lef_text.replace(f"SIZE {w} BY {h}", f"SIZE {float(w) + sites * 0.48:.3f} BY {h}")
-    found = check_lef(_with(tmp_path, damaged), built, CELL)
+    found = check_lef(_with(tmp_path, damaged), built, CELL, INTERNAL)
     assert any(p.startswith("SIZE") and "differs from the prBoundary" in p for p in found), found
 
 
@@ -174,38 +175,38 @@ def test_outp_moved_one_track_away_from_outn(built, tmp_path):
     write_lef(gds, CELL, cell_spec(CELL), lef)
     x0, _, x1, _ = (float(v) for v in _pin_rect(lef.read_text(), "OUTN").split()[1:5])
     outn_track = round((x0 + x1) / 2 / 0.48)
-    assert check_lef(lef, gds, CELL) == [
+    assert check_lef(lef, gds, CELL, INTERNAL) == [
         f"OUTP (Metal2 track {outn_track + 2}) and OUTN (track {outn_track}) are not on adjacent Metal2 tracks"]
 
 
 def test_outp_on_outn_track(built, lef_text, tmp_path):
     outn, outp = _pin_rect(lef_text, "OUTN"), _pin_rect(lef_text, "OUTP")
-    found = check_lef(_with(tmp_path, lef_text.replace(outp, outn)), built, CELL)
+    found = check_lef(_with(tmp_path, lef_text.replace(outp, outn)), built, CELL, INTERNAL)
     assert any("not on adjacent Metal2 tracks" in p for p in found), found
 
 
 def test_obs_rect_missing_or_too_large(built, lef_text, tmp_path):
     obs = lef_text[lef_text.index("  OBS\n"):]
     first = re.search(r"      RECT [^;]*;\n", obs).group(0)
-    found = check_lef(_with(tmp_path, lef_text.replace(first, "", 1)), built, CELL)
+    found = check_lef(_with(tmp_path, lef_text.replace(first, "", 1)), built, CELL, INTERNAL)
     assert any(p.startswith("OBS Metal1: drawn metal") for p in found), found
     grown = _shift_rect(first.strip(), 0, 0)
     x0, y0, x1, y1 = (float(v) for v in grown.split()[1:5])
     grown = f"      RECT {x0:.3f} {y0:.3f} {x1 + 0.005:.3f} {y1:.3f} ;\n"
-    found = check_lef(_with(tmp_path, lef_text.replace(first, grown, 1)), built, CELL)
+    found = check_lef(_with(tmp_path, lef_text.replace(first, grown, 1)), built, CELL, INTERNAL)
     assert any(p.startswith("OBS Metal1 RECT") and "not on drawn Metal1" in p for p in found), found
 
 
 def test_missing_pin_and_wrong_names(built, lef_text, tmp_path):
     start, end = lef_text.index("  PIN A\n"), lef_text.index("  END A\n") + len("  END A\n")
-    found = check_lef(_with(tmp_path, lef_text[:start] + lef_text[end:]), built, CELL)
+    found = check_lef(_with(tmp_path, lef_text[:start] + lef_text[end:]), built, CELL, INTERNAL)
     assert "net A is labelled in the GDS but has no LEF PIN" in found
-    found = check_lef(_with(tmp_path, lef_text.replace(f"FOREIGN {CELL} 0 0", "FOREIGN OTHER 0 0")), built, CELL)
+    found = check_lef(_with(tmp_path, lef_text.replace(f"FOREIGN {CELL} 0 0", "FOREIGN OTHER 0 0")), built, CELL, INTERNAL)
     assert any(p.startswith("MACRO") for p in found), found
 
 
 def test_vdd_use_and_shape(built, lef_text, tmp_path):
-    found = check_lef(_with(tmp_path, lef_text.replace("    USE POWER ;\n    SHAPE ABUTMENT ;\n", "    USE SIGNAL ;\n")), built, CELL)
+    found = check_lef(_with(tmp_path, lef_text.replace("    USE POWER ;\n    SHAPE ABUTMENT ;\n", "    USE SIGNAL ;\n")), built, CELL, INTERNAL)
     assert any(p.startswith("VDD: USE SIGNAL") for p in found), found
 
 
@@ -301,3 +302,16 @@ def test_unknown_kit_is_nokit(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(kit.NoKitError, match="nokit"):
         routing_layers()
+
+
+def test_an_internal_net_must_not_be_a_pin(tmp_path, built):
+    """The probe labels (AP, AN) are no pins: listed as internal they pass, unlisted they are
+    labelled nets without a PIN, and a PIN for one is refused."""
+    assert INTERNAL == ("AP", "AN")
+    found = check_lef(committed_lef(CELL), built, CELL)
+    assert any("net AP is labelled in the GDS but has no LEF PIN" in p for p in found)
+    text = committed_lef(CELL).read_text()
+    vbn = text[text.index("  PIN VBN"):text.index("  END VBN") + len("  END VBN")]
+    fake = vbn.replace("PIN VBN", "PIN AP").replace("END VBN", "END AP")
+    found = check_lef(_with(tmp_path, text.replace(vbn, vbn + "\n" + fake)), built, CELL, INTERNAL)
+    assert any("AP is an internal net" in p for p in found)

@@ -108,7 +108,7 @@ XMB vbn vbn 0 0 sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 * outputs seen through 50 ohm to VDD (a DUT with one output leaves o2 on this alone)
 RO1 o1 vdd 50
 RO2 o2 vdd 50
-X1 {' '.join(ports[p] for p in order)} {subckt}
+X1 {' '.join(ports.get(p, p.lower() + '_probe') for p in order)} {subckt}
 .control
 set num_threads=1
 tran 1p {tstop} 0 1p

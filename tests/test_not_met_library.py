@@ -30,9 +30,11 @@ def test_not_met_holds_exactly_the_required_library_rows():
 
 
 def test_figure_rows_are_not_library_rows():
-    # the figure rows' measured column is a number: the figure compare keeps them
+    # the figure rows' measured column is a number or the word closed (a closed eye): the figure
+    # compare keeps them
     figures = [r for r in read_rows(NOT_MET_FILE) if not is_library_row(r)]
-    assert figures and [float(r["measured"]) for r in figures]
+    assert figures and [float(r["measured"]) for r in figures if r["measured"] != "closed"]
+    assert "closed" not in LIBRARY_MEASURED
     assert not is_library_row({"figure": "x", "target": ">= 10", "measured": "5", "cell": "C"})
     assert all(is_library_row({"figure": "x", "target": "t", "measured": m, "cell": "C"})
                for m in LIBRARY_MEASURED)

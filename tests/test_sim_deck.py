@@ -35,6 +35,8 @@ def _write_all(dut: Dut, corner_name: str, root: Path) -> list[Path]:
         benches.write_prbs_bench(dut, SPEC, corner, rate, root / "power", ref_chain=False, patterns=1, offset_bits=63),
         benches.write_history_bench(dut, SPEC, corner, rate, main.bits, [73, 109], root / "history"),
         benches.write_dc_bench(dut, SPEC, corner, root / "dc"),
+        benches.write_input_cap_bench(dut, SPEC, corner, root / "incap"),
+        benches.write_input_cap_bench(dut, SPEC, corner, root / "incap_rc", 1000.0),
         benches.write_edge_bench(dut, SPEC, corner, root / "edge"),
         benches.write_pulse_bench(dut, SPEC, corner, root / "pulse"),
     ]

@@ -45,7 +45,7 @@ def test_a_figure_halved_fails(key):
     assert _fails_on(key, figs, indep)
 
 
-@pytest.mark.parametrize("edge", ["delay_A_to_TX", "inv1_delay"])
+@pytest.mark.parametrize("edge", ["delay_A_to_TX", "inv1_delay", "skew"])
 def test_swapped_rise_and_fall_fail(edge):
     figs, indep = _case()
     figs[f"{edge}_rise_ps"], figs[f"{edge}_fall_ps"] = figs[f"{edge}_fall_ps"], figs[f"{edge}_rise_ps"]
@@ -56,6 +56,24 @@ def test_min_for_max_fails():
     figs, indep = _case()
     figs["max_rate_Gbps"] = min(SPEC.max_rate.rates_Gbps)      # the lowest listed rate for the highest
     assert _fails_on("max_rate_Gbps", figs, indep)
+
+
+def test_max_rate_agrees_within_one_bisection_step():
+    figs, indep = _case()
+    step = SPEC.targets.max_rate_resolution_Gbps
+    for off, fails in ((step, False), (-step, False), (2 * step, True), (-2 * step, True)):
+        figs["max_rate_Gbps"] = indep["max_rate_Gbps"] + off
+        assert _fails_on("max_rate_Gbps", figs, indep) == fails, off
+
+
+def test_a_cell_without_probes_has_no_skew_to_compare():
+    figs, indep = _case()
+    for key in ("skew_rise_ps", "skew_fall_ps"):
+        del figs[key], indep[key]
+    assert agreement(figs, indep, SPEC) == []
+    figs2, indep2 = _case()
+    del indep2["skew_rise_ps"]                                 # measured on one side only
+    assert _fails_on("skew_rise_ps", figs2, indep2)
 
 
 def test_a_closed_eye_agrees_only_with_a_closed_eye():
@@ -86,6 +104,8 @@ def test_inverted_sense_fails():
     ("eye_width_ps", 66.0),              # 10 % (6.6 ps) is larger than 3 ps
     ("eye_width_ps", 20.0),              # 3 ps is larger than 10 % (2 ps)
     ("power_predriver_mW", 1.668),       # 1 %
+    ("a_capacitance_fF", 43.12),         # 1 %
+    ("skew_fall_ps", 45.1),              # 0.5 ps
     ("output_stage_current_mA", 7.40),   # 1 %
     ("energy_per_bit_pJ", 1.0548),       # 1 %
 ])

@@ -248,6 +248,10 @@ def draw() -> Drawing:
     xR = mR.sd_boxes[1].xc
     d.rect("Metal3", ap_x0 - v2_end, ap_y - _r("M3.a") / 2, xL + v2_end, ap_y + _r("M3.a") / 2)
     d.rect("Metal3", an_x0 - v2_end, an_y - _r("M3.a") / 2, xR + v2_end, an_y + _r("M3.a") / 2)
+    # name the pair's gate nets (labels only, no pins): extraction keeps the names, so the benches
+    # can probe them for the skew at the pair's gates
+    d.text("Metal3", "label", "AP", snap((ap_x0 + xL) / 2), ap_y)
+    d.text("Metal3", "label", "AN", snap((an_x0 + xR) / 2), an_y)
     for x, y_top, cy in ((xL, ap_y, cyL), (xR, an_y, cyR)):
         d.via1(Box(x - _r("V1.a") / 2, cy - _r("V1.a") / 2, x + _r("V1.a") / 2, cy + _r("V1.a") / 2))
         m2_w = max(via_pad, snap_up(_r("M2.d") / (y_top + v2_end - cy + via_pad / 2)))

@@ -102,12 +102,13 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     raise PexError(f"{netlist}: no .SUBCKT {cell}")
 
 
-def read_pex_netlist(netlist: Path, cell: str,
-                     expected_ports: list[str] | None = None) -> tuple[list[str], dict[str, float], float]:
+def read_pex_netlist(netlist: Path, cell: str, expected_ports: list[str] | None = None,
+                     labelled_nets: tuple[str, ...] = ()) -> tuple[list[str], dict[str, float], float]:
     """Ports, capacitance by net (fF) and total capacitance (fF) of an extracted netlist.
 
     Rejects a missing netlist, one with no capacitor of positive value, and (given the
-    schematic's ports) one whose ports differ from them other than the substrate port sub!.
+    schematic's ports) one whose ports differ from them other than the substrate port sub! and
+    the internal nets the layout names by a label (kpex makes every labelled net a port).
     """
     if not netlist.is_file():
         raise PexError(f"no extracted netlist at {netlist}")
@@ -132,7 +133,7 @@ def read_pex_netlist(netlist: Path, cell: str,
     if total_fF <= 0.0:
         raise PexError(f"{netlist}: no parasitic capacitor in .SUBCKT {cell}")
     if expected_ports is not None:
-        extra = set(ports) - set(expected_ports) - {SUBSTRATE_PORT}
+        extra = set(ports) - set(expected_ports) - {SUBSTRATE_PORT} - set(labelled_nets)
         missing = set(expected_ports) - set(ports)
         if extra or missing:
             raise PexError(f"{netlist}: ports differ from the schematic: "
@@ -261,8 +262,11 @@ def ensure_kpex() -> Path:
         return kpex
 
 
-def extract_kpex(gds: Path, cell: str, schematic: Path, out_dir: Path, threads: int = 2) -> PexResult:
+def extract_kpex(gds: Path, cell: str, schematic: Path, out_dir: Path, threads: int = 2,
+                 labelled_nets: tuple[str, ...] = ()) -> PexResult:
     """klayout-pex 2.5D capacitance extraction of `cell`; the netlist lands in out_dir/<cell>_kpex.spice.
+    labelled_nets: internal nets the layout names by a label (the benches probe them); kpex makes
+    them ports, which the bench copy turns back into internal nets.
 
     kpex exits 0 when its own LVS step does not match (it forces combine_devices off): LVS is
     signed off with the kit's run_lvs.py, here only the netlist itself is checked.
@@ -286,7 +290,7 @@ def extract_kpex(gds: Path, cell: str, schematic: Path, out_dir: Path, threads: 
     (out_dir / f"{cell}_kpex.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise PexError(f"kpex exited {run.returncode} on {cell}; see {out_dir / f'{cell}_kpex.log'}")
-    ports, cap_by_net, total_fF = read_pex_netlist(netlist, cell, schematic_ports)
+    ports, cap_by_net, total_fF = read_pex_netlist(netlist, cell, schematic_ports, labelled_nets)
     return PexResult(netlist, cell, ports, total_fF, cap_by_net, seconds, "kpex-2.5D")
 
 

@@ -9,7 +9,11 @@ Each compared figure has its own tolerance from spec.toml [agreement] (why each 
 - currents, powers, energy per bit against the power bench: power_rel;
 - eye_height_mV against the isolated bits: rel_tol;
 - eye_width_ps: rel_tol or eye_width_abs_ps, whichever is larger;
-- sense and max_rate_Gbps: equal.
+- A's and the reference cell's input capacitance, by the source's current against through a
+  series resistor: input_cap_rel;
+- max_rate_Gbps (bisected on the PRBS and, separately, on the isolated bits): within one
+  bisection step, [targets] max_rate_resolution_Gbps;
+- sense: equal.
 A closed eye (the word CLOSED) agrees only with a closed eye. A value exactly at its limit agrees.
 """
 from __future__ import annotations
@@ -20,12 +24,16 @@ from exitswing.sim.spec import Spec
 
 CLOSED = "closed"
 DELAYS = ("delay_A_to_TX_rise_ps", "delay_A_to_TX_fall_ps", "delay_A_to_TX_ps",
-          "inv1_delay_rise_ps", "inv1_delay_fall_ps", "inv1_delay_ps")
+          "inv1_delay_rise_ps", "inv1_delay_fall_ps", "inv1_delay_ps", "skew_rise_ps", "skew_fall_ps")
 POWER = ("predriver_current_mA", "output_stage_current_mA", "power_predriver_mW",
          "power_output_stage_mW", "power_total_mW", "energy_per_bit_pJ")
-EXACT = ("sense", "max_rate_Gbps")
+EXACT = ("sense",)
+CAPACITANCE = ("a_capacitance_fF", "ref_input_capacitance_fF")
+# measured only where the bench probes the pair's gates: compared when either side has them
+PROBED = ("skew_rise_ps", "skew_fall_ps")
 # Every figure that has an independent counterpart.
-COMPARED = ("settled_swing_mVppd", "tail_current_mA", "eye_height_mV", "eye_width_ps") + DELAYS + POWER + EXACT
+COMPARED = ("settled_swing_mVppd", "tail_current_mA", "eye_height_mV", "eye_width_ps") + DELAYS + POWER + \
+    CAPACITANCE + ("max_rate_Gbps",) + EXACT
 # Room for binary rounding only, so that a value exactly at its limit passes.
 _ROUNDING = 1e-9
 
@@ -34,10 +42,14 @@ def tolerance(key: str, independent_value: float, spec: Spec) -> float:
     ag = spec.agreement
     if key in EXACT:
         return 0.0
+    if key == "max_rate_Gbps":
+        return spec.targets.max_rate_resolution_Gbps
     if key in DELAYS:
         return ag.settled_delay_abs_ps
     if key == "settled_swing_mVppd":
         return ag.swing_rel * abs(independent_value)
+    if key in CAPACITANCE:
+        return ag.input_cap_rel * abs(independent_value)
     if key == "tail_current_mA":
         return ag.tail_current_rel * abs(independent_value)
     if key == "eye_width_ps":
@@ -54,6 +66,8 @@ def agreement(figures: dict, independent_figures: dict, spec: Spec) -> list[str]
     A figure missing on either side, or NaN, is a disagreement."""
     problems = []
     for key in COMPARED:
+        if key in PROBED and key not in figures and key not in independent_figures:
+            continue
         if key not in figures or key not in independent_figures:
             problems.append(f"{key}: missing ({'figures' if key not in figures else 'independent'})")
             continue

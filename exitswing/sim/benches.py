@@ -201,10 +201,17 @@ class PrbsBench:
     measured_bits: int       # patterns x period
     period_bits: int
     tstop_s: float
+    probes: tuple[str, ...] = ()   # the pair's gates (true, complement) written as v(xdut.<net>)
+
+
+def probe_vector(net: str) -> str:
+    """The wrdata vector of an internal net of the DUT instance (lower case, as read_waves keys it)."""
+    return f"v(xdut.{net.lower()})"
 
 
 def write_prbs_bench(dut: Dut, spec: Spec, corner: Corner, rate_Gbps: float, run_dir: Path,
-                     ref_chain: bool = True, patterns: int | None = None, offset_bits: int = 0) -> PrbsBench:
+                     ref_chain: bool = True, patterns: int | None = None, offset_bits: int = 0,
+                     probes: tuple[str, ...] = ()) -> PrbsBench:
     """PRBS source -> kit inverter chain -> A; DUT biased by the bench mirror; link. A reference
     FO chain on the same source (ref_chain=False leaves it out of runs that only need the eye).
     offset_bits starts the sequence that many bits later (the independent power bench)."""
@@ -218,7 +225,8 @@ def write_prbs_bench(dut: Dut, spec: Spec, corner: Corner, rate_Gbps: float, run
     bits = prbs_bits(pr.order, pr.taps, pr.seed, n_bits + offset_bits)[offset_bits:]
     t0 = ui
     tstop = t0 + n_bits * ui
-    vectors = ["v(src)", "v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", *SUPPLY_VECTORS]
+    vectors = ["v(src)", "v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", *SUPPLY_VECTORS,
+               *(probe_vector(n) for n in probes)]
     extra = []
     if ref_chain:
         extra = _ref_chain(spec, "src")
@@ -226,7 +234,7 @@ def write_prbs_bench(dut: Dut, spec: Spec, corner: Corner, rate_Gbps: float, run
     _source_bench(dut, spec, corner, run_dir, f"PRBS {pr.order} bench at {rate_Gbps} Gb/s, sequence from bit "
                   f"{offset_bits}", pwl_points(bits, t0, ui, edge, corner.vdd_V), tstop, vectors, extra)
     return PrbsBench(run_dir, corner, rate_Gbps, ref_chain, bits, t0, ui, edge, pr.settle_ui,
-                     patterns * period, period, tstop)
+                     patterns * period, period, tstop, tuple(probes))
 
 
 @dataclass
@@ -261,6 +269,7 @@ class EdgeBench:
     t_fall_s: float          # start of the source's falling step
     window_s: float          # time after each step that belongs to it
     edge_s: float
+    probes: tuple[str, ...] = ()
 
 
 def edge_window_s(spec: Spec) -> float:
@@ -268,7 +277,8 @@ def edge_window_s(spec: Spec) -> float:
     return 3 * spec.link.delay_ns * 1e-9 + 1e-9
 
 
-def write_edge_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path) -> EdgeBench:
+def write_edge_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path,
+                     probes: tuple[str, ...] = ()) -> EdgeBench:
     """One rising and one falling step from the ideal source, through the same kit inverter chain
     into A, each after a settled window; plus the reference FO chain."""
     window = edge_window_s(spec)
@@ -279,10 +289,10 @@ def write_edge_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path) -> Edg
     vdd = corner.vdd_V
     points = [(0.0, 0.0), (t_rise, 0.0), (t_rise + edge, vdd), (t_fall, vdd), (t_fall + edge, 0.0)]
     vectors = ["v(src)", "v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", *SUPPLY_VECTORS] + \
-        [f"v({n})" for n in ref_chain_nets(spec)]
+        [f"v({n})" for n in ref_chain_nets(spec)] + [probe_vector(n) for n in probes]
     _source_bench(dut, spec, corner, run_dir, "single-edge bench: one rising and one falling step on A",
                   points, tstop, vectors, _ref_chain(spec, "src"))
-    return EdgeBench(run_dir, corner, t_rise, t_fall, window, edge)
+    return EdgeBench(run_dir, corner, t_rise, t_fall, window, edge, tuple(probes))
 
 
 @dataclass
@@ -292,6 +302,7 @@ class HistoryBench:
     edges: list[tuple[float, bool]]   # (start of the source's step, rising) of each replayed edge
     ui_s: float
     edge_s: float
+    probes: tuple[str, ...] = ()
 
 
 def history_bits(spec: Spec, rate_Gbps: float) -> int:
@@ -301,7 +312,7 @@ def history_bits(spec: Spec, rate_Gbps: float) -> int:
 
 
 def write_history_bench(dut: Dut, spec: Spec, corner: Corner, rate_Gbps: float, sequence: list[int],
-                        edge_bits: list[int], run_dir: Path) -> HistoryBench:
+                        edge_bits: list[int], run_dir: Path, probes: tuple[str, ...] = ()) -> HistoryBench:
     """Each listed edge of `sequence` (bit index k: bit k differs from bit k-1) replayed on its
     own: a quiet window at the level of the first history bit, the history_bits bits before the
     edge, the edge and settled_run_bits bits after it; the segments follow each other."""
@@ -329,8 +340,49 @@ def write_history_bench(dut: Dut, spec: Spec, corner: Corner, rate_Gbps: float, 
     tstop = t + quiet
     _source_bench(dut, spec, corner, run_dir,
                   f"history bench: {len(edge_bits)} PRBS edges replayed with {n_hist} bits of history",
-                  points, tstop, ["v(src)", "v(a)", "v(txp)", "v(txn)"])
-    return HistoryBench(run_dir, corner, edges, ui, edge)
+                  points, tstop, ["v(src)", "v(a)", "v(txp)", "v(txn)", *(probe_vector(n) for n in probes)])
+    return HistoryBench(run_dir, corner, edges, ui, edge, tuple(probes))
+
+
+@dataclass
+class InputCapBench:
+    run_dir: Path
+    corner: Corner
+    t_rise_s: float
+    t_fall_s: float
+    window_s: float
+    series_ohm: float        # 0: each ideal source drives its input itself; else through this resistor
+
+
+INPUT_CAP_WINDOW_S = 400e-12     # after each step: A settles well within it (7 RC at 1 kohm, 60 fF)
+
+
+def write_input_cap_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path,
+                          series_ohm: float = 0.0) -> InputCapBench:
+    """A driven by an ideal source (one rising, one falling ramp of [prbs] edge_ps), directly or
+    through series_ohm; DUT biased by the bench mirror, on the link. Beside it the reference: the
+    kit's [bench] cap_ref_cell, driven the same way by a source of its own, loaded by four more."""
+    vdd = corner.vdd_V
+    edge = spec.prbs.edge_ps * 1e-12
+    t_rise, t_fall = 0.2e-9, 0.2e-9 + INPUT_CAP_WINDOW_S
+    tstop = t_fall + INPUT_CAP_WINDOW_S
+    dut_file = _prepare(dut, run_dir)
+    how = f"through {_num(series_ohm)} ohm" if series_ohm else "directly"
+    lines = _header(f"input capacitance bench: ideal sources drive A and the reference {how}", corner, dut_file)
+    pwl = f"PWL(0 0 {_num(t_rise)} 0 {_num(t_rise + edge)} {_num(vdd)} {_num(t_fall)} {_num(vdd)} {_num(t_fall + edge)} 0)"
+    lines += [*_supplies(vdd)]
+    for src, node in (("VA", "a"), ("VAREF", "aref")):
+        lines += ([f"{src} src{node} 0 {pwl}", f"R{src[1:]} src{node} {node} {_num(series_ohm)}"] if series_ohm
+                  else [f"{src} {node} 0 {pwl}"])
+    ref = _stdcell(spec.bench.cap_ref_cell)
+    lines += [ref.instance("XCAPREF", {"A": "aref", "Y": "yref", "VDD": "vstim", "VSS": "0"})]
+    lines += [ref.instance(f"XCAPREFL{i}", {"A": "yref", "Y": f"yref{i}", "VDD": "vstim", "VSS": "0"}) for i in range(4)]
+    lines += [*_bias(spec, "vbn"), _dut(dut, "a", "vbn"), *_link(spec, "", "vterm")]
+    tstep = spec.sim.tstep_ps * 1e-12
+    vectors = ["v(a)", "v(aref)", "i(va)", "i(varef)"] + (["v(srca)", "v(srcaref)"] if series_ohm else [])
+    lines += _control(f".tran {_num(tstep / 10)} {_num(tstop)} 0 {_num(tstep / 10)}", vectors)
+    write_run_folder(run_dir, "\n".join(lines) + "\n", spec.sim.threads)
+    return InputCapBench(run_dir, corner, t_rise, t_fall, INPUT_CAP_WINDOW_S, series_ohm)
 
 
 @dataclass
@@ -343,14 +395,15 @@ class PulseBench:
     edge_s: float
 
 
-def write_pulse_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path) -> PulseBench:
-    """Isolated bits through the same driver chain: for each [max_rate] rate one 1 of one UI
-    after a long run of 0s, then (after a step up) one 0 of one UI after a long run of 1s; each
-    followed by a quiet window that covers the line's round trip."""
+def write_pulse_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path,
+                      rates: list[float] | None = None) -> PulseBench:
+    """Isolated bits through the same driver chain: for each rate (default: [max_rate]'s) one 1
+    of one UI after a long run of 0s, then (after a step up) one 0 of one UI after a long run of
+    1s; each followed by a quiet window that covers the line's round trip."""
     window = edge_window_s(spec)
     edge = spec.prbs.edge_ps * 1e-12
     vdd = corner.vdd_V
-    rates = sorted(spec.max_rate.rates_Gbps)
+    rates = sorted(spec.max_rate.rates_Gbps if rates is None else rates)
     t = 0.5e-9
     points = [(0.0, 0.0)]
     iso1, iso0 = {}, {}

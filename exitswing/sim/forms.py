@@ -143,3 +143,23 @@ def split_load_supply(netlist: Path, subckt: str, out: Path, supply: str = "VDD"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(out_lines) + "\n")
     return out
+
+
+def internal_nets(netlist: Path, subckt: str, nets: tuple[str, ...], out: Path) -> Path:
+    """The netlist with `nets` taken off the .SUBCKT's port list (kpex makes every labelled net a
+    port; the benches reach these nets as internal nodes, v(xdut.<net>)). Nothing else changes."""
+    text = Path(netlist).read_text()
+    lines, found = [], False
+    for line in logical_lines(text):
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1] == subckt:
+            found = True
+            missing = [n for n in nets if n not in tokens[2:]]
+            if missing:
+                raise NetlistError(f"{subckt}: {missing} are not ports to take back in")
+            line = " ".join(tok for tok in tokens if tok not in nets)
+        lines.append(line)
+    if not found:
+        raise NetlistError(f"no .subckt {subckt} in {netlist}")
+    Path(out).write_text("\n".join(lines) + "\n")
+    return Path(out)

@@ -13,7 +13,9 @@ of their own (nothing here calls measure.py). Each definition is written once, h
   own after a quiet window, with the 2 x line delay + 4 bits of PRBS history before it, so the
   reflection of an earlier edge that reaches the TX at this edge's crossing is there too: delay
   per edge = A's 50 % crossing to the first TX differential zero crossing in the same direction
-  after it, the mean over the replayed edges of that direction. (A lone edge with no history
+  after it, the mean over the replayed edges of that direction; and (when the pair's gates are
+  probed) the skew: the true gate's first VDD/2 crossing after the step minus the complement's.
+  The gates see the reflections too, through the pair's gate-drain capacitance. (A lone edge with no history
   agrees within 0.01 ps with the PRBS edges that no reflection reaches, but PRBS7 at 10 Gb/s has
   no such falling edge, and reflections move the others by up to 6 ps at slow.)
 - Single-edge bench (one rising, one falling step through the same driver chain, each after a
@@ -26,6 +28,15 @@ of their own (nothing here calls measure.py). Each definition is written once, h
   time points over exactly one PRBS period, divided by its length (currents, powers, energy).
   A model of charge per edge times edges per second was tried first and missed the PRBS figure
   by 14 % at typical and 43 % at slow: short bits do not swing the pre-driver's nodes fully.
+- Input capacitance (A driven by an ideal ramp of [prbs] edge_ps, no driver chain): the charge
+  delivered into A over a full transition divided by VDD, the mean of the rising and the falling
+  one (the switched input capacitance: gate and Miller charge; a Liberty input capacitance is the
+  mean of rise and fall too). The same bench measures the kit's [bench] cap_ref_cell the same
+  way (inv_4: 12.7 fF here at typical, 11.2 fF in the kit's typical Liberty, which is measured
+  otherwise). Two benches: the figure reads the current of the source that drives A directly;
+  the independent one drives A through a series resistor and reads the charge from the voltage
+  across it. A full transition ends where it started, settled: the charge does not depend on the
+  edge, only on the end states.
 - Isolated-bit bench (per rate, one 1 after a long run of 0s and one 0 after a long run of 1s):
   the lowest 1 and the highest 0 of a link whose memory is shorter than the PRBS runs. At time p
   after the bit starts: eye height = max of V1(p) - V0(p) (CLOSED when not positive); eye width =
@@ -37,7 +48,8 @@ from __future__ import annotations
 
 import numpy as np
 
-from exitswing.sim.benches import DcBench, EdgeBench, HistoryBench, PrbsBench, PulseBench
+from exitswing.sim.benches import (DcBench, EdgeBench, HistoryBench, InputCapBench, PrbsBench, PulseBench,
+                                   probe_vector)
 from exitswing.sim.runner import read_waves
 from exitswing.sim.spec import Spec
 
@@ -113,8 +125,28 @@ def edge_figures(bench: EdgeBench, spec: Spec) -> dict:
         out[f"inv1_delay_{edge}_ps"] = (_first_cross(t, v["v(ref2)"], vdd / 2, t_r1, rising) - t_r1) * 1e12
         before = (t >= t_step - SETTLED_BEFORE_STEP_S) & (t < t_step)
         tails.append(float(i_tail_vss[before].mean()))
+
     out["tail_current_vss_side_mA"] = float(np.mean(tails)) * 1e3
     out["inv1_delay_ps"] = (out["inv1_delay_rise_ps"] + out["inv1_delay_fall_ps"]) / 2
+    return out
+
+
+def input_cap_fF(bench: InputCapBench) -> dict:
+    """a_capacitance_fF and ref_input_capacitance_fF (the kit's reference cell) from an input-capacitance bench
+    (module text): by the source current (series_ohm 0) or by the series resistor's voltage."""
+    w = read_waves(bench.run_dir / "waves.txt")
+    t = w["time"]
+    out = {}
+    for key, node, src in (("a_capacitance_fF", "a", "va"), ("ref_input_capacitance_fF", "aref", "varef")):
+        if bench.series_ohm:
+            i = (w[f"v(src{node})"] - w[f"v({node})"]) / bench.series_ohm
+        else:
+            i = -w[f"i({src})"]              # the current the source delivers into the input
+        charges = []
+        for t0 in (bench.t_rise_s, bench.t_fall_s):
+            grid = np.concatenate(([t0], t[(t > t0) & (t < t0 + bench.window_s)], [t0 + bench.window_s]))
+            charges.append(abs(float(np.trapezoid(np.interp(grid, t, i), grid))))
+        out[key] = float(np.mean(charges)) / bench.corner.vdd_V * 1e15
     return out
 
 
@@ -137,14 +169,23 @@ def history_figures(bench: HistoryBench, spec: Spec) -> dict:
     a = np.interp(t, w["time"], w["v(a)"])
     vdiff_tx = np.interp(t, w["time"], w["v(txp)"] - w["v(txn)"])
     vdd = bench.corner.vdd_V
+    probes = [np.interp(t, w["time"], w[probe_vector(n)]) for n in bench.probes]
     delays: dict[str, list[float]] = {"rise": [], "fall": []}
+    skews: dict[str, list[float]] = {"rise": [], "fall": []}
     for t_step, rising in bench.edges:
+        edge = "rise" if rising else "fall"
         t_a = _first_cross(t, a, vdd / 2, t_step, rising)
-        delays["rise" if rising else "fall"].append((_first_cross(t, vdiff_tx, 0.0, t_a, rising) - t_a) * 1e12)
+        delays[edge].append((_first_cross(t, vdiff_tx, 0.0, t_a, rising) - t_a) * 1e12)
+        if probes:
+            true_v, comp_v = probes
+            skews[edge].append((_first_cross(t, true_v, vdd / 2, t_step, rising)
+                                - _first_cross(t, comp_v, vdd / 2, t_step, not rising)) * 1e12)
     if not delays["rise"] or not delays["fall"]:
         raise IndependentError("history bench: no rising or no falling edge replayed")
     out = {f"delay_A_to_TX_{e}_ps": float(np.mean(d)) for e, d in delays.items()}
     out["delay_A_to_TX_ps"] = (out["delay_A_to_TX_rise_ps"] + out["delay_A_to_TX_fall_ps"]) / 2
+    if probes:
+        out.update({f"skew_{e}_ps": float(np.mean(s)) for e, s in skews.items()})
     return out
 
 
@@ -175,7 +216,7 @@ def pulse_figures(bench: PulseBench, spec: Spec) -> dict[float, tuple]:
 
 
 def independent_figures(dc: dict, edge: dict, history: dict, power: dict, pulses: dict[float, tuple],
-                        spec: Spec, rate_Gbps: float) -> dict:
+                        spec: Spec, rate_Gbps: float, input_cap: dict) -> dict:
     """Independent counterparts of the PRBS and DC figures at rate_Gbps (keys as the figures')."""
     height, width = pulses[rate_Gbps]
     need_V = spec.max_rate.eye_fraction_of_min_swing * spec.swing.min_mVppd * 1e-3
@@ -194,6 +235,8 @@ def independent_figures(dc: dict, edge: dict, history: dict, power: dict, pulses
         "max_rate_Gbps": max_rate,
         **power,
         **history,
+        "a_capacitance_fF": input_cap["a_capacitance_fF"],
+        "ref_input_capacitance_fF": input_cap["ref_input_capacitance_fF"],
     }
     for key in ("inv1_delay_rise_ps", "inv1_delay_fall_ps", "inv1_delay_ps"):
         figures[key] = edge[key]

@@ -26,6 +26,10 @@ All waveforms are interpolated onto the uniform tstep grid. vdiff = V(rxp) - V(r
   direction (the first after the source edge) to the TX differential zero crossing in the same
   direction nearest A's crossing plus the correlation lag, within +-UI/2; the mean over those
   edges. rise = A rising (OUTP-OUTN rising). delay_A_to_TX_ps is the mean of the two.
+- skew_rise_ps / skew_fall_ps (when the bench probes the pair's gates, true and complement):
+  for each settled source edge, the true gate's VDD/2 crossing in A's direction minus the
+  complement's crossing in the other direction, the first of each after the source edge; the
+  mean over those edges (rise = A rising). Positive: the true gate is late.
 - inv1 (the kit's [bench] ref_cell, FO ref_fanout, in the same bench): stage 1 output to stage 2
   output at 50 %, over the same settled source edges; rise = stage 2 output rising.
 - Currents, each the mean over the measured bits (an exact number of PRBS periods) of its own
@@ -43,7 +47,7 @@ from pathlib import Path
 
 import numpy as np
 
-from exitswing.sim.benches import LATENCY_MARGIN_S, PrbsBench
+from exitswing.sim.benches import LATENCY_MARGIN_S, PrbsBench, probe_vector
 from exitswing.sim.runner import read_waves
 from exitswing.sim.spec import Spec
 
@@ -296,6 +300,16 @@ def prbs_figures(bench: PrbsBench, spec: Spec, grid: dict[str, np.ndarray] | Non
         t_tx = _nearest(tx_edges, t_a + lag_tx * dt, bench.ui_s / 2)
         figures[f"delay_A_to_TX_{edge}_ps"] = _mean_ps(t_tx - t_a)
     figures["delay_A_to_TX_ps"] = (figures["delay_A_to_TX_rise_ps"] + figures["delay_A_to_TX_fall_ps"]) / 2
+
+    if bench.probes:
+        true_net, comp_net = (probe_vector(n) for n in bench.probes)
+        t_rise, t_fall = _crossings(t, grid[true_net], vdd / 2)
+        c_rise, c_fall = _crossings(t, grid[comp_net], vdd / 2)
+        for edge, src_edges, tr, cf in (("rise", src_rise, t_rise, c_fall), ("fall", src_fall, t_fall, c_rise)):
+            # the new level is held settled_run_bits UIs: the first crossings within them answer
+            within = spec.prbs.settled_run_bits * bench.ui_s
+            figures[f"skew_{edge}_ps"] = _mean_ps(_first_after(tr, src_edges, within)
+                                                  - _first_after(cf, src_edges, within))
 
     # the kit inverter: a rising source makes stage 1 fall and stage 2 rise
     r1_rise, r1_fall = _crossings(t, grid["v(ref1)"], vdd / 2)

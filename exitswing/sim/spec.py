@@ -62,11 +62,23 @@ class MaxRate:
 
 
 @dataclass(frozen=True)
+class Targets:
+    eye_rate_Gbps: dict
+    eye_height_min_mV: float
+    eye_opening_min_UI: float
+    skew_max_UI: float
+    a_capacitance_max_fF: float
+    energy_per_bit_max_pJ: dict
+    max_rate_resolution_Gbps: float
+
+
+@dataclass(frozen=True)
 class Agreement:
     settled_delay_abs_ps: float
     swing_rel: float
     tail_current_rel: float
     power_rel: float
+    input_cap_rel: float
     rel_tol: float
     eye_width_abs_ps: float
 
@@ -103,6 +115,7 @@ class Bias:
 class Bench:
     driver_cells: tuple[str, ...]
     stimulus_eye_min_fraction_of_vdd: float
+    cap_ref_cell: str
     ref_cell: str
     ref_stages: int
     ref_fanout: int
@@ -117,6 +130,7 @@ class Spec:
     prbs: Prbs
     swing: Swing
     max_rate: MaxRate
+    targets: Targets
     agreement: Agreement
     sim: Sim
     bias: Bias
@@ -146,7 +160,7 @@ def _build(cls, table: dict, where: str, **extra):
 def load_spec(path: Path = SPEC_FILE) -> Spec:
     with open(path, "rb") as fh:
         raw = tomllib.load(fh)
-    sections = {"corners", "extraction", "link", "prbs", "swing", "max_rate", "agreement", "sim", "bias", "bench", "library"}
+    sections = {"corners", "extraction", "link", "prbs", "swing", "max_rate", "targets", "agreement", "sim", "bias", "bench", "library"}
     if set(raw) != sections:
         raise SpecError(f"{path}: sections {sorted(raw)}, expected {sorted(sections)}")
     spec = Spec(
@@ -157,6 +171,7 @@ def load_spec(path: Path = SPEC_FILE) -> Spec:
         prbs=_build(Prbs, raw["prbs"], "prbs"),
         swing=_build(Swing, raw["swing"], "swing"),
         max_rate=_build(MaxRate, raw["max_rate"], "max_rate"),
+        targets=_build(Targets, raw["targets"], "targets"),
         agreement=_build(Agreement, raw["agreement"], "agreement"),
         sim=_build(Sim, raw["sim"], "sim"),
         bias=_build(Bias, raw["bias"], "bias"),
@@ -171,6 +186,16 @@ def load_spec(path: Path = SPEC_FILE) -> Spec:
         raise SpecError("[bench] driver_cells: an even count keeps A in phase with the source")
     if sorted(spec.extraction.forms) != sorted(FORMS):
         raise SpecError(f"[extraction] sign-off and other form must be {FORMS}, one each")
+    if set(spec.targets.eye_rate_Gbps) != set(spec.corners):
+        raise SpecError("[targets] eye_rate_Gbps needs a rate for every corner")
+    if not set(spec.targets.energy_per_bit_max_pJ) <= set(spec.corners):
+        raise SpecError("[targets] energy_per_bit_max_pJ names a corner that is not in [corners]")
+    missing = [r for r in spec.targets.eye_rate_Gbps.values() if r not in spec.max_rate.rates_Gbps]
+    if missing:
+        raise SpecError(f"[targets] eye rates {missing} are not simulated: add them to [max_rate] rates_Gbps")
+    need = spec.max_rate.eye_fraction_of_min_swing * spec.swing.min_mVppd
+    if spec.targets.eye_height_min_mV != need:
+        raise SpecError(f"[targets] eye_height_min_mV must equal the max-rate eye ({need} mV): one meaning")
     if not 0 < spec.prbs.seed < 2 ** spec.prbs.order:
         raise SpecError("[prbs] seed must be a non-zero state of `order` bits")
     return spec

@@ -19,6 +19,10 @@ delay_A_to_TX_ps = 125.0
 inv1_delay_rise_ps = 24.6
 inv1_delay_fall_ps = 25.9
 inv1_delay_ps = 25.25
+skew_rise_ps = -30.0
+skew_fall_ps = 45.0
+a_capacitance_fF = 43.13
+ref_input_capacitance_fF = 12.66
 
 [independent]
 settled_swing_mVppd = 419.0
@@ -39,3 +43,7 @@ delay_A_to_TX_ps = 124.95
 inv1_delay_rise_ps = 24.6
 inv1_delay_fall_ps = 25.9
 inv1_delay_ps = 25.25
+skew_rise_ps = -29.8
+skew_fall_ps = 45.1
+a_capacitance_fF = 43.12
+ref_input_capacitance_fF = 12.66

@@ -124,8 +124,10 @@ Defined once beside their code (`exitswing/sim/measure.py`, `exitswing/sim/indep
   with A held high minus held low (DC bench).
 - `eye_height_mV`: at the best phase, min of ones minus max of zeros; the word `closed` when
   not positive. `eye_width_ps`: the widest opening at a 0 mV slicer; `closed` when none.
-  `eye_height_<rate>_mV`: the same at each rate of the list; `max_rate_Gbps`: the highest listed
-  rate up to which every eye height is at least 150 mV.
+  `eye_height_<rate>_mV`, `eye_width_<rate>_ps`: the same at each rate of the list;
+  `max_rate_Gbps`: the highest rate up to which the eye height is at least 150 mV, bisected to
+  0.5 Gb/s between the last passing and the first failing listed rate (each probe rate a PRBS
+  run of its own, its stimulus eye checked too).
 - `tail_current_mA`: the tail device's DC current (what the loads and terminations deliver, DC
   bench).
 - `predriver_current_mA`, `output_stage_current_mA`: the mean over whole PRBS periods of the
@@ -136,6 +138,24 @@ Defined once beside their code (`exitswing/sim/measure.py`, `exitswing/sim/indep
 - `delay_A_to_TX_rise_ps` / `_fall_ps`: A at 50 % to the TX differential zero crossing, over
   PRBS edges with at least three equal bits on each side (rise = A rising); `inv1_delay_*`: one
   stage of a chain of the kit's sg13g2_inv_1 (FO1) in the same bench, for comparison.
+- `skew_rise_ps` / `_fall_ps`: at the pair's gates (the nets AP and AN, named by labels in the
+  layout so that the extraction keeps them; `[probes]` in the cell's spec), over the same settled
+  edges: AP's VDD/2 crossing minus AN's (rise = A rising; positive: AP late).
+- `a_capacitance_fF`: the charge an ideal ramp delivers into A over a full transition divided by
+  VDD, the mean of rise and fall (gate and Miller charge, as a Liberty input capacitance is a
+  mean of rise and fall). `ref_input_capacitance_fF`: the kit's sg13g2_inv_4 (FO4 of inv_4) on
+  the same bench, the same way: 12.7 fF at typical, where the kit's typical Liberty says 11.2 fF
+  (measured otherwise); the target holds A to the inv_4 input as this bench reads it, at each
+  corner.
+
+## Targets
+
+`spec.toml [swing]` and `[targets]`, at typical, slow and fast, on both netlist forms; every miss
+is a row of NOT_MET.md with its measured value (the tests derive the rows and compare the
+numbers): settled swing 300-450 mVppd; eye height >= 150 mV and opening at 0 mV >= 0.6 UI at
+10 Gb/s (typical, fast) and 8 Gb/s (slow); maximum rate at least that rate; skew at the pair's
+gates <= 0.1 UI at that rate, rising and falling; A's input capacitance <= a kit inv_4 input on the
+same bench; energy per bit <= 1.0 pJ at typical.
 
 ## The bench proves its stimulus
 
@@ -165,7 +185,10 @@ At every corner, on both forms, at 10 Gb/s (no fallback rate); the values are `s
 | currents, powers, energy per bit | power bench: the same PRBS started half a period later, one period, trapezoid over ngspice's own time points | 1 % | a whole period of the same periodic sequence (0.04 % at worst) |
 | eye height | isolated-bit bench (one 1 after long 0s, one 0 after long 1s) | 10 % | the isolated bits are the worst patterns of a short-memory link; they read up to 8 % more than PRBS at fast |
 | eye width | isolated-bit bench | 10 % or 3 ps | the same, at a 0 mV slicer, on a 1 ps grid (3 %) |
-| sense, maximum rate | DC sign; isolated bits over the rate list | equal | |
+| skew at the pair's gates, rise / fall | history bench (the pair's gates probed) | 0.5 ps | the gates see the line's reflections through the pair's gate-drain capacitance: a lone edge missed the PRBS skew by 0.5 ps at slow; replayed with its history, it is the same edge (0.02 ps) |
+| A's input capacitance (and the inv_4 reference) | A driven through 1 kohm, charge from the voltage across it | 1 % | a full transition's charge depends only on its settled end states (0.2 %) |
+| maximum rate | isolated-bit bench, bisected the same way | one bisection step (0.5 Gb/s) | the two eyes differ by up to 8 %: at the 150 mV line one may pass a probe rate the other fails |
+| sense | DC sign | equal | |
 
 A lone edge with no history agrees within 0.01 ps with the PRBS edges that no reflection reaches,
 but PRBS7 at 10 Gb/s has no settled falling edge that the reflection of an earlier edge (2 ns,

@@ -56,9 +56,15 @@ Every figure below was measured; none is a target.
 | eye_height_8Gbps_mV | mV | 409.9 | closed | 447.6 |
 | eye_height_10Gbps_mV | mV | 267.9 | closed | 446.0 |
 | eye_height_12p5Gbps_mV | mV | closed | closed | 433.4 |
-| eye_height_16Gbps_mV | mV | closed | closed | 221.0 |
+| eye_height_16Gbps_mV | mV | closed | closed | 220.9 |
 | eye_width_ps | ps | 65.00 | closed | 93.00 |
-| max_rate_Gbps | Gbps | 10.00 | 5.000 | 16.00 |
+| eye_width_2p5Gbps_ps | ps | 392.0 | 387.0 | 396.0 |
+| eye_width_5Gbps_ps | ps | 192.0 | 175.0 | 196.0 |
+| eye_width_8Gbps_ps | ps | 109.0 | closed | 120.0 |
+| eye_width_10Gbps_ps | ps | 65.00 | closed | 93.00 |
+| eye_width_12p5Gbps_ps | ps | closed | closed | 67.00 |
+| eye_width_16Gbps_ps | ps | closed | closed | 25.79 |
+| max_rate_Gbps | Gbps | 10.50 | 6.500 | 16.00 |
 | tail_current_mA | mA | 8.377 | 6.488 | 9.271 |
 | predriver_current_mA | mA | 1.378 | 0.8036 | 1.774 |
 | output_stage_current_mA | mA | 7.039 | 5.354 | 8.465 |
@@ -69,10 +75,14 @@ Every figure below was measured; none is a target.
 | delay_A_to_TX_ps | ps | 129.1 | 200.4 | 87.55 |
 | delay_A_to_TX_rise_ps | ps | 126.5 | 196.5 | 86.56 |
 | delay_A_to_TX_fall_ps | ps | 131.7 | 204.3 | 88.54 |
-| inv1_delay_ps | ps | 25.24 | 39.90 | 16.68 |
+| inv1_delay_ps | ps | 25.24 | 39.90 | 16.67 |
 | inv1_delay_rise_ps | ps | 24.61 | 38.83 | 16.30 |
 | inv1_delay_fall_ps | ps | 25.87 | 40.97 | 17.05 |
 | area_um2 | um2 | 533.4 | 533.4 | 533.4 |
+| a_capacitance_fF | fF | 43.13 | 41.13 | 45.25 |
+| ref_input_capacitance_fF | fF | 12.66 | 11.89 | 13.48 |
+| skew_rise_ps | ps | -49.45 | -76.56 | -32.95 |
+| skew_fall_ps | ps | -37.43 | -57.14 | -26.87 |
 
 ## Netlist forms: the modelling margin
 
@@ -80,12 +90,12 @@ The headline figures on the sign-off form (per_finger) and on the other form (mu
 
 | figure | unit | typical: per_finger / multi_finger (difference) | slow: per_finger / multi_finger (difference) | fast: per_finger / multi_finger (difference) |
 |---|---|---:|---:|---:|
-| settled_swing_mVppd | mVppd | 420.3 / 419.6 (-0.6357, -0.2 %) | 335.7 / 336.0 (+0.2207, +0.1 %) | 448.8 / 448.4 (-0.3808, -0.1 %) |
-| eye_height_mV | mV | 267.9 / 399.9 (+132.1, +49.3 %) | closed / closed (same) | 446.0 / 447.1 (+1.073, +0.2 %) |
+| settled_swing_mVppd | mVppd | 420.3 / 419.6 (-0.6348, -0.2 %) | 335.7 / 336.0 (+0.2209, +0.1 %) | 448.8 / 448.4 (-0.3809, -0.1 %) |
+| eye_height_mV | mV | 267.9 / 399.9 (+132.0, +49.3 %) | closed / closed (same) | 446.0 / 447.1 (+1.075, +0.2 %) |
 | eye_width_ps | ps | 65.00 / 86.00 (+21.00, +32.3 %) | closed / closed (same) | 93.00 / 96.00 (+3.000, +3.2 %) |
-| delay_A_to_TX_rise_ps | ps | 126.5 / 108.0 (-18.51, -14.6 %) | 196.5 / 166.6 (-29.92, -15.2 %) | 86.56 / 74.36 (-12.20, -14.1 %) |
-| delay_A_to_TX_fall_ps | ps | 131.7 / 110.8 (-20.88, -15.9 %) | 204.3 / 172.2 (-32.15, -15.7 %) | 88.54 / 74.97 (-13.57, -15.3 %) |
-| max_rate_Gbps | Gbps | 10.00 / 12.50 (+2.5) | 5.000 / 5.000 (+0) | 16.00 / 16.00 (+0) |
+| delay_A_to_TX_rise_ps | ps | 126.5 / 108.0 (-18.51, -14.6 %) | 196.5 / 166.6 (-29.92, -15.2 %) | 86.56 / 74.36 (-12.21, -14.1 %) |
+| delay_A_to_TX_fall_ps | ps | 131.7 / 110.8 (-20.88, -15.9 %) | 204.3 / 172.2 (-32.14, -15.7 %) | 88.54 / 74.98 (-13.56, -15.3 %) |
+| max_rate_Gbps | Gbps | 10.50 / 13.00 (+2.5) | 6.500 / 7.500 (+1) | 16.00 / 16.00 (+0) |
 
 ## Eye diagram
 
