@@ -22,7 +22,7 @@ def test_spec_loads_every_section():
     assert list(spec.corners) == ["typical", "slow", "fast"]
     assert spec.corner("slow").mos_lib == "mos_ss"
     assert spec.prbs.taps == (7, 6) and spec.sim.threads == 1
-    assert spec.bias.iref_uA == 250.0
+    assert spec.bias.iref_uA == 225.0
 
 
 def _edited_spec(tmp_path: Path, old: str, new: str) -> Path:

@@ -30,7 +30,8 @@ from exitswing.sim.spec import Corner, Spec
 
 DUT_SUBCKT_FILE = "dut.spice"
 # Room after the last measured bit for the driver chain and the DUT (the line delay is added on
-# top). measure.py raises if the measured latency does not fit.
+# top; the cell's pre-driver and pair take about 200 ps at slow). measure.py raises if the
+# measured latency does not fit.
 LATENCY_MARGIN_S = 500e-12
 
 

@@ -48,8 +48,8 @@ from __future__ import annotations
 
 import numpy as np
 
-from exitswing.sim.benches import (DcBench, EdgeBench, HistoryBench, InputCapBench, PrbsBench, PulseBench,
-                                   probe_vector)
+from exitswing.sim.benches import (LATENCY_MARGIN_S, DcBench, EdgeBench, HistoryBench, InputCapBench, PrbsBench,
+                                   PulseBench, probe_vector)
 from exitswing.sim.runner import read_waves
 from exitswing.sim.spec import Spec
 
@@ -162,24 +162,56 @@ def settled_edge_bits(sequence: list[int], first: int, count: int, run: int) -> 
     return out
 
 
+def _lag_s(t: np.ndarray, reference: np.ndarray, signal: np.ndarray, max_lag_s: float) -> float:
+    """The lag (0..max_lag_s) at which signal best follows or opposes reference (largest |dot| of
+    the two with their means removed), on the uniform grid t; by FFT, code of this module's own."""
+    dt = t[1] - t[0]
+    n_lag = int(max_lag_s / dt)
+    ref = reference - reference.mean()
+    sig = signal - signal.mean()
+    size = 1 << int(np.ceil(np.log2(2 * len(t))))
+    corr = np.fft.irfft(np.fft.rfft(sig, size) * np.conj(np.fft.rfft(ref, size)), size)[:n_lag + 1]
+    return float(np.argmax(np.abs(corr)) * dt)
+
+
 def history_figures(bench: HistoryBench, spec: Spec) -> dict:
+    """Delays A -> TX and (probed) the skew at the pair's gates, per replayed edge (module text).
+    Each answer is the crossing nearest the edge plus its latency, found by correlation over the
+    whole bench: the pre-driver and the pair take longer than the bits an edge is held."""
     w = read_waves(bench.run_dir / "waves.txt")
     dt = spec.sim.tstep_ps * 1e-12
     t = np.arange(0.0, w["time"][-1], dt)
-    a = np.interp(t, w["time"], w["v(a)"])
-    vdiff_tx = np.interp(t, w["time"], w["v(txp)"] - w["v(txn)"])
     vdd = bench.corner.vdd_V
-    probes = [np.interp(t, w["time"], w[probe_vector(n)]) for n in bench.probes]
+    src = np.interp(t, w["time"], w["v(src)"]) - vdd / 2
+    a = np.interp(t, w["time"], w["v(a)"]) - vdd / 2
+    vdiff_tx = np.interp(t, w["time"], w["v(txp)"] - w["v(txn)"])
+    probes = [np.interp(t, w["time"], w[probe_vector(n)]) - vdd / 2 for n in bench.probes]
+    max_lag = spec.link.delay_ns * 1e-9 + LATENCY_MARGIN_S
+    lag_tx = _lag_s(t, a, vdiff_tx, max_lag)
+    lags = [_lag_s(t, src, v, max_lag) for v in probes]
+
+    def near(v: np.ndarray, target: float, rising: bool) -> float:
+        """The crossing of 0 in that direction nearest target, within +-UI/2 (NaN if none)."""
+        lo = target - bench.ui_s / 2
+        found = _first_cross(t, v, 0.0, lo, rising) if lo >= 0 else float("nan")
+        return found if found <= target + bench.ui_s / 2 else float("nan")
+
     delays: dict[str, list[float]] = {"rise": [], "fall": []}
     skews: dict[str, list[float]] = {"rise": [], "fall": []}
     for t_step, rising in bench.edges:
         edge = "rise" if rising else "fall"
-        t_a = _first_cross(t, a, vdd / 2, t_step, rising)
-        delays[edge].append((_first_cross(t, vdiff_tx, 0.0, t_a, rising) - t_a) * 1e12)
+        t_a = _first_cross(t, a, 0.0, t_step, rising)
+        t_tx = near(vdiff_tx, t_a + lag_tx, rising)
+        delays[edge].append((t_tx - t_a) * 1e12)
         if probes:
-            true_v, comp_v = probes
-            skews[edge].append((_first_cross(t, true_v, vdd / 2, t_step, rising)
-                                - _first_cross(t, comp_v, vdd / 2, t_step, not rising)) * 1e12)
+            t_mid = t_step + bench.edge_s / 2
+            t_true = near(probes[0], t_mid + lags[0], rising)
+            t_comp = near(probes[1], t_mid + lags[1], not rising)
+            skews[edge].append((t_true - t_comp) * 1e12)
+    for name, values in (("delays", delays), ("skews", skews)):
+        for e, d in values.items():
+            if any(np.isnan(d)):
+                raise IndependentError(f"history bench: a replayed {e} edge has no answer ({name}: {d})")
     if not delays["rise"] or not delays["fall"]:
         raise IndependentError("history bench: no rising or no falling edge replayed")
     out = {f"delay_A_to_TX_{e}_ps": float(np.mean(d)) for e, d in delays.items()}

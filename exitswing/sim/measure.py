@@ -3,7 +3,7 @@ written here once, beside its code (the independent benches' counterparts: indep
 
 All waveforms are interpolated onto the uniform tstep grid. vdiff = V(rxp) - V(rxn) at the RX.
 - Alignment: vdiff is cross-correlated with the ideal NRZ source (+-1) over the measured bits,
-  for lags up to the line delay plus 500 ps; the lag of the largest |r| is the source-to-RX
+  for lags up to the line delay plus LATENCY_MARGIN_S; the lag of the largest |r| is the source-to-RX
   latency, and the eye centre (phase 0) is each bit's centre at that lag. Bit k is sampled at its
   centre + phase p, p in [-UI/2, UI/2).
 - Measured bits: settle_ui bits dropped, then patterns x 127 bits. A bit is *settled* when the
@@ -28,8 +28,9 @@ All waveforms are interpolated onto the uniform tstep grid. vdiff = V(rxp) - V(r
   edges. rise = A rising (OUTP-OUTN rising). delay_A_to_TX_ps is the mean of the two.
 - skew_rise_ps / skew_fall_ps (when the bench probes the pair's gates, true and complement):
   for each settled source edge, the true gate's VDD/2 crossing in A's direction minus the
-  complement's crossing in the other direction, the first of each after the source edge; the
-  mean over those edges (rise = A rising). Positive: the true gate is late.
+  complement's crossing in the other direction, each the crossing nearest the source edge plus
+  that gate's latency (its correlation lag to the source), within +-UI/2; the mean over those
+  edges (rise = A rising). Positive: the true gate is late.
 - inv1 (the kit's [bench] ref_cell, FO ref_fanout, in the same bench): stage 1 output to stage 2
   output at 50 %, over the same settled source edges; rise = stage 2 output rising.
 - Currents, each the mean over the measured bits (an exact number of PRBS periods) of its own
@@ -302,14 +303,18 @@ def prbs_figures(bench: PrbsBench, spec: Spec, grid: dict[str, np.ndarray] | Non
     figures["delay_A_to_TX_ps"] = (figures["delay_A_to_TX_rise_ps"] + figures["delay_A_to_TX_fall_ps"]) / 2
 
     if bench.probes:
-        true_net, comp_net = (probe_vector(n) for n in bench.probes)
-        t_rise, t_fall = _crossings(t, grid[true_net], vdd / 2)
-        c_rise, c_fall = _crossings(t, grid[comp_net], vdd / 2)
+        # each gate's crossing nearest the source edge plus that gate's latency (by correlation
+        # with the source): the pre-driver takes longer than the three bits an edge is held
+        max_lag = int((spec.link.delay_ns * 1e-9 + LATENCY_MARGIN_S) / dt)
+        crossings = {}
+        for net in bench.probes:
+            v = grid[probe_vector(net)] - vdd / 2
+            lag, _ = _best_lag(src, v, start, length, max_lag)
+            crossings[net] = (lag * dt, *_crossings(t, v, 0.0))
+        (lag_t, t_rise, t_fall), (lag_c, c_rise, c_fall) = (crossings[n] for n in bench.probes)
         for edge, src_edges, tr, cf in (("rise", src_rise, t_rise, c_fall), ("fall", src_fall, t_fall, c_rise)):
-            # the new level is held settled_run_bits UIs: the first crossings within them answer
-            within = spec.prbs.settled_run_bits * bench.ui_s
-            figures[f"skew_{edge}_ps"] = _mean_ps(_first_after(tr, src_edges, within)
-                                                  - _first_after(cf, src_edges, within))
+            figures[f"skew_{edge}_ps"] = _mean_ps(_nearest(tr, src_edges + lag_t, bench.ui_s / 2)
+                                                  - _nearest(cf, src_edges + lag_c, bench.ui_s / 2))
 
     # the kit inverter: a rising source makes stage 1 fall and stage 2 rise
     r1_rise, r1_fall = _crossings(t, grid["v(ref1)"], vdd / 2)

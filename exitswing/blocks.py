@@ -1,0 +1,274 @@
+"""Building blocks that cells share: a row of CMOS stages (inverters and always-on transmission
+gates) between the template's rails, and the Metal3 track routes that join stages which do not
+sit side by side. Every dimension comes from the rule table; the cell gives the finger sizes.
+
+A stage row, bottom to top:
+  VSS rail + ptap | NMOS fingers | the inverters' input poly bar (and a transmission gate's NMOS
+  gate bar) | Metal2 bus (outputs; a transmission gate's input and output buses) | the PMOS gate
+  bar of a transmission gate | PMOS fingers | ntap + VDD rail, the PMOS in an NWell.
+An inverter's poly fingers run from its NMOS to its PMOS through its input bar; its drains join on
+Metal1 and reach its output bus on Metal2; its sources go to the rails. A transmission gate's NMOS
+gate is tied to VDD and its PMOS gate to VSS (always on): each gate bar runs left of the device to
+a contact whose Metal2 column reaches its rail; its even source/drain columns are its input
+(side "a"), the odd ones its output (side "b"), each on a Metal2 bus of its own.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from exitswing.devices import Box, Drawing, draw_mos, mos_length_um, tie_height_um
+from exitswing.rules import rules
+from exitswing.template import HEIGHT_UM, rail_width_um, snap, snap_up
+
+
+def _r(n: str) -> float:
+    return rules()[n]
+
+
+@dataclass(frozen=True)
+class Inverter:
+    name: str
+    net_in: str
+    net_out: str
+    fingers: int                      # NMOS and PMOS alike (shared poly)
+
+
+@dataclass(frozen=True)
+class SplitInverter:
+    """An inverter whose NMOS and PMOS have their own finger counts (their own poly): for a P/N
+    ratio other than the row's."""
+    name: str
+    net_in: str
+    net_out: str
+    n_fingers: int
+    p_fingers: int
+
+
+@dataclass(frozen=True)
+class PassGate:
+    """Always-on transmission gate from net_a to net_b."""
+    name: str
+    net_a: str
+    net_b: str
+    n_fingers: int
+    p_fingers: int
+
+
+@dataclass
+class RowPlan:
+    """Vertical plan of a stage row for given finger widths (um)."""
+    n_w: float
+    p_w: float
+    l: float
+    n_y0: float = 0.0
+    n_y1: float = 0.0
+    p_y0: float = 0.0
+    p_y1: float = 0.0
+    ntap_y0: float = 0.0
+    bar_h: float = 0.0
+    in_bar_y0: float = 0.0            # inverter input bar / transmission gate NMOS gate bar
+    bus_y: float = 0.0                # output bus (inverters) and a transmission gate's input bus
+    bus2_y: float = 0.0               # a transmission gate's output bus
+    pbar_y0: float = 0.0              # a transmission gate's PMOS gate bar
+    nwell_y0: float = 0.0
+    via_pad: float = 0.0
+
+
+def row_plan(n_w: float, p_w: float, l_um: float, ptap_psd_top: float, ptap_top: float) -> RowPlan:
+    p = RowPlan(n_w, p_w, l_um)
+    p.via_pad = snap_up(max(_r("V1.a") + 2 * _r("V1.c1"), _r("M1.d") ** 0.5))
+    p.bar_h = snap_up(_r("Cnt.a") + 2 * _r("Cnt.d"))
+    p.ntap_y0 = snap(HEIGHT_UM - _r("NW.e") - tie_height_um())
+    p.n_y0 = snap_up(max(ptap_psd_top + _r("pSD.j"), ptap_top + _r("Gat.d") + _r("Gat.c"), ptap_top + _r("Act.b")))
+    p.n_y1 = snap(p.n_y0 + n_w)
+    p.p_y1 = snap(p.ntap_y0 - _r("pSD.d1") - _r("pSD.i"))
+    p.p_y0 = snap(p.p_y1 - p_w)
+    p.nwell_y0 = snap(p.p_y0 - _r("NW.c"))
+    p.in_bar_y0 = snap(p.n_y1 + _r("Gat.c"))
+    m2_pitch = snap_up(p.via_pad + max(_r("M2.b"), _r("M2.e")))
+    p.bus_y = snap(p.in_bar_y0 + p.bar_h + 0.5)
+    p.bus2_y = snap(p.bus_y + m2_pitch)
+    p.pbar_y0 = snap(p.p_y0 - _r("Gat.c") - p.bar_h)
+    if p.nwell_y0 < p.n_y1 + _r("NW.d"):
+        raise ValueError("stage row: NMOS too close to the NWell")
+    if p.bus2_y + p.via_pad / 2 + _r("M1.e") > p.pbar_y0:
+        raise ValueError("stage row: the middle zone cannot hold two buses and the PMOS gate bar")
+    return p
+
+
+@dataclass
+class RowResult:
+    x1: float = 0.0
+    inputs: dict[str, list[float]] = field(default_factory=dict)          # net -> input pad x (on the bus)
+    outputs: dict[str, list[tuple[float, float]]] = field(default_factory=dict)  # net -> bus span (x0, x1)
+    stage_x0: dict[str, float] = field(default_factory=dict)
+    bus_y: dict[str, float] = field(default_factory=dict)                  # net -> the height of its first bus
+    pass_gate_x1: dict[str, float] = field(default_factory=dict)            # x of a gate's last column
+
+
+def stage_length_um(stage, l_um: float) -> float:
+    if isinstance(stage, Inverter):
+        return mos_length_um(l_um, stage.fingers)
+    return tie_margin_um() + mos_length_um(l_um, max(stage.n_fingers, stage.p_fingers))
+
+
+def _ins_outs(stage) -> tuple[str, str]:
+    return (stage.net_a, stage.net_b) if isinstance(stage, PassGate) else (stage.net_in, stage.net_out)
+
+
+def tie_margin_um() -> float:
+    """Room left of a transmission gate for its two gate-tie columns."""
+    return snap_up(2 * (snap_up(_r("V1.a") / 2 + _r("M2.c1")) * 2 + max(_r("M2.b"), _r("M2.e"))) + 0.1)
+
+
+def _via(d: Drawing, x: float, y: float, pad: float) -> None:
+    a = _r("V1.a")
+    d.via1(Box(x - a / 2, y - a / 2, x + a / 2, y + a / 2))
+    d.rect("Metal1", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    d.rect("Metal2", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def draw_row(d: Drawing, plan: RowPlan, stages: list, x_start: float, gap_um: float) -> RowResult:
+    """Draw the stages left to right from x_start, `gap_um` Activ to Activ; join each output bus to
+    the next stage's input when that stage takes it, except a transmission gate's input: its gate-
+    tie columns cross the bus, so the cell routes it (on Metal3, metal3_route). Returns where each
+    net's pads and buses are."""
+    H, rail_w = HEIGHT_UM, rail_width_um()
+    pad = plan.via_pad
+    m1_half = snap_up(_r("Cnt.a") / 2 + _r("M1.c1"))
+    pad_half = snap_up(_r("Cnt.a") / 2 + _r("Cnt.d"))
+    res = RowResult()
+    x = x_start
+    for stage in stages:
+        res.stage_x0[stage.name] = x
+        if isinstance(stage, Inverter):
+            nf = stage.fingers
+            mn = draw_mos(d, "n", x, plan.n_y0, plan.n_w, plan.l, nf, endcap_top_um=plan.p_y0 - plan.n_y1)
+            mp = draw_mos(d, "p", x, plan.p_y0, plan.p_w, plan.l, nf)
+            xc0 = mn.sd_boxes[0].xc
+            d.rect("GatPoly", xc0 - pad_half, plan.in_bar_y0, mn.gate_boxes[-1].x1, plan.in_bar_y0 + plan.bar_h)
+            cy = snap(plan.in_bar_y0 + plan.bar_h / 2)
+            a = _r("Cnt.a")
+            d.contacts(Box(xc0 - a / 2, cy - a / 2, xc0 + a / 2, cy + a / 2))
+            d.rect("Metal1", xc0 - pad / 2, cy - m1_half, xc0 + pad / 2, plan.bus_y + pad / 2)
+            _via(d, xc0, plan.bus_y, pad)
+            res.inputs.setdefault(stage.net_in, []).append(xc0)
+            res.bus_y.setdefault(stage.net_in, plan.bus_y)
+            for i in range(0, nf + 1, 2):          # sources: NMOS to VSS, PMOS to VDD
+                sn, sp = mn.sd_boxes[i], mp.sd_boxes[i]
+                d.rect("Metal1", sn.x0, rail_w / 2, sn.x1, sn.y1)
+                d.rect("Metal1", sp.x0, sp.y0, sp.x1, H - rail_w / 2)
+            drains = []
+            for i in range(1, nf + 1, 2):          # drains: NMOS to PMOS, a Via1 onto the bus each
+                dn, dp = mn.sd_boxes[i], mp.sd_boxes[i]
+                d.rect("Metal1", dn.x0, dn.y0, dn.x1, dp.y1)
+                _via(d, dn.xc, plan.bus_y, pad)
+                drains.append(dn.xc)
+            d.rect("Metal2", drains[0] - pad / 2, plan.bus_y - pad / 2, drains[-1] + pad / 2, plan.bus_y + pad / 2)
+            res.outputs.setdefault(stage.net_out, []).append((drains[0], drains[-1]))
+            res.bus_y.setdefault(stage.net_out, plan.bus_y)
+            x = snap(x + mos_length_um(plan.l, nf) + gap_um)
+        else:
+            x = _draw_split(d, plan, stage, x, res) + gap_um
+    res.x1 = snap(x - gap_um)
+    # adjacent links: an output bus runs right into the next stage's input pad on the main bus; a
+    # transmission gate's output (on the upper bus) steps down to it right of the gate's columns
+    m2_space = max(_r("M2.b"), _r("M2.e"))
+    for a, b in zip(stages, stages[1:]):
+        out_net, in_net = _ins_outs(a)[1], _ins_outs(b)[0]
+        if out_net != in_net or isinstance(b, PassGate):
+            continue
+        x_out = max(x1 for _, x1 in res.outputs[out_net] if x1 < res.stage_x0[b.name])
+        x_in = min(xi for xi in res.inputs[in_net] if xi > res.stage_x0[b.name])
+        if isinstance(a, PassGate):
+            x_jog = snap_up(res.pass_gate_x1[a.name] + pad + m2_space)
+            d.rect("Metal2", x_out - pad / 2, plan.bus2_y - pad / 2, x_jog + pad / 2, plan.bus2_y + pad / 2)
+            d.rect("Metal2", x_jog - pad / 2, plan.bus_y - pad / 2, x_jog + pad / 2, plan.bus2_y + pad / 2)
+            x_out = x_jog
+        d.rect("Metal2", x_out - pad / 2, plan.bus_y - pad / 2, x_in + pad / 2, plan.bus_y + pad / 2)
+    return res
+
+
+def _draw_split(d: Drawing, plan: RowPlan, g, x: float, res: RowResult) -> float:
+    """A stage with its own NMOS and PMOS poly at x: gate contacts left of the devices on two
+    Metal2 columns, then the devices. A PassGate ties the gate columns to the rails (NMOS to VDD,
+    PMOS to VSS) and puts its even columns on the main bus (side a), its odd ones on the upper bus
+    (side b). A SplitInverter joins both gate columns on the main bus (its input), its sources go
+    to the rails, its drains to its output bus. Returns the right end."""
+    H, rail_w = HEIGHT_UM, rail_width_um()
+    pad = plan.via_pad
+    a = _r("Cnt.a")
+    pad_half = snap_up(a / 2 + _r("Cnt.d"))
+    m2_line = snap_up(_r("V1.a") / 2 + _r("M2.c1"))
+    m2_space = max(_r("M2.b"), _r("M2.e"))
+    gate = isinstance(g, PassGate)
+    x_tie_n = snap(x + m2_line + 0.05)                       # NMOS gate column
+    x_tie_p = snap(x_tie_n + 2 * m2_line + m2_space)          # PMOS gate column
+    x_dev = snap(x + tie_margin_um())
+    mn = draw_mos(d, "n", x_dev, plan.n_y0, plan.n_w, plan.l, g.n_fingers,
+                  endcap_top_um=plan.in_bar_y0 + plan.bar_h - plan.n_y1)
+    mp = draw_mos(d, "p", x_dev, plan.p_y0, plan.p_w, plan.l, g.p_fingers,
+                  endcap_bottom_um=plan.p_y0 - plan.pbar_y0)
+    # gate bars, each run left to its contact; the contact's Metal2 column reaches the rail (gate)
+    # or the main bus (inverter)
+    for mos, y0, x_tie, rail_y in ((mn, plan.in_bar_y0, x_tie_n, H - rail_w / 2),
+                                   (mp, plan.pbar_y0, x_tie_p, rail_w / 2)):
+        to_y = rail_y if gate else plan.bus_y
+        d.rect("GatPoly", x_tie - pad_half, y0, mos.gate_boxes[-1].x1, y0 + plan.bar_h)
+        cy = snap(y0 + plan.bar_h / 2)
+        d.contacts(Box(x_tie - a / 2, cy - a / 2, x_tie + a / 2, cy + a / 2))
+        _via(d, x_tie, cy, pad)
+        if gate:
+            _via(d, x_tie, rail_y, pad)
+        d.rect("Metal2", x_tie - m2_line, min(cy, to_y), x_tie + m2_line, max(cy, to_y))
+    if not gate:        # the input bus joins both gate columns
+        d.rect("Metal2", x_tie_n - pad / 2, plan.bus_y - pad / 2, x_tie_p + pad / 2, plan.bus_y + pad / 2)
+    cols: dict[int, list] = {}
+    for mos in (mn, mp):
+        for i, box in enumerate(mos.sd_boxes):
+            cols.setdefault(i, []).append((mos.kind, box))
+    spans = {"a": [], "b": []}
+    for i, boxes in sorted(cols.items()):
+        xc = boxes[0][1].xc
+        if not gate and i % 2 == 0:           # an inverter's sources: NMOS to VSS, PMOS to VDD
+            for kind, box in boxes:
+                y_lo, y_hi = (rail_w / 2, box.y1) if kind == "n" else (box.y0, H - rail_w / 2)
+                d.rect("Metal1", box.x0, y_lo, box.x1, y_hi)
+            continue
+        side, y_bus = ("a", plan.bus_y) if (gate and i % 2 == 0) else \
+            (("b", plan.bus2_y) if gate else ("b", plan.bus_y))
+        strap = boxes[0][1]
+        y_lo = min([b.y0 for _, b in boxes] + [y_bus - pad / 2])
+        y_hi = max([b.y1 for _, b in boxes] + [y_bus + pad / 2])
+        d.rect("Metal1", strap.x0, y_lo, strap.x1, y_hi)
+        _via(d, xc, y_bus, pad)
+        spans[side].append(xc)
+    net_in, net_out = _ins_outs(g)
+    y_out = plan.bus2_y if gate else plan.bus_y
+    xs = spans["b"]
+    d.rect("Metal2", min(xs) - pad / 2, y_out - pad / 2, max(xs) + pad / 2, y_out + pad / 2)
+    res.bus_y.setdefault(net_out, y_out)
+    res.outputs.setdefault(net_out, []).append((min(xs), max(xs)))
+    if gate:
+        xs = spans["a"]
+        d.rect("Metal2", min(xs) - pad / 2, plan.bus_y - pad / 2, max(xs) + pad / 2, plan.bus_y + pad / 2)
+        res.inputs.setdefault(net_in, []).append(min(xs))
+        res.pass_gate_x1[g.name] = max(spans["a"] + spans["b"])
+    else:
+        res.inputs.setdefault(net_in, []).append(x_tie_n)
+    res.bus_y.setdefault(net_in, plan.bus_y)
+    return snap(x_dev + mos_length_um(plan.l, max(g.n_fingers, g.p_fingers)))
+
+
+def metal3_route(d: Drawing, y_track: float, stubs: list[tuple[float, float]]) -> None:
+    """Join points (x, y on Metal2) to a Metal3 track at y_track: a Metal2 stub from each point to
+    the track, a Via2 there, and the Metal3 track across them."""
+    v2_end = snap_up(_r("V2.a") / 2 + _r("M3.c1"))
+    m2_half = snap_up(max(_r("M2.a"), _r("V2.a") + 2 * _r("M2.c1")) / 2)
+    for x, y in stubs:
+        lo, hi = (y_track - v2_end, y) if y_track < y else (y, y_track + v2_end)
+        d.rect("Metal2", x - m2_half, lo, x + m2_half, hi)
+        v = _r("V2.a")
+        d.via2(Box(x - v / 2, y_track - v / 2, x + v / 2, y_track + v / 2))
+    xs = [x for x, _ in stubs]
+    d.rect("Metal3", min(xs) - v2_end, y_track - _r("M3.a") / 2, max(xs) + v2_end, y_track + _r("M3.a") / 2)

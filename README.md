@@ -62,25 +62,52 @@ Measured by `make` on this machine (8 cores); every figure in `cells/CMOS2CML_X1
 
 | figure | typical (tt, 1.20 V, 27 C) | slow (ss, res_wcs, 1.08 V, 125 C) | fast (ff, res_bcs, 1.32 V, -40 C) |
 |---|---:|---:|---:|
-| settled RX swing, 10 Gb/s PRBS7 (mVppd) | 420 | 336 | 449 |
-| DC swing, A held (mVppd) | 419 | 335 | 448 |
-| RX eye at 10 Gb/s, height x width | 268 mV x 65 ps | closed | 446 mV x 93 ps |
-| maximum rate, eye >= 150 mV (Gb/s) | 10 | 5 (not met) | 16 |
-| delay A -> TX rise / fall (ps) | 126.5 / 131.7 | 196.5 / 204.3 | 86.6 / 88.5 |
+| settled RX swing, 10 Gb/s PRBS7 (mVppd) | 387 | 318 | 408 |
+| DC swing, A held (mVppd) | 386 | 317 | 407 |
+| RX eye at 10 Gb/s, height x opening at 0 mV | 257 mV x 66 ps | closed | 406 mV x 93 ps |
+| RX eye at 8 Gb/s | 381 mV x 109 ps | closed | 407 mV x 119 ps |
+| maximum rate, eye >= 150 mV, bisected (Gb/s) | 10.5 | 6.5 | 16 |
+| skew AP - AN at the pair's gates, rise / fall (ps) | -48.9 / -38.2 | -76.0 / -58.0 | -32.6 / -27.3 |
+| A input capacitance / kit inv_4 on the same bench (fF) | 43.1 / 12.7 | 41.1 / 11.9 | 45.2 / 13.5 |
+| delay A -> TX rise / fall (ps) | 126.3 / 131.8 | 196.3 / 204.4 | 86.5 / 88.6 |
 | kit sg13g2_inv_1 stage, same bench (ps) | 25.2 | 39.9 | 16.7 |
-| tail current, DC (mA) | 8.38 | 6.49 | 9.27 |
-| power pre-driver / output stage (mW) | 1.65 / 8.45 | 0.87 / 5.78 | 2.34 / 11.17 |
-| energy per bit at 10 Gb/s (pJ) | 1.01 | 0.67 | 1.35 |
-| multi_finger form: eye at 10 Gb/s / delay rise (ps) | 400 mV / 108.0 | closed / 166.6 | 447 mV / 74.4 |
+| tail current, DC (mA) | 7.71 | 6.14 | 8.43 |
+| power pre-driver / output stage (mW) | 1.65 / 7.83 | 0.87 / 5.49 | 2.33 / 10.20 |
+| energy per bit at 10 Gb/s (pJ) | 0.95 | 0.64 | 1.25 |
+| multi_finger form: eye at 10 Gb/s / max rate | 376 mV x 86 ps / 13 | closed / 7.5 | 406 mV x 96 ps / 16 |
 
-Area 70.56 x 7.56 um = 533 um2. The one figure row in `NOT_MET.md`: at slow the eye closes above
-5 Gb/s (the rail-to-rail pre-driver cannot follow one-UI bits; issue 6 redesigns it). The cell's
-supply current (about 10 mA at fast) is far above what its 0.52 um Metal1 rails carry by the
-process spec's EM rule (about 0.5 mA): a block must strap VDD/VSS along the cell (issue 7).
+Area 70.56 x 7.56 um = 533 um2. Bench bias 225 uA into the ratio-40 mirror: the least that keeps
+the settled swing over 300 mVppd at slow with some 6 % to spare (250 uA gave 335 at slow, but 449
+at fast and 1.01 pJ/bit at typical). NOT_MET.md lists what this cell still misses, on both netlist
+forms: the skew at the pair's gates (its two chains have two and three inverters), A's input
+capacitance (about three inv_4 inputs), and the slow corner's 8 Gb/s eye. The cell's supply
+current (about 9.5 mA at fast) is far above what its 0.52 um Metal1 rails carry by the process
+spec's EM rule (about 0.5 mA): a block must strap VDD/VSS along the cell (issue 7).
 
-`make` took 2.4 minutes on 8 cores (GDS 0.9 s, cell DRC 23 s and array DRC 24 s side by side with
-LVS 7 s and kpex 29 s, XOR 0.1 s, then 113 s of ngspice wall time for both forms at three corners:
-66 runs, 811 CPU-seconds, `--jobs 8`).
+`make` took 5 minutes on 8 cores (GDS 1 s, cell DRC 31 s and array DRC 33 s side by side with LVS
+9 s and kpex 42 s, XOR 0.1 s, then 251 s of ngspice wall time for both forms at three corners,
+the maximum-rate bisection included: 1686 CPU-seconds, `--jobs 8`).
+
+## The pre-driver redesign (issue 6): what was tried, and why the cell is unchanged
+
+A phase splitter was built and signed off (kit DRC clean, LVS match) from the shared stage-row
+blocks in `exitswing/blocks.py` (inverters, an always-on transmission gate, inverters with their
+own PMOS fingers): a common taper PRE1..PRE5 from A, then an inverter on the true path and a
+transmission gate (5 NMOS : 2 PMOS fingers) on the complement path, then the same four stages on
+each to the pair's gates. After extraction (per_finger) it did what it is for: skew 4 / 4 ps at
+typical, 12 / 10 ps at slow, 3 / 5 ps at fast (targets 10, 12.5, 10), and A at 9.6 fF, under the
+inv_4's 12.7 fF on the same bench. But the ten stages that an inv_4-sized A needs to reach two
+140 fF pair gates lose one-UI pulses: the 10 Gb/s eye closed at typical (8 Gb/s at best) and slow
+reached only 5 Gb/s, where today's two- and three-inverter chains give 257 mV x 66 ps at typical
+10 Gb/s and 6.5 Gb/s at slow. Splitting at A with three stages each side (A about 51 fF) gave
+158 mV x 32 ps at typical with 10-17 ps of skew. A schematic study (with estimated wiring) found
+no inverter pre-driver that meets the 10 Gb/s typical eye, 8 Gb/s at slow, A <= an inv_4 input
+and 1.0 pJ/bit together: it needs a relaxed A (about one inv_8 input) or a CML pre-driver (about
+2 pJ/bit). So the cell keeps the pre-driver that works best at the spec rate and its misses are
+rows of NOT_MET.md; the blocks, the targets and the gates are in place for the redesign.
+`tests/cases/sim/phase_splitter.spice` keeps the splitter as a test case: it passes the skew gate
+at every corner, and its twin with one more inverting stage on the complement path fails it
+(`tests/test_skew_twin.py`).
 
 ## Netlist forms: why kpex's one device per finger signs off
 
@@ -120,7 +147,7 @@ Defined once beside their code (`exitswing/sim/measure.py`, `exitswing/sim/indep
 - `settled_swing_mVppd`: RX differential level of ones minus zeros at the eye centre, over bits
   with at least three equal bits before them and an equal bit after (at slow the RX edge takes
   more than half a UI, so a bit followed by a change is on its way at its centre: 306 against
-  a DC swing of 335 mVppd without that condition); `dc_swing_mVppd`: the RX differential level
+  a DC swing of 335 mVppd without that condition, at 250 uA); `dc_swing_mVppd`: the RX differential level
   with A held high minus held low (DC bench).
 - `eye_height_mV`: at the best phase, min of ones minus max of zeros; the word `closed` when
   not positive. `eye_width_ps`: the widest opening at a 0 mV slicer; `closed` when none.
@@ -204,7 +231,8 @@ the tolerance first asked for, would let that pair swap unseen.
 - `spec.toml` - the one spec file: corners, link, PRBS, swing window, rates, tolerances, bench bias.
 - `exitswing/` - shared mechanisms: `kit.py` (kit paths; an unknown kit is a `nokit` error),
   `rules.py`, `layers.py` (from the kit's .lyp), `template.py`, `devices.py` (sg13_lv_nmos/pmos,
-  rppd, ptap1, ntap1, contacts, vias), `signoff/` (drc, lvs, pex, xor), `sim/` (benches,
+  rppd, ptap1, ntap1, contacts, vias), `blocks.py` (stage rows: inverters, transmission gates,
+  split inverters, Metal3 track routes), `signoff/` (drc, lvs, pex, xor), `sim/` (benches,
   measurement, characterisation), `lef.py`, `datasheet.py`, `build.py`.
 - `cells/<NAME>/` - layout generator, hand-written schematic, cell spec (pins, sense), and the
   committed views.

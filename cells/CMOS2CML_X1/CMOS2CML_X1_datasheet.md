@@ -48,41 +48,41 @@ Every figure below was measured; none is a target.
 
 | figure | unit | typical (mos_tt, res_typ, 1.20 V, 27 C) | slow (mos_ss, res_wcs, 1.08 V, 125 C) | fast (mos_ff, res_bcs, 1.32 V, -40 C) |
 |---|---|---:|---:|---:|
-| settled_swing_mVppd | mVppd | 420.3 | 335.7 | 448.8 |
-| dc_swing_mVppd | mVppd | 418.8 | 335.0 | 448.0 |
-| eye_height_mV | mV | 267.9 | closed | 446.0 |
-| eye_height_2p5Gbps_mV | mV | 419.0 | 335.0 | 448.1 |
-| eye_height_5Gbps_mV | mV | 418.8 | 319.6 | 448.2 |
-| eye_height_8Gbps_mV | mV | 409.9 | closed | 447.6 |
-| eye_height_10Gbps_mV | mV | 267.9 | closed | 446.0 |
-| eye_height_12p5Gbps_mV | mV | closed | closed | 433.4 |
-| eye_height_16Gbps_mV | mV | closed | closed | 220.9 |
-| eye_width_ps | ps | 65.00 | closed | 93.00 |
-| eye_width_2p5Gbps_ps | ps | 392.0 | 387.0 | 396.0 |
-| eye_width_5Gbps_ps | ps | 192.0 | 175.0 | 196.0 |
-| eye_width_8Gbps_ps | ps | 109.0 | closed | 120.0 |
-| eye_width_10Gbps_ps | ps | 65.00 | closed | 93.00 |
-| eye_width_12p5Gbps_ps | ps | closed | closed | 67.00 |
-| eye_width_16Gbps_ps | ps | closed | closed | 25.79 |
+| settled_swing_mVppd | mVppd | 387.1 | 317.8 | 408.2 |
+| dc_swing_mVppd | mVppd | 385.7 | 317.0 | 407.4 |
+| eye_height_mV | mV | 257.0 | closed | 405.9 |
+| eye_height_2p5Gbps_mV | mV | 385.8 | 317.0 | 407.6 |
+| eye_height_5Gbps_mV | mV | 385.6 | 305.0 | 407.6 |
+| eye_height_8Gbps_mV | mV | 381.4 | closed | 407.1 |
+| eye_height_10Gbps_mV | mV | 257.0 | closed | 405.9 |
+| eye_height_12p5Gbps_mV | mV | closed | closed | 394.0 |
+| eye_height_16Gbps_mV | mV | closed | closed | 214.3 |
+| eye_width_ps | ps | 66.00 | closed | 93.00 |
+| eye_width_2p5Gbps_ps | ps | 392.0 | 387.0 | 395.0 |
+| eye_width_5Gbps_ps | ps | 192.0 | 175.0 | 195.0 |
+| eye_width_8Gbps_ps | ps | 109.0 | closed | 119.0 |
+| eye_width_10Gbps_ps | ps | 66.00 | closed | 93.00 |
+| eye_width_12p5Gbps_ps | ps | closed | closed | 68.00 |
+| eye_width_16Gbps_ps | ps | closed | closed | 26.79 |
 | max_rate_Gbps | Gbps | 10.50 | 6.500 | 16.00 |
-| tail_current_mA | mA | 8.377 | 6.488 | 9.271 |
-| predriver_current_mA | mA | 1.378 | 0.8036 | 1.774 |
-| output_stage_current_mA | mA | 7.039 | 5.354 | 8.465 |
-| power_predriver_mW | mW | 1.654 | 0.8679 | 2.341 |
-| power_output_stage_mW | mW | 8.447 | 5.782 | 11.17 |
-| power_total_mW | mW | 10.10 | 6.650 | 13.51 |
-| energy_per_bit_pJ | pJ | 1.010 | 0.6650 | 1.351 |
-| delay_A_to_TX_ps | ps | 129.1 | 200.4 | 87.55 |
-| delay_A_to_TX_rise_ps | ps | 126.5 | 196.5 | 86.56 |
-| delay_A_to_TX_fall_ps | ps | 131.7 | 204.3 | 88.54 |
+| tail_current_mA | mA | 7.714 | 6.140 | 8.432 |
+| predriver_current_mA | mA | 1.374 | 0.8021 | 1.765 |
+| output_stage_current_mA | mA | 6.521 | 5.081 | 7.729 |
+| power_predriver_mW | mW | 1.649 | 0.8663 | 2.330 |
+| power_output_stage_mW | mW | 7.825 | 5.488 | 10.20 |
+| power_total_mW | mW | 9.474 | 6.354 | 12.53 |
+| energy_per_bit_pJ | pJ | 0.9474 | 0.6354 | 1.253 |
+| delay_A_to_TX_ps | ps | 129.1 | 200.3 | 87.57 |
+| delay_A_to_TX_rise_ps | ps | 126.3 | 196.3 | 86.52 |
+| delay_A_to_TX_fall_ps | ps | 131.8 | 204.4 | 88.62 |
 | inv1_delay_ps | ps | 25.24 | 39.90 | 16.67 |
 | inv1_delay_rise_ps | ps | 24.61 | 38.83 | 16.30 |
 | inv1_delay_fall_ps | ps | 25.87 | 40.97 | 17.05 |
 | area_um2 | um2 | 533.4 | 533.4 | 533.4 |
 | a_capacitance_fF | fF | 43.13 | 41.13 | 45.25 |
 | ref_input_capacitance_fF | fF | 12.66 | 11.89 | 13.48 |
-| skew_rise_ps | ps | -49.45 | -76.56 | -32.95 |
-| skew_fall_ps | ps | -37.43 | -57.14 | -26.87 |
+| skew_rise_ps | ps | -48.92 | -76.00 | -32.56 |
+| skew_fall_ps | ps | -38.16 | -58.01 | -27.28 |
 
 ## Netlist forms: the modelling margin
 
@@ -90,11 +90,11 @@ The headline figures on the sign-off form (per_finger) and on the other form (mu
 
 | figure | unit | typical: per_finger / multi_finger (difference) | slow: per_finger / multi_finger (difference) | fast: per_finger / multi_finger (difference) |
 |---|---|---:|---:|---:|
-| settled_swing_mVppd | mVppd | 420.3 / 419.6 (-0.6348, -0.2 %) | 335.7 / 336.0 (+0.2209, +0.1 %) | 448.8 / 448.4 (-0.3809, -0.1 %) |
-| eye_height_mV | mV | 267.9 / 399.9 (+132.0, +49.3 %) | closed / closed (same) | 446.0 / 447.1 (+1.075, +0.2 %) |
-| eye_width_ps | ps | 65.00 / 86.00 (+21.00, +32.3 %) | closed / closed (same) | 93.00 / 96.00 (+3.000, +3.2 %) |
-| delay_A_to_TX_rise_ps | ps | 126.5 / 108.0 (-18.51, -14.6 %) | 196.5 / 166.6 (-29.92, -15.2 %) | 86.56 / 74.36 (-12.21, -14.1 %) |
-| delay_A_to_TX_fall_ps | ps | 131.7 / 110.8 (-20.88, -15.9 %) | 204.3 / 172.2 (-32.14, -15.7 %) | 88.54 / 74.98 (-13.56, -15.3 %) |
+| settled_swing_mVppd | mVppd | 387.1 / 386.5 (-0.6418, -0.2 %) | 317.8 / 318.1 (+0.310, +0.1 %) | 408.2 / 407.8 (-0.3613, -0.1 %) |
+| eye_height_mV | mV | 257.0 / 375.9 (+118.9, +46.3 %) | closed / closed (same) | 405.9 / 406.4 (+0.5435, +0.1 %) |
+| eye_width_ps | ps | 66.00 / 86.00 (+20.00, +30.3 %) | closed / closed (same) | 93.00 / 96.00 (+3.000, +3.2 %) |
+| delay_A_to_TX_rise_ps | ps | 126.3 / 107.8 (-18.51, -14.7 %) | 196.3 / 166.4 (-29.91, -15.2 %) | 86.52 / 74.29 (-12.23, -14.1 %) |
+| delay_A_to_TX_fall_ps | ps | 131.8 / 110.9 (-20.94, -15.9 %) | 204.4 / 172.2 (-32.16, -15.7 %) | 88.62 / 75.02 (-13.60, -15.4 %) |
 | max_rate_Gbps | Gbps | 10.50 / 13.00 (+2.5) | 6.500 / 7.500 (+1) | 16.00 / 16.00 (+0) |
 
 ## Eye diagram
