@@ -20,8 +20,8 @@ from pathlib import Path
 import gdstk
 
 from . import BUILD_DIR, CELLS_DIR, kit
+from .cdl import write_block_netlist
 
-ARRAY_COPIES = 3   # R0, R0, then a left-right mirrored copy: every edge pairing a block user makes
 
 
 def cell_names() -> list[str]:
@@ -59,25 +59,84 @@ def build_gds(cell: str, out_dir: Path) -> Path:
     return load_generator(cell).build(out_dir)
 
 
-def abutment_array(gds: Path, cell: str, out_dir: Path, copies: int = ARRAY_COPIES) -> tuple[Path, str]:
-    """`copies` instances side by side on shared rails; the last one mirrored left-right."""
-    lib = gdstk.read_gds(gds)
-    unit = next(c for c in lib.cells if c.name == cell)
-    (x0, y0), (x1, y1) = unit.bounding_box()
-    width = x1 - x0
-    top_name = f"{cell}_ARRAY{copies}"
-    top = gdstk.Cell(top_name)
-    for i in range(copies):
-        if i == copies - 1 and copies > 1:
-            # x_reflection mirrors about the x axis; rotate by pi to turn it into a left-right mirror
-            top.add(gdstk.Reference(unit, origin=((i + 1) * width, 0), rotation=3.141592653589793, x_reflection=True))
-        else:
-            top.add(gdstk.Reference(unit, origin=(i * width, 0)))
-    lib.add(top)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / f"{top_name}.gds"
-    lib.write_gds(path)
-    return path, top_name
+# Every placement the LEF's SYMMETRY X Y lets a block make against another copy: side by side
+# (R0|R0, MY|R0 left edge to left edge, R0|MY right edge to right edge) and stacked (MX above
+# sharing VDD, MX below sharing VSS). name -> ([(orientation, column, row)], nets the copies share:
+# rails and the VBN track run edge to edge, so side by side they join).
+ABUTMENTS = {
+    "R0_R0": ([("R0", 0, 0), ("R0", 1, 0)], ("VDD", "VSS", "VBN")),
+    "MY_R0": ([("MY", 0, 0), ("R0", 1, 0)], ("VDD", "VSS", "VBN")),
+    "R0_MY": ([("R0", 0, 0), ("MY", 1, 0)], ("VDD", "VSS", "VBN")),
+    "R0_MXabove": ([("R0", 0, 0), ("MX", 0, 1)], ("VDD",)),
+    "MXbelow_R0": ([("MX", 0, -1), ("R0", 0, 0)], ("VSS",)),
+}
+LABEL_DATATYPE = 25
+# Stacked with VDD shared (MX above), the two cells' NWells merge across the edge and the kit's
+# hierarchical LVS lifts both ntap ties into one device of the summed area in the array's top:
+# the per-cell netlist cannot match that without a well port (issue 7 goes on). Its DRC is run.
+LVS_ABUTMENTS = ("R0_R0", "MY_R0", "R0_MY", "MXbelow_R0")
+
+
+def block_netlist_path(cell: str) -> Path:
+    return cell_dir(cell) / f"{cell}.cdl"
+
+
+def abutment_arrays(gds: Path, cell: str, out_dir: Path, block_cdl: Path) -> dict[str, tuple[Path, str, Path]]:
+    """One GDS per ABUTMENTS placement: the cell's copies on shared rails, each copy's pin labels
+    repeated at the top (shared nets once, the others numbered by copy), and the array's schematic
+    (the block-level netlist and a top subcircuit of the copies on one substrate).
+    name -> (GDS, top cell, schematic)."""
+    from .sim.netlist import subckt_ports
+    ports = subckt_ports(Path(block_cdl).read_text(), cell)
+    out = {}
+    for name, (placements, shared) in ABUTMENTS.items():
+        lib = gdstk.read_gds(gds)
+        unit = next(c for c in lib.cells if c.name == cell)
+        pins = {lab.text: lab for lab in unit.labels if lab.texttype == LABEL_DATATYPE and lab.text in ports}
+        (x0, y0), (x1, y1) = unit.bounding_box()
+        w, h = x1 - x0, y1 - y0
+        top = gdstk.Cell(f"{cell}_{name}")
+        instances = []
+        for i, (orient, col, row) in enumerate(placements):
+            if orient == "R0":
+                ref = gdstk.Reference(unit, origin=(col * w, row * h))
+            elif orient == "MY":      # mirrored left-right: x -> -x, placed back into its column
+                ref = gdstk.Reference(unit, origin=((col + 1) * w, row * h), rotation=3.141592653589793,
+                                      x_reflection=True)
+            else:                     # MX, mirrored top-bottom: y -> -y, placed back into its row
+                ref = gdstk.Reference(unit, origin=(col * w, (row + 1) * h), x_reflection=True)
+            top.add(ref)
+            nets = {}
+            for net, lab in pins.items():
+                nets[net] = net if net in shared else f"{net}{i + 1}"
+                if net in shared and i > 0:
+                    continue
+                px, py = _transform(ref, lab.origin)
+                top.add(gdstk.Label(nets[net], (px, py), layer=lab.layer, texttype=lab.texttype))
+            instances.append(nets)
+        lib.add(top)
+        (out_dir / name).mkdir(parents=True, exist_ok=True)
+        path = out_dir / name / f"{top.name}.gds"
+        lib.write_gds(path)
+        top_ports = sorted({n for nets in instances for n in nets.values()})
+        lines = [Path(block_cdl).read_text(), f".SUBCKT {top.name} " + " ".join(top_ports)]
+        for i, nets in enumerate(instances):
+            lines.append(f"X{i + 1} " + " ".join(nets.get(p, "substrate") for p in ports) + f" {cell}")
+        lines.append(f".ENDS {top.name}\n")
+        sch = out_dir / name / f"{top.name}.spice"
+        sch.write_text("\n".join(lines))
+        out[name] = (path, top.name, sch)
+    return out
+
+
+def _transform(ref: gdstk.Reference, point: tuple[float, float]) -> tuple[float, float]:
+    """A point of the referenced cell in the parent's coordinates (reflection, rotation, origin)."""
+    import math
+    x, y = point
+    if ref.x_reflection:
+        y = -y
+    c, s = round(math.cos(ref.rotation)), round(math.sin(ref.rotation))    # quarter turns only
+    return (round(ref.origin[0] + c * x - s * y, 4), round(ref.origin[1] + s * x + c * y, 4))
 
 
 def signoff_layout(cell: str, out_dir: Path, mp: int = 1) -> dict:
@@ -92,20 +151,27 @@ def signoff_layout(cell: str, out_dir: Path, mp: int = 1) -> dict:
     t0 = time.monotonic()
     gds = build_gds(cell, out_dir)
     t_gds = time.monotonic() - t0
-    array_gds, array_top = abutment_array(gds, cell, out_dir / "array")
-    for sub in ("drc", "drc_array", "lvs", "pex"):
+    for sub in ("drc", "arrays", "lvs", "pex"):
         _fresh(out_dir / sub)
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    cdl = out_dir / f"{cell}.cdl"
+    write_block_netlist(schematic(cell), cell, cdl)
+    arrays = abutment_arrays(gds, cell, out_dir / "arrays", cdl)
+    with ThreadPoolExecutor(max_workers=6) as pool:
         drc = pool.submit(run_drc, gds, cell, out_dir / "drc", mp)
-        drc_array = pool.submit(run_drc, array_gds, array_top, out_dir / "drc_array", mp)
+        drc_arrays = {n: pool.submit(run_drc, g, top, out_dir / "arrays" / n / "drc", mp)
+                      for n, (g, top, _) in arrays.items()}
         lvs = pool.submit(run_lvs, gds, cell, schematic(cell), out_dir / "lvs")
+        lvs_arrays = {n: pool.submit(run_lvs, g, top, sch, out_dir / "arrays" / n / "lvs")
+                      for n, (g, top, sch) in arrays.items() if n in LVS_ABUTMENTS}
         pex = pool.submit(extract_kpex, gds, cell, schematic(cell), out_dir / "pex", 2, probe_nets(cell))
         t_xor = time.monotonic()
         equal = equal_kit_cells(gds, cell)
         t_xor = time.monotonic() - t_xor
-        results = dict(gds=gds, drc=drc.result(), drc_array=drc_array.result(), lvs=lvs.result(),
-                       pex=pex.result(), xor_equal=equal)
-    results["seconds"] = dict(gds=t_gds, drc=results["drc"].seconds, drc_array=results["drc_array"].seconds,
+        results = dict(gds=gds, drc=drc.result(), lvs=lvs.result(), pex=pex.result(), xor_equal=equal,
+                       drc_arrays={n: f.result() for n, f in drc_arrays.items()},
+                       lvs_arrays={n: f.result() for n, f in lvs_arrays.items()}, block_cdl=cdl)
+    results["seconds"] = dict(gds=t_gds, drc=results["drc"].seconds,
+                              drc_arrays=max(r.seconds for r in results["drc_arrays"].values()),
                               lvs=results["lvs"].seconds, pex=results["pex"].seconds, xor=t_xor)
     return results
 
@@ -120,8 +186,12 @@ def layout_problems(res: dict) -> list[str]:
     problems = []
     if not res["drc"].clean:
         problems.append(f"DRC on the cell: {res['drc'].violations}")
-    if not res["drc_array"].clean:
-        problems.append(f"DRC on the abutment array: {res['drc_array'].violations}")
+    for name, r in res["drc_arrays"].items():
+        if not r.clean:
+            problems.append(f"DRC on the abutment {name}: {r.violations}")
+    for name, r in res["lvs_arrays"].items():
+        if not r.match:
+            problems.append(f"LVS on the abutment {name}: netlists do not match")
     if not res["lvs"].match:
         problems.append("LVS: netlists do not match")
     if res["xor_equal"]:
@@ -221,6 +291,7 @@ def write_views(cell: str, gds: Path, char: dict) -> None:
     spec = load_spec()
     d = cell_dir(cell)
     write_lef(gds, cell, cell_spec(cell), d / f"{cell}.lef")   # from the GDS that was signed off
+    write_block_netlist(schematic(cell), cell, block_netlist_path(cell))
     lib = gdstk.read_gds(gds)
     (x0, y0), (x1, y1) = next(c for c in lib.cells if c.name == cell).bounding_box()
     area_um2 = round((x1 - x0) * (y1 - y0), 2)
@@ -307,7 +378,8 @@ def main(argv: list[str] | None = None) -> int:
             "cell": cell,
             "gds": str(res["gds"]),
             "drc_cell_violations": res["drc"].total,
-            "drc_array_violations": res["drc_array"].total,
+            "drc_abutment_violations": {n: r.total for n, r in res["drc_arrays"].items()},
+            "lvs_abutment_match": {n: r.match for n, r in res["lvs_arrays"].items()},
             "lvs_match": res["lvs"].match,
             "xor_equal_kit_cells": res["xor_equal"],
             "pex_engine": res["pex"].engine,

@@ -262,14 +262,15 @@ def tie_height_um() -> float:
     return snap_up(_r("Cnt.a") + 2 * _r("Cnt.c"))
 
 
-def draw_ptap(d: Drawing, x0: float, x1: float, y0: float) -> Tie:
+def draw_ptap(d: Drawing, x0: float, x1: float, y0: float, psd_y0: float | None = None) -> Tie:
     """Substrate tie (ptap1): P+ Activ strip with one contact row, the Substrate marker over it and
-    the text 'sub!' that makes the kit's LVS extract it as a ptap1 device."""
+    the text 'sub!' that makes the kit's LVS extract it as a ptap1 device. psd_y0: run the pSD down
+    to here (a cell's edge, so that a copy mirrored below it merges its pSD instead of spacing it)."""
     h = tie_height_um()
     activ = d.rect("Activ", x0, y0, x1, y0 + h)
     n = d.contacts(Box(x0 + _r("Cnt.c"), y0 + _r("Cnt.c"), x1 - _r("Cnt.c"), y0 + h - _r("Cnt.c")))
     enc = _r("pSD.c1")
-    d.rect("pSD", x0 - enc, y0 - enc, x1 + enc, y0 + h + enc)
+    d.rect("pSD", x0 - enc, y0 - enc if psd_y0 is None else min(psd_y0, y0 - enc), x1 + enc, y0 + h + enc)
     d.rect("Substrate", x0, y0, x1, y0 + h)
     d.text("TEXT", "drawing", "sub!", activ.xc, activ.yc)
     return Tie(activ, n)

@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))   # tests/damage.py
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 import damage  # noqa: E402
-from exitswing.build import abutment_array, build_gds, load_generator, probe_nets, schematic  # noqa: E402
+from exitswing.build import (LVS_ABUTMENTS, abutment_arrays, build_gds, load_generator, probe_nets,  # noqa: E402
+                             schematic)
+from exitswing.cdl import write_block_netlist  # noqa: E402
 from exitswing.signoff.drc import run_drc  # noqa: E402
 from exitswing.signoff.lvs import run_lvs  # noqa: E402
 from exitswing.signoff.pex import extract_kpex  # noqa: E402
@@ -38,7 +40,9 @@ def cell_drawing():
 @pytest.fixture(scope="session")
 def runs(cell_gds, cell_drawing, run_root):
     root = run_root / "signoff"
-    array_gds, array_top = abutment_array(cell_gds, CELL, root / "array")
+    cdl = root / f"{CELL}.cdl"
+    write_block_netlist(schematic(CELL), CELL, cdl)
+    arrays = abutment_arrays(cell_gds, CELL, root / "arrays", cdl)
     spacing_gds, gap_at, gap_under = damage.metal1_spacing(cell_gds, CELL, root / "dmg_spacing" / f"{CELL}.gds")
     no_contact = damage.remove_only_contact(cell_gds, CELL, root / "dmg_contact" / f"{CELL}.gds", "A", "Metal2")
     swapped = damage.swap_labels(cell_gds, CELL, root / "dmg_swap" / f"{CELL}.gds", "OUTP", "OUTN")
@@ -49,7 +53,10 @@ def runs(cell_gds, cell_drawing, run_root):
     with ThreadPoolExecutor(max_workers=8) as pool:
         jobs = {
             "drc": pool.submit(run_drc, cell_gds, CELL, root / "drc", 1),
-            "drc_array": pool.submit(run_drc, array_gds, array_top, root / "drc_array", 1),
+            **{f"drc_{n}": pool.submit(run_drc, g, top, root / "arrays" / n / "drc", 1)
+               for n, (g, top, _) in arrays.items()},
+            **{f"lvs_{n}": pool.submit(run_lvs, g, top, sch, root / "arrays" / n / "lvs")
+               for n, (g, top, sch) in arrays.items() if n in LVS_ABUTMENTS},
             "drc_spacing": pool.submit(run_drc, spacing_gds, CELL, root / "drc_spacing", 1),
             "lvs": pool.submit(run_lvs, cell_gds, CELL, sch, root / "lvs"),
             "lvs_contact": pool.submit(run_lvs, no_contact, CELL, sch, root / "lvs_contact"),

@@ -1,13 +1,17 @@
 """CMOS2CML_X1 through the kit's own sign-off, and damaged copies that each gate must catch.
 
-All runs start together in the session fixture `runs` (conftest.py) (DRC of the cell, of the abutment array and of the spacing-damaged copy;
-LVS of the cell and of three damaged copies; klayout-pex) so the suite stays inside CI's time.
+All runs start together in the session fixture `runs` (conftest.py) (DRC of the cell, of each abutment
+placement and of the spacing-damaged copy; LVS of the cell, of the abutments and of three damaged
+copies; klayout-pex) so the suite stays inside CI's time.
 """
 from __future__ import annotations
 
 import pytest
 
+from exitswing.build import ABUTMENTS, LVS_ABUTMENTS, cell_dir, schematic
+from exitswing.cdl import block_netlist
 from exitswing.signoff.xor import equal_kit_cells
+from exitswing.sim.netlist import subckt_ports
 
 CELL = "CMOS2CML_X1"
 
@@ -16,8 +20,30 @@ def test_drc_cell_clean(runs):
     assert runs["drc"].clean, runs["drc"].violations
 
 
-def test_drc_abutment_array_clean(runs):
-    assert runs["drc_array"].clean, runs["drc_array"].violations
+@pytest.mark.parametrize("placement", list(ABUTMENTS))
+def test_drc_every_abutment_clean(runs, placement):
+    """Each placement the LEF's SYMMETRY X Y allows against another copy: R0|R0, MY|R0, R0|MY, MX
+    above (sharing VDD) and MX below (sharing VSS)."""
+    r = runs[f"drc_{placement}"]
+    assert r.clean, r.violations
+
+
+@pytest.mark.parametrize("placement", LVS_ABUTMENTS)
+def test_lvs_abutment_matches_the_block_netlist(runs, placement):
+    assert runs[f"lvs_{placement}"].match, runs[f"lvs_{placement}"].summary()
+
+
+def test_lef_declares_the_symmetry_the_placements_check():
+    lef = (cell_dir(CELL) / f"{CELL}.lef").read_text()
+    assert "SYMMETRY X Y ;" in lef
+    kinds = {o for placements, _ in ABUTMENTS.values() for o, _, _ in placements}
+    assert kinds == {"R0", "MX", "MY"}
+
+
+def test_committed_block_netlist_is_the_schematic_with_its_substrate_port():
+    assert (cell_dir(CELL) / f"{CELL}.cdl").read_text() == block_netlist(schematic(CELL), CELL)
+    ports = subckt_ports(block_netlist(schematic(CELL), CELL), CELL)
+    assert ports[-1] == "sub!" and ports[:-1] == subckt_ports(schematic(CELL).read_text(), CELL)
 
 
 def test_drc_catches_spacing_5nm_under(runs):

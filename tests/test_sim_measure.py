@@ -59,9 +59,15 @@ def test_a_closed_eye_is_closed_not_negative():
 
 def test_eye_width_is_the_longest_run_at_the_slicer_wrapping_the_ui():
     def edges_closed(s, b):
-        s[np.nonzero(b == 1)[0][0], 3:7] = -0.05                # phases 3..6 wrong for one bit
+        s[np.nonzero(b == 1)[0][0], 3:7] = -0.2                 # phases 3..6 wrong for one bit
     f = eye_figures(_eye(BITS, tweak=edges_closed), 3)
-    assert f["eye_width_ps"] == pytest.approx(60.0)            # 7,8,9 and 0,1,2 across the UI edge
+    # 7,8,9 and 0,1,2 across the UI edge, each end half a step on to the 0 mV crossing
+    assert f["eye_width_ps"] == pytest.approx(60.0)
+
+    def edges_just_closed(s, b):
+        s[np.nonzero(b == 1)[0][0], 3:7] = -0.05
+    # the crossing lies 0.8 of a step out from phases 2 and 7: (6 - 1 + 2 x 0.8) x 10 ps
+    assert eye_figures(_eye(BITS, tweak=edges_just_closed), 3)["eye_width_ps"] == pytest.approx(66.0)
 
 
 def test_settled_swing_uses_only_settled_bits():

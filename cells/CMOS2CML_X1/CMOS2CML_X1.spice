@@ -31,5 +31,5 @@ RLP VDD OUTP sub! rppd w=5.5u l=0.79u b=0 m=1
 RLN VDD OUTN sub! rppd w=5.5u l=0.79u b=0 m=1
 * substrate and well ties (area / perimeter of the drawn tie diffusion, filled in from the layout plan)
 RTP VSS sub! ptap1 A=21.048p P=140.92u
-RTN VDD well ntap1 A=5.436p P=36.84u
+RTN VDD well ntap1 A=5.433p P=36.82u
 .ENDS CMOS2CML_X1

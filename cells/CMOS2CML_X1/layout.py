@@ -96,7 +96,8 @@ def draw() -> Drawing:
         inv_x0[name] = x
         x = snap(x + mos_length_um(PRE_L_UM, nf) + inv_gap)
     pre_x1 = snap(x - inv_gap)
-    nwell_x0 = snap(inv_x0[INVERTERS[0][0]] - _r("NW.c") - 0.2)
+    # half the NWell space from the left edge: a copy mirrored left of it (MY|R0) keeps NW.b
+    nwell_x0 = snap_up(max(_r("NW.b") / 2, inv_x0[INVERTERS[0][0]] - _r("NW.c") - 0.2))
     nwell_x1 = snap(pre_x1 + _r("NW.c") + 0.2)
     load_dx, _ = rppd_size_um(LOAD_W_UM, LOAD_L_UM)
     rln_x0 = snap(nwell_x1 + 1.0)
@@ -121,7 +122,8 @@ def draw() -> Drawing:
     vdd = d.rect("Metal1", 0, H - rail_w, width, H)
     d.pin("Metal1", "VSS", vss)
     d.pin("Metal1", "VDD", vdd)
-    ptap = draw_ptap(d, 0.2, width - 0.2, ptap_y0)
+    # the tie's pSD reaches the bottom edge: a copy mirrored below (MX, sharing VSS) merges with it
+    ptap = draw_ptap(d, 0.2, width - 0.2, ptap_y0, psd_y0=0.0)
     d.rect("NWell", nwell_x0, nwell_y0, nwell_x1, H)
     ntap = draw_ntap(d, nwell_x0 + _r("NW.e"), nwell_x1 - _r("NW.e"), ntap_y0)
 

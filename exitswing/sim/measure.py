@@ -14,7 +14,8 @@ All waveforms are interpolated onto the uniform tstep grid. vdiff = V(rxp) - V(r
   phase is the one where this is largest, and eye_height_mV is that value. When it is not
   positive the eye is closed and the figure is the word CLOSED, not a negative number.
 - eye_width_ps: the longest run of phases (wrapping across the UI) at which a slicer at 0 mV
-  decides every measured bit correctly (min over 1-bits > 0 > max over 0-bits); CLOSED when none.
+  decides every measured bit correctly (min over 1-bits > 0 > max over 0-bits), its ends
+  interpolated to where that stops being true; CLOSED when none.
 - settled_swing_mVppd: at the eye centre (phase 0), mean of vdiff over settled 1-bits minus
   mean over settled 0-bits. vdiff is differential, so this is peak-to-peak differential. (The DC swing,
   A held high and low, is independent.dc_figures' dc_swing_mVppd.)
@@ -133,15 +134,32 @@ def eye(bench: PrbsBench, grid: dict[str, np.ndarray], lag_s: float, dt: float,
             "all_bits": bits}
 
 
-def _longest_circular_run(flags: np.ndarray) -> int:
-    if flags.all():
-        return len(flags)
-    doubled = np.r_[flags, flags]
-    best = run = 0
-    for f in doubled:
-        run = run + 1 if f else 0
-        best = max(best, run)
-    return min(best, len(flags))
+def _opening_s(margin: np.ndarray, dphase: float) -> float:
+    """Length of the longest circular run of phases where margin > 0, its two ends interpolated
+    linearly to margin's zero crossings (a count of phases alone would step by a whole tstep)."""
+    n = len(margin)
+    inside = margin > 0
+    if inside.all():
+        return n * dphase
+    if not inside.any():
+        return 0.0
+    start = int(np.argmin(inside))                # a phase outside the opening: unroll from there
+    best, run_start, i = (0, 0), None, 0
+    for k in range(1, n + 1):
+        j = (start + k) % n
+        if inside[j] and run_start is None:
+            run_start = k
+        if (not inside[j] or k == n) and run_start is not None:
+            length = k - run_start + (1 if inside[j] else 0)
+            if length > best[0]:
+                best = (length, run_start)
+            run_start = None
+    length, k0 = best
+    first, last = (start + k0) % n, (start + k0 + length - 1) % n
+    before, after = (first - 1) % n, (last + 1) % n
+    frac_left = margin[first] / (margin[first] - margin[before])
+    frac_right = margin[last] / (margin[last] - margin[after])
+    return ((length - 1) + frac_left + frac_right) * dphase
 
 
 def eye_figures(e: dict, settled_run_bits: int) -> dict:
@@ -152,9 +170,10 @@ def eye_figures(e: dict, settled_run_bits: int) -> dict:
         raise MeasureError("the measured bits hold no ones or no zeros")
     height = ones.min(axis=0) - zeros.max(axis=0)
     best = int(np.argmax(height))
-    sliced_right = (ones.min(axis=0) > 0.0) & (zeros.max(axis=0) < 0.0)
+    # the 0 mV slicer decides every bit right where both the lowest 1 and the highest 0 clear it
+    margin = np.minimum(ones.min(axis=0), -zeros.max(axis=0))
     dphase = e["phases_s"][1] - e["phases_s"][0]
-    width_ps = _longest_circular_run(sliced_right) * dphase * 1e12
+    width_ps = _opening_s(margin, dphase) * 1e12
     all_bits, k = e["all_bits"], e["k"]
     settled = settled_mask(all_bits, k, settled_run_bits) & (all_bits[k + 1] == all_bits[k])
     centre = int(np.argmin(np.abs(e["phases_s"])))

@@ -26,7 +26,7 @@ No release is cut while this list holds a row.
 | skew at the pair's gates, A fall, at 10 Gb/s, typical corner, multi_finger netlist (UI) | <= 0.1 | 0.332 | CMOS2CML_X1 |
 | A input capacitance (a kit sg13g2_inv_4 input on the same bench: 12.66 fF), typical corner, multi_finger netlist (fF) | <= 12.66 | 38.63 | CMOS2CML_X1 |
 | RX eye height at 8 Gb/s PRBS7, slow corner, multi_finger netlist (mV) | >= 150 | 139.5 | CMOS2CML_X1 |
-| RX eye opening at 0 mV at 8 Gb/s PRBS7, slow corner, multi_finger netlist (UI) | >= 0.6 | 0.496 | CMOS2CML_X1 |
+| RX eye opening at 0 mV at 8 Gb/s PRBS7, slow corner, multi_finger netlist (UI) | >= 0.6 | 0.501 | CMOS2CML_X1 |
 | maximum rate with RX eye >= 150 mV, slow corner, multi_finger netlist (Gb/s) | >= 8 | 7.5 | CMOS2CML_X1 |
 | skew at the pair's gates, A rise, at 8 Gb/s, slow corner, multi_finger netlist (UI) | <= 0.1 | 0.540 | CMOS2CML_X1 |
 | skew at the pair's gates, A fall, at 8 Gb/s, slow corner, multi_finger netlist (UI) | <= 0.1 | 0.409 | CMOS2CML_X1 |

@@ -33,9 +33,13 @@ stops `make` at once with a `nokit` error that names that `PDK_ROOT`.
 1. `cells/<NAME>/layout.py` draws the cell with gdstk from `exitswing/rules.py` (values parsed from
    the kit's DRC deck: the JSON table and the maximal deck's literals, never typed) and
    `exitswing/template.py` (the fixed template) -> `build/<NAME>/<NAME>.gds`.
-2. The kit's `run_drc.py --no_density` (extra rules on) on the cell and on an abutment array
-   (two copies side by side and a mirrored third, shared rails): zero markers, read from the
-   report database.
+2. The kit's `run_drc.py --no_density` (extra rules on) on the cell and on each abutment
+   placement the LEF's `SYMMETRY X Y` allows against another copy: R0|R0, MY|R0 (left edge to left
+   edge), R0|MY (right edge to right edge), MX above (sharing VDD) and MX below (sharing VSS):
+   zero markers each, read from the report database. The kit's LVS on each placement but MX above
+   against the block-level netlist (below). To make them clean the NWell keeps half its spacing
+   rule from the left edge (MY|R0 had NW.b) and the substrate tie's pSD runs to the bottom edge
+   (MX below had pSD.b).
 3. The kit's `run_lvs.py --run_mode=deep` against the hand-written schematic
    `cells/<NAME>/<NAME>.spice`: "Netlists match" in the log and every pair `Match` in the .lvsdb.
 4. A KLayout XOR of Activ, GatPoly and Metal1 against every cell of the kit's sg13g2_stdcell GDS
@@ -49,12 +53,25 @@ stops `make` at once with a `nokit` error that names that `PDK_ROOT`.
    reference link at 10 Gb/s and at each rate of the maximum-rate list, and the independent
    benches, all runs sharing `--jobs` slots. The gates: output sense, the stimulus eye at A, each
    figure against its independent bench, and NOT_MET.md against the sign-off form's misses.
-7. Views: `cells/<NAME>/<NAME>.lef` (CLASS BLOCK), `<NAME>_measured.md` / `.json` (both forms, every
+7. Views: `cells/<NAME>/<NAME>.lef` (CLASS BLOCK), `<NAME>.cdl` (the block-level netlist), `<NAME>_measured.md` / `.json` (both forms, every
    corner, and the stimulus eye), `<NAME>_datasheet.md`; the eye diagrams stay in `build/`.
 
 `python3 -m exitswing.build --update-not-met` also writes the cell's measured misses into
 NOT_MET.md (a developer's step; every build and the tests still compare the file with fresh
 figures, numbers included).
+
+## Using the cell in a block
+
+`cells/CMOS2CML_X1/CMOS2CML_X1.cdl` is the block-level netlist: the hand-written schematic with the
+substrate brought out as its last port (`exitswing/cdl.py`). The cell's ptap1 ties make its
+substrate a net of its own in the kit's LVS; in a block that net is the substrate of every cell
+around it, so a block instantiates the cell as
+`X1 <A> <VBN> <OUTP> <OUTN> <VDD> <VSS> <substrate> CMOS2CML_X1`, the last net being the block's
+substrate (`sub!` where kit cells sit beside it). The abutment placements above are checked that
+way: two copies on one substrate. Stacked with VDD shared (MX above) the two cells' NWells merge
+across the edge and the kit's hierarchical LVS lifts both ntap ties into one device of the summed
+area in the array's top, which the per-cell netlist cannot match without a well port: that
+placement is DRC-checked only for now (issue 7 goes on: upper-metal power pins, EM, OBS).
 
 ## Status (CMOS2CML_X1, post-layout, klayout-pex, sign-off form per_finger)
 
@@ -64,8 +81,8 @@ Measured by `make` on this machine (8 cores); every figure in `cells/CMOS2CML_X1
 |---|---:|---:|---:|
 | settled RX swing, 10 Gb/s PRBS7 (mVppd) | 387 | 318 | 408 |
 | DC swing, A held (mVppd) | 386 | 317 | 407 |
-| RX eye at 10 Gb/s, height x opening at 0 mV | 257 mV x 66 ps | closed | 406 mV x 93 ps |
-| RX eye at 8 Gb/s | 381 mV x 109 ps | closed | 407 mV x 119 ps |
+| RX eye at 10 Gb/s, height x opening at 0 mV | 257 mV x 65 ps | closed | 406 mV x 93 ps |
+| RX eye at 8 Gb/s | 381 mV x 109 ps | closed | 407 mV x 120 ps |
 | maximum rate, eye >= 150 mV, bisected (Gb/s) | 10.5 | 6.5 | 16 |
 | skew AP - AN at the pair's gates, rise / fall (ps) | -48.9 / -38.2 | -76.0 / -58.0 | -32.6 / -27.3 |
 | A input capacitance / kit inv_4 on the same bench (fF) | 43.1 / 12.7 | 41.1 / 11.9 | 45.2 / 13.5 |
@@ -84,9 +101,9 @@ capacitance (about three inv_4 inputs), and the slow corner's 8 Gb/s eye. The ce
 current (about 9.5 mA at fast) is far above what its 0.52 um Metal1 rails carry by the process
 spec's EM rule (about 0.5 mA): a block must strap VDD/VSS along the cell (issue 7).
 
-`make` took 5 minutes on 8 cores (GDS 1 s, cell DRC 31 s and array DRC 33 s side by side with LVS
-9 s and kpex 42 s, XOR 0.1 s, then 251 s of ngspice wall time for both forms at three corners,
-the maximum-rate bisection included: 1686 CPU-seconds, `--jobs 8`).
+`make` took 3.6 minutes on 8 cores (GDS 0.5 s; cell DRC 22 s, the five abutment DRCs 24 s and the
+LVS runs side by side with kpex 28 s; XOR 0.1 s; then 163 s of ngspice wall time for both forms at
+three corners, the maximum-rate bisection included: 1075 CPU-seconds, `--jobs 8`).
 
 ## The pre-driver redesign (issue 6): what was tried, and why the cell is unchanged
 
@@ -98,12 +115,16 @@ each to the pair's gates. After extraction (per_finger) it did what it is for: s
 typical, 12 / 10 ps at slow, 3 / 5 ps at fast (targets 10, 12.5, 10), and A at 9.6 fF, under the
 inv_4's 12.7 fF on the same bench. But the ten stages that an inv_4-sized A needs to reach two
 140 fF pair gates lose one-UI pulses: the 10 Gb/s eye closed at typical (8 Gb/s at best) and slow
-reached only 5 Gb/s, where today's two- and three-inverter chains give 257 mV x 66 ps at typical
+reached only 5 Gb/s, where today's two- and three-inverter chains give 257 mV x 65 ps at typical
 10 Gb/s and 6.5 Gb/s at slow. Splitting at A with three stages each side (A about 51 fF) gave
 158 mV x 32 ps at typical with 10-17 ps of skew. A schematic study (with estimated wiring) found
 no inverter pre-driver that meets the 10 Gb/s typical eye, 8 Gb/s at slow, A <= an inv_4 input
-and 1.0 pJ/bit together: it needs a relaxed A (about one inv_8 input) or a CML pre-driver (about
-2 pJ/bit). So the cell keeps the pre-driver that works best at the spec rate and its misses are
+and 1.0 pJ/bit together, and two post-layout searches (24 candidates, `exitswing/blocks.py` rows
+drawn and extracted) confirmed it: split at A, the best reached 250 mV x 57 ps at typical with A at
+80-119 fF and 19.5 ps of skew at slow; with a short common taper (A about 25 fF) the best that met
+every skew target reached 161 mV x 44 ps at typical; slow 8 Gb/s stayed closed in every candidate
+(about 6 Gb/s). A decision is asked for in issue 6: relax A (about one inv_8 input) and the
+typical opening, or the skew target, or allow a CML pre-driver (about 2 pJ/bit). So the cell keeps the pre-driver that works best at the spec rate and its misses are
 rows of NOT_MET.md; the blocks, the targets and the gates are in place for the redesign.
 `tests/cases/sim/phase_splitter.spice` keeps the splitter as a test case: it passes the skew gate
 at every corner, and its twin with one more inverting stage on the complement path fails it

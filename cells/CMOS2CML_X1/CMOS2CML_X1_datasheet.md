@@ -57,13 +57,13 @@ Every figure below was measured; none is a target.
 | eye_height_10Gbps_mV | mV | 257.0 | closed | 405.9 |
 | eye_height_12p5Gbps_mV | mV | closed | closed | 394.0 |
 | eye_height_16Gbps_mV | mV | closed | closed | 214.3 |
-| eye_width_ps | ps | 66.00 | closed | 93.00 |
-| eye_width_2p5Gbps_ps | ps | 392.0 | 387.0 | 395.0 |
-| eye_width_5Gbps_ps | ps | 192.0 | 175.0 | 195.0 |
-| eye_width_8Gbps_ps | ps | 109.0 | closed | 119.0 |
-| eye_width_10Gbps_ps | ps | 66.00 | closed | 93.00 |
-| eye_width_12p5Gbps_ps | ps | closed | closed | 68.00 |
-| eye_width_16Gbps_ps | ps | closed | closed | 26.79 |
+| eye_width_ps | ps | 65.03 | closed | 93.31 |
+| eye_width_2p5Gbps_ps | ps | 391.6 | 386.8 | 395.4 |
+| eye_width_5Gbps_ps | ps | 191.3 | 175.6 | 195.5 |
+| eye_width_8Gbps_ps | ps | 108.6 | closed | 119.9 |
+| eye_width_10Gbps_ps | ps | 65.03 | closed | 93.31 |
+| eye_width_12p5Gbps_ps | ps | closed | closed | 67.50 |
+| eye_width_16Gbps_ps | ps | closed | closed | 26.46 |
 | max_rate_Gbps | Gbps | 10.50 | 6.500 | 16.00 |
 | tail_current_mA | mA | 7.714 | 6.140 | 8.432 |
 | predriver_current_mA | mA | 1.374 | 0.8021 | 1.765 |
@@ -75,7 +75,7 @@ Every figure below was measured; none is a target.
 | delay_A_to_TX_ps | ps | 129.1 | 200.3 | 87.57 |
 | delay_A_to_TX_rise_ps | ps | 126.3 | 196.3 | 86.52 |
 | delay_A_to_TX_fall_ps | ps | 131.8 | 204.4 | 88.62 |
-| inv1_delay_ps | ps | 25.24 | 39.90 | 16.67 |
+| inv1_delay_ps | ps | 25.24 | 39.90 | 16.68 |
 | inv1_delay_rise_ps | ps | 24.61 | 38.83 | 16.30 |
 | inv1_delay_fall_ps | ps | 25.87 | 40.97 | 17.05 |
 | area_um2 | um2 | 533.4 | 533.4 | 533.4 |
@@ -90,11 +90,11 @@ The headline figures on the sign-off form (per_finger) and on the other form (mu
 
 | figure | unit | typical: per_finger / multi_finger (difference) | slow: per_finger / multi_finger (difference) | fast: per_finger / multi_finger (difference) |
 |---|---|---:|---:|---:|
-| settled_swing_mVppd | mVppd | 387.1 / 386.5 (-0.6418, -0.2 %) | 317.8 / 318.1 (+0.310, +0.1 %) | 408.2 / 407.8 (-0.3613, -0.1 %) |
-| eye_height_mV | mV | 257.0 / 375.9 (+118.9, +46.3 %) | closed / closed (same) | 405.9 / 406.4 (+0.5435, +0.1 %) |
-| eye_width_ps | ps | 66.00 / 86.00 (+20.00, +30.3 %) | closed / closed (same) | 93.00 / 96.00 (+3.000, +3.2 %) |
+| settled_swing_mVppd | mVppd | 387.1 / 386.5 (-0.642, -0.2 %) | 317.8 / 318.1 (+0.3096, +0.1 %) | 408.2 / 407.8 (-0.3621, -0.1 %) |
+| eye_height_mV | mV | 257.0 / 375.8 (+118.8, +46.2 %) | closed / closed (same) | 405.9 / 406.4 (+0.5472, +0.1 %) |
+| eye_width_ps | ps | 65.03 / 85.64 (+20.61, +31.7 %) | closed / closed (same) | 93.31 / 95.94 (+2.623, +2.8 %) |
 | delay_A_to_TX_rise_ps | ps | 126.3 / 107.8 (-18.51, -14.7 %) | 196.3 / 166.4 (-29.91, -15.2 %) | 86.52 / 74.29 (-12.23, -14.1 %) |
-| delay_A_to_TX_fall_ps | ps | 131.8 / 110.9 (-20.94, -15.9 %) | 204.4 / 172.2 (-32.16, -15.7 %) | 88.62 / 75.02 (-13.60, -15.4 %) |
+| delay_A_to_TX_fall_ps | ps | 131.8 / 110.9 (-20.94, -15.9 %) | 204.4 / 172.2 (-32.16, -15.7 %) | 88.62 / 75.02 (-13.60, -15.3 %) |
 | max_rate_Gbps | Gbps | 10.50 / 13.00 (+2.5) | 6.500 / 7.500 (+1) | 16.00 / 16.00 (+0) |
 
 ## Eye diagram
