@@ -10,6 +10,7 @@ density.drc and antenna.drc are left out: their values are ratios and percentage
 """
 from __future__ import annotations
 
+import contextlib
 import functools
 import json
 import math
@@ -229,8 +230,24 @@ def load_rules(rule_decks: Path | None = None) -> Rules:
 _parse_cached = functools.lru_cache(maxsize=None)(_parse)
 
 
+_DRAWING_WITH: list[Rules] = []
+
+
+@contextlib.contextmanager
+def drawing_with(table: Rules):
+    """Inside the block, rules() returns `table`: a cell generated from another rule table (use
+    case 5: a copy drawn from a table with one spacing shrunk must fail the kit's DRC)."""
+    _DRAWING_WITH.append(table)
+    try:
+        yield table
+    finally:
+        _DRAWING_WITH.pop()
+
+
 def rules() -> Rules:
-    """The installed deck's rules, parsed once per kit location."""
+    """The installed deck's rules, parsed once per kit location (or the table of drawing_with)."""
+    if _DRAWING_WITH:
+        return _DRAWING_WITH[-1]
     return _parse_cached(kit.drc_dir() / "rule_decks")
 
 

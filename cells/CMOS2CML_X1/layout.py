@@ -16,7 +16,7 @@ import gdstk
 from exitswing.devices import (Box, Drawing, draw_mos, draw_ntap, draw_ptap, draw_rppd, mos_length_um,
                                rppd_size_um, tie_height_um)
 from exitswing.rules import rules
-from exitswing.template import (HEIGHT_UM, cell_width_um, m2_track_x_um, rail_width_um, snap, snap_up,
+from exitswing.template import (HEIGHT_UM, SITE_UM, cell_width_um, m2_track_x_um, rail_width_um, snap, snap_up,
                                 track_y_um, vbn_y_um)
 
 CELL = "CMOS2CML_X1"
@@ -37,6 +37,14 @@ LOAD_W_UM, LOAD_L_UM = 5.5, 0.79                      # rppd, about 50 ohm
 
 AP_TRACK, AN_TRACK = 15, 16   # Metal3 tracks of the pre-driver outputs
 A_TRACK = 5                   # Metal3 track joining A to both chains
+# Floorplan dimensions that no single rule sets (checked by the kit's DRC on the cell and on the
+# five abutments; use case 5's shrunk-rule copies move them with the rules they are built from):
+TAIL_BUS_DROP_UM = 0.07       # the TAIL bus starts this far under the tail bar's centre (= Cnt.d):
+                              # it then overlaps the bar's contact row, so the drains reach it straight
+TAIL_BUS_H_UM = 0.70          # TAIL bus height on Metal1 (its current is issue 7's EM gate)
+INV_GAP_SITES = 2             # Activ to Activ between inverters: two sites (Metal2 pitches), room
+                              # for the output bus's end and the next input pad with M2.b between
+GAP_LOAD_PAIR_UM = 1.40       # rppd to pair: holds the VBN contact pad and its Metal1 to both sides
 
 
 def _r(n: str) -> float:
@@ -49,6 +57,7 @@ def draw() -> Drawing:
     rail_w = rail_width_um()
     m1_space_wide = _r("M1.e")           # generator enforces wide-metal space (the deck misses it)
     m2_space = max(_r("M2.b"), _r("M2.e"))
+    m2_half = _r("M2.a") / 2             # half a minimum-width Metal2 line: pins and stubs
     # square landing pad of one via: endcap enclosure all round and the Metal1 minimum area
     via_pad = snap_up(max(_r("V1.a") + 2 * _r("V1.c1"), _r("M1.d") ** 0.5))
     tie_h = tie_height_um()
@@ -65,8 +74,8 @@ def draw() -> Drawing:
     bar_h = snap_up(_r("Cnt.a") + 2 * _r("Cnt.d"))           # poly bar that holds one contact
     tail_y0 = n_y0
     tail_bar_y0 = snap(tail_y0 + TAIL["w_finger_um"] + _r("Gat.c"))
-    bus_y0 = snap_up(tail_bar_y0 + bar_h / 2 - 0.07)          # TAIL bus overlaps the bar's height
-    bus_y1 = snap(bus_y0 + 0.70)
+    bus_y0 = snap_up(tail_bar_y0 + bar_h / 2 - TAIL_BUS_DROP_UM)   # TAIL bus overlaps the bar's height
+    bus_y1 = snap(bus_y0 + TAIL_BUS_H_UM)
     # pair drain straps start Cnt.c - M1.c1 above the Activ edge; keep wide-metal space to the bus
     pair_y0 = snap_up(bus_y1 + m1_space_wide - (_r("Cnt.c") - _r("M1.c1")))
     pair_y1 = snap(pair_y0 + PAIR["w_finger_um"])
@@ -89,7 +98,7 @@ def draw() -> Drawing:
 
     # ---- horizontal plan --------------------------------------------------------------
     col0 = snap(_r("Cnt.c") + _r("Cnt.a") / 2)                # centre of a device's first contact column
-    inv_gap = 2 * 0.48                                        # Activ to Activ between inverters
+    inv_gap = INV_GAP_SITES * SITE_UM                         # Activ to Activ between inverters
     inv_x0 = {}
     x = snap(m2_track_x_um(2) - col0)                         # A pin on Metal2 track 2, over C1's input pad
     for name, _, _, nf in INVERTERS:
@@ -103,11 +112,11 @@ def draw() -> Drawing:
     rln_x0 = snap(nwell_x1 + 1.0)
     load_y0 = snap_up(max(ptap_psd_top + _r("EXTB.c"), rail_w + 0.2))
     pair_len = mos_length_um(PAIR["l_um"], PAIR["fingers"])
-    gap_load_pair = 1.40                                      # holds the VBN contact pad
+    gap_load_pair = GAP_LOAD_PAIR_UM
     pairL_x0 = snap(rln_x0 + load_dx + gap_load_pair)
     pairL_x1 = snap(pairL_x0 + pair_len)
     # OUTN / OUTP pins on adjacent Metal2 tracks between the halves
-    t_outn = int((pairL_x1 + 0.3) / 0.48) + 1
+    t_outn = int((pairL_x1 + 0.3) / SITE_UM) + 1
     x_outn, x_outp = m2_track_x_um(t_outn), m2_track_x_um(t_outn + 1)
     pairR_x0 = snap(x_outp + 0.6)
     pairR_x1 = snap(pairR_x0 + pair_len)
@@ -173,7 +182,7 @@ def draw() -> Drawing:
                    next_pad_x + via_pad / 2, pre_bus_y + via_pad / 2)
     # A: the pin on C1's pad; A1's pad joined to it on Metal3 track A_TRACK (below the bus)
     a_xs = inputs["A"]
-    a_pin = d.rect("Metal2", a_xs[0] - 0.1, pre_bus_y - via_pad / 2, a_xs[0] + 0.1, pre_p_y0)
+    a_pin = d.rect("Metal2", a_xs[0] - m2_half, pre_bus_y - via_pad / 2, a_xs[0] + m2_half, pre_p_y0)
     d.pin("Metal2", "A", a_pin)
     # AP / AN: every member (drain bus or input pad) rises on Metal2 to its Metal3 track
     stubs = {"A": (a_y, a_xs), "AP": (ap_y, outputs["AP"] + inputs.get("AP", [])),
@@ -181,7 +190,7 @@ def draw() -> Drawing:
     for net, (y_track, xs) in stubs.items():
         for x in xs:
             lo, hi = (y_track - v2_end, pre_bus_y) if y_track < pre_bus_y else (pre_bus_y, y_track + v2_end)
-            d.rect("Metal2", x - 0.1, lo, x + 0.1, hi)
+            d.rect("Metal2", x - m2_half, lo, x + m2_half, hi)
             d.via2(Box(x - _r("V2.a") / 2, y_track - _r("V2.a") / 2, x + _r("V2.a") / 2, y_track + _r("V2.a") / 2))
     d.rect("Metal3", min(a_xs) - v2_end, a_y - _r("M3.a") / 2, max(a_xs) + v2_end, a_y + _r("M3.a") / 2)
     ap_x0 = min(stubs["AP"][1])
@@ -238,13 +247,13 @@ def draw() -> Drawing:
     mR, cyR = halves["R"]
     # OUTN bus: RLN right terminal .. left half drains .. OUTN pin; OUTP bus: OUTP pin .. right half .. RLP
     v1_end = snap_up(_r("V1.a") / 2 + _r("M2.c1"))          # Metal2 line end past a Via1 centre
-    d.rect("Metal2", rln.term_right.xc - v1_end, m2_bus_y0, x_outn + 0.1, m2_bus_y1)
-    d.rect("Metal2", x_outp - 0.1, m2_bus_y0, rlp.term_left.xc + v1_end, m2_bus_y1)
+    d.rect("Metal2", rln.term_right.xc - v1_end, m2_bus_y0, x_outn + m2_half, m2_bus_y1)
+    d.rect("Metal2", x_outp - m2_half, m2_bus_y0, rlp.term_left.xc + v1_end, m2_bus_y1)
     for term in (rln.term_right, rlp.term_left):
         d.via1(Box(term.xc - _r("V1.a") / 2, m2_bus_y0 + _r("M2.c1"), term.xc + _r("V1.a") / 2, m2_bus_y1 - _r("M2.c1")))
         d.rect("Metal1", term.x0 - v1_side, m2_bus_y0, term.x1 + v1_side, m2_bus_y1)
-    d.pin("Metal2", "OUTN", Box(x_outn - 0.1, m2_bus_y0, x_outn + 0.1, m2_bus_y1))
-    d.pin("Metal2", "OUTP", Box(x_outp - 0.1, m2_bus_y0, x_outp + 0.1, m2_bus_y1))
+    d.pin("Metal2", "OUTN", Box(x_outn - m2_half, m2_bus_y0, x_outn + m2_half, m2_bus_y1))
+    d.pin("Metal2", "OUTP", Box(x_outp - m2_half, m2_bus_y0, x_outp + m2_half, m2_bus_y1))
     # gates: AP (left half) from Metal3 track AP_TRACK, AN (right half) from track AN_TRACK
     xL = mL.sd_boxes[1].xc
     xR = mR.sd_boxes[1].xc

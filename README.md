@@ -60,6 +60,17 @@ stops `make` at once with a `nokit` error that names that `PDK_ROOT`.
 NOT_MET.md (a developer's step; every build and the tests still compare the file with fresh
 figures, numbers included).
 
+## Use case 5: the rules in step with the kit
+
+Each `rules.py` value equals the deck's (tests/test_rules.py). A copy of the cell drawn from a
+rule table with one spacing shrunk by 5 nm (`exitswing.rules.drawing_with`) must fail the kit's
+DRC with that rule's marker: the generator draws contact and Via1 arrays at exactly Cnt.b and
+V1.b, and both copies fail with those markers (tests/test_rule_shrink.py). It nowhere draws Metal1
+at M1.b (its Metal1 spacings come from the wider M1.e, which the deck does not check, or from the
+devices' pitch): a table with M1.b shrunk draws the very same cell, and the test says so; Metal1
+under its rule is caught on a damaged copy instead. The floorplan's remaining dimensions are named
+constants in `cells/CMOS2CML_X1/layout.py`, each with why.
+
 ## Using the cell in a block
 
 `cells/CMOS2CML_X1/CMOS2CML_X1.cdl` is the block-level netlist: the hand-written schematic with the
