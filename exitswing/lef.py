@@ -7,7 +7,11 @@ routing layers only. Two choices differ from the sram and are ours:
   neighbours in the unrotated orientations.
 - VDD/VSS carry SHAPE ABUTMENT as in the kit's stdcell LEF: the rails are shared by abutment.
 OBS per layer is the drawn metal minus the pin rectangles of that layer, as in the sram LEF where no
-OBS overlaps a pin of its own layer; the rest of a pin net's metal stays obstruction.
+OBS overlaps a pin of its own layer; the rest of a pin net's metal stays obstruction. Over the
+analog area (from the first rppd load to the last, full height: loads, pair and tail) OBS is solid
+on every layer up to the highest pin layer, so that a router cannot pass over the pair or the
+loads, minus the pins of that layer (with their spacing) and minus an access corridor over each
+signal pin of the layer below (so a via can drop onto it from above).
 
 check_lef reads the LEF text with its own small parser and the GDS with gdstk (write_lef uses
 klayout.db), so a bug in one path does not hide itself in the other.
@@ -201,11 +205,20 @@ def write_lef(gds: Path, cell: str, cell_spec: dict, out: Path) -> str:
         lines.append(f"  END {net}")
 
     obs = []
-    for name in routing_layers():
+    analog = analog_box_nm(reader)
+    layers = routing_layers()
+    top_pin = max(layers.index(pin["layer"]) for pin in spec_pins.values())
+    for i, name in enumerate(layers):
         drawn = reader.region(layer(name, "drawing"))
-        if drawn.is_empty():
+        solid = db.Region()
+        if i <= top_pin and analog is not None:
+            space = round(_rule_space(name) * 1000)
+            solid = db.Region(analog) - pin_region[name].sized(space)
+            if i > 0:   # corridors over the signal pins of the layer below that lie in the area
+                solid -= corridors_nm(pin_region_signal(nets, spec_pins, layers[i - 1]), analog)
+        if drawn.is_empty() and solid.is_empty():
             continue
-        boxes = _boxes(drawn - pin_region[name], f"{cell} {name} obstruction")
+        boxes = _boxes((drawn - pin_region[name]) + solid, f"{cell} {name} obstruction")
         if boxes:
             obs.append(f"    LAYER {name} ;")
             obs += [_rect_line(b, "      ") for b in boxes]
@@ -217,6 +230,47 @@ def write_lef(gds: Path, cell: str, cell_spec: dict, out: Path) -> str:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return text
+
+
+def analog_box_nm(reader: "_GdsReader") -> db.Box | None:
+    """The analog area, from the GDS: the x span of the rppd loads (PolyRes), widened by the
+    Metal1 wide spacing, across the full cell height; None when the cell has no rppd."""
+    res = reader.region(layer("PolyRes", "drawing"))
+    if res.is_empty():
+        return None
+    box = res.bbox()
+    halo = round(_rule_space("Metal1") * 1000)
+    return db.Box(box.left - halo, 0, box.right + halo, HEIGHT_NM)
+
+
+def _rule_space(name: str) -> float:
+    """The larger of a routing layer's minimum and wide-metal spacing (um)."""
+    from exitswing.rules import rules
+    key = {"Metal1": "M1"}.get(name, name.replace("Metal", "M"))
+    return max(rules().get(f"{key}.b", 0.0), rules().get(f"{key}.e", 0.0))
+
+
+def _via_cut_um(i: int) -> float:
+    """The cut size of the via between routing layers i and i + 1 (V1..V4, then TopVia1/2)."""
+    from exitswing.rules import rules
+    key = f"V{i + 1}.a" if i < 4 else ("TV1.a" if i == 4 else "TV2.a")
+    return rules().get(key, 0.0)
+
+
+def pin_region_signal(nets: dict, spec_pins: dict, name: str) -> db.Region:
+    """The signal (not supply) pin shapes on one layer."""
+    region = db.Region()
+    for net, by_layer in nets.items():
+        if spec_pins.get(net, {}).get("use") in SUPPLY_USES:
+            continue
+        for shape in by_layer.get(name, []):
+            region.insert(shape)
+    return region
+
+
+def corridors_nm(pins_below: db.Region, analog: db.Box) -> db.Region:
+    """Access windows over the pins of the layer below that lie in the analog area."""
+    return (pins_below & db.Region(analog)).merged()
 
 
 # ---- independent check ------------------------------------------------------------------------
@@ -451,21 +505,63 @@ def _template_problems(lef_data: dict, width_nm: int) -> list[str]:
 
 
 def _obs_problems(lef_data: dict, polygons) -> list[str]:
+    """OBS lies on drawn metal, or inside the analog area (the rppd loads' x span widened by the
+    Metal1 spacing, full height); with the pins it covers all drawn metal; the analog area is
+    solid OBS on every layer up to the highest pin layer, but for the pins and an access corridor
+    over each signal pin of the layer below; and every signal pin keeps room for a via from the
+    layer above (a pin enclosed by OBS there cannot be reached)."""
     problems = []
-    for name in routing_layers():
+    layers = routing_layers()
+    res = polygons(layer("PolyRes", "drawing"))
+    analog = None
+    if res:
+        xs = [x for poly in res for x, _ in poly.points]
+        halo = _rule_space("Metal1")
+        analog = gdstk.rectangle((min(xs) - halo, 0), (max(xs) + halo, HEIGHT_UM))
+    pin_rects = {name: [r[1:] for pin in lef_data["pins"].values() for r in pin["rects"] if r[0] == name]
+                 for name in layers}
+    signal_rects = {name: [r[1:] for pin in lef_data["pins"].values() if pin["use"] not in SUPPLY_USES
+                           for r in pin["rects"] if r[0] == name] for name in layers}
+    used = [layers.index(r[0]) for pin in lef_data["pins"].values() for r in pin["rects"] if r[0] in layers]
+    top_pin = max(used) if used else -1
+
+    def rects(rs, grow=0.0):
+        return [gdstk.rectangle((r[0] / 1000 - grow, r[1] / 1000 - grow), (r[2] / 1000 + grow, r[3] / 1000 + grow))
+                for r in rs]
+
+    for i, name in enumerate(layers):
         drawn = polygons(layer(name, "drawing"))
         obs = [r[1:] for r in lef_data["obs"] if r[0] == name]
-        pins = [r[1:] for pin in lef_data["pins"].values() for r in pin["rects"] if r[0] == name]
         for rect in obs:
-            if _outside(rect, drawn):
-                problems.append(f"OBS {name} RECT {[v / 1000 for v in rect]} is not on drawn {name}")
+            if _outside(rect, drawn + ([analog] if analog is not None else [])):
+                problems.append(f"OBS {name} RECT {[v / 1000 for v in rect]} is neither on drawn {name} nor in the analog area")
         if drawn:
-            cover = [gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000)) for r in obs + pins]
+            cover = rects(obs + pin_rects[name])
             bare = gdstk.boolean(drawn, cover, "not", precision=1e-4) if cover else drawn
             bare = [p for p in bare if p.area() > 1e-8]
             if bare:
                 problems.append(f"OBS {name}: drawn metal at {bare[0].bounding_box()} and {len(bare) - 1} more not in OBS or a pin")
-    unknown = sorted({r[0] for r in lef_data["obs"]} - set(routing_layers()))
+        if analog is not None and i <= top_pin:
+            open_ = rects(pin_rects[name], _rule_space(name)) + (rects(signal_rects[layers[i - 1]]) if i else [])
+            gaps = gdstk.boolean([analog], rects(obs) + open_, "not", precision=1e-4)
+            gaps = [g for g in gaps if g.area() > 1e-6]
+            if gaps:
+                problems.append(f"OBS {name}: the analog area is open at {gaps[0].bounding_box()} "
+                                f"and {len(gaps) - 1} more (not a pin or a pin's corridor)")
+        if i + 1 < len(layers):
+            above = rects([r[1:] for r in lef_data["obs"] if r[0] == layers[i + 1]])
+            cut = _via_cut_um(i)
+            for net, pin in lef_data["pins"].items():
+                if pin["use"] in SUPPLY_USES:
+                    continue
+                for lay, *rect in pin["rects"]:
+                    if lay != name or not above:
+                        continue
+                    free = gdstk.boolean(rects([tuple(rect)]), above, "not", precision=1e-4)
+                    if not any(min(b[1][0] - b[0][0], b[1][1] - b[0][1]) >= cut - 1e-9
+                               for b in (f.bounding_box() for f in free) if b is not None):
+                        problems.append(f"PIN {net}: enclosed by {layers[i + 1]} OBS, no room for a via from above")
+    unknown = sorted({r[0] for r in lef_data["obs"]} - set(layers))
     if unknown:
         problems.append(f"OBS on layers {unknown} that are not routing layers of the kit")
     return problems

@@ -194,7 +194,7 @@ def test_obs_rect_missing_or_too_large(built, lef_text, tmp_path):
     x0, y0, x1, y1 = (float(v) for v in grown.split()[1:5])
     grown = f"      RECT {x0:.3f} {y0:.3f} {x1 + 0.005:.3f} {y1:.3f} ;\n"
     found = check_lef(_with(tmp_path, lef_text.replace(first, grown, 1)), built, CELL, INTERNAL)
-    assert any(p.startswith("OBS Metal1 RECT") and "not on drawn Metal1" in p for p in found), found
+    assert any(p.startswith("OBS Metal1 RECT") and "neither on drawn Metal1" in p for p in found), found
 
 
 def test_missing_pin_and_wrong_names(built, lef_text, tmp_path):
@@ -315,3 +315,48 @@ def test_an_internal_net_must_not_be_a_pin(tmp_path, built):
     fake = vbn.replace("PIN VBN", "PIN AP").replace("END VBN", "END AP")
     found = check_lef(_with(tmp_path, text.replace(vbn, vbn + "\n" + fake)), built, CELL, INTERNAL)
     assert any("AP is an internal net" in p for p in found)
+
+
+def _obs_block(text: str, layer: str) -> tuple[int, int]:
+    """Start and end of a layer's RECT lines inside OBS."""
+    obs = text.index("  OBS")
+    start = text.index(f"    LAYER {layer} ;", obs)
+    end = text.find("    LAYER", start + 1)
+    return start, (end if end > 0 else text.index("  END", start))
+
+
+def test_the_analog_area_is_solid_obs_up_to_the_pin_layer():
+    """Over the loads, pair and tail, Metal1..Metal3 (VBN's layer) are obstruction but for the
+    pins and their corridors; nothing above the highest pin layer is obstructed."""
+    text = committed_lef(CELL).read_text()
+    obs = text[text.index("  OBS"):]
+    assert "LAYER Metal3 ;" in obs and "LAYER Metal4 ;" not in obs
+    start, end = _obs_block(text, "Metal2")
+    solid = [l for l in text[start:end].splitlines() if l.strip().startswith("RECT")
+             and float(l.split()[3]) - float(l.split()[1]) > 20]
+    assert solid, "no wide Metal2 obstruction over the analog area"
+
+
+def test_an_open_analog_area_fails(tmp_path, built):
+    """Every wide OBS rectangle of Metal2 removed (the old drawn-metal-only OBS): the router could
+    pass over the pair, and check_lef says so."""
+    text = committed_lef(CELL).read_text()
+    start, end = _obs_block(text, "Metal2")
+    block = text[start:end]
+    kept = "\n".join(l for l in block.splitlines()
+                     if not (l.strip().startswith("RECT") and float(l.split()[3]) - float(l.split()[1]) > 20))
+    found = check_lef(_with(tmp_path, text[:start] + kept + "\n" + text[end:]), built, CELL, INTERNAL)
+    assert any("analog area is open" in p for p in found), found
+
+
+def test_a_pin_enclosed_by_obs_fails(tmp_path, built):
+    """A Metal3 OBS rectangle laid over OUTP and OUTN's corridor: no via can reach them."""
+    text = committed_lef(CELL).read_text()
+    x0, y0, x1, y1 = (float(v) for v in _pin_rect(text, "OUTN").split()[1:5])
+    px0, _, px1, _ = (float(v) for v in _pin_rect(text, "OUTP").split()[1:5])
+    start, _ = _obs_block(text, "Metal3")
+    cover = f"      RECT {x0 - 1:.3f} {y0:.3f} {px1 + 1:.3f} {y1:.3f} ;\n"
+    head = text.index("\n", start) + 1
+    found = check_lef(_with(tmp_path, text[:head] + cover + text[head:]), built, CELL, INTERNAL)
+    assert any(p.startswith("PIN OUTN: enclosed by Metal3 OBS") for p in found), found
+    assert any(p.startswith("PIN OUTP: enclosed by Metal3 OBS") for p in found), found

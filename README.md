@@ -82,7 +82,15 @@ substrate (`sub!` where kit cells sit beside it). The abutment placements above 
 way: two copies on one substrate. Stacked with VDD shared (MX above) the two cells' NWells merge
 across the edge and the kit's hierarchical LVS lifts both ntap ties into one device of the summed
 area in the array's top, which the per-cell netlist cannot match without a well port: that
-placement is DRC-checked only for now (issue 7 goes on: upper-metal power pins, EM, OBS).
+placement is DRC-checked only for now.
+
+The LEF's OBS is solid over the analog area (from the first rppd load to the last, full height:
+the loads, the pair and the tail) on Metal1..Metal3, the highest pin layer, so that a router cannot
+pass over the pair or the loads; it leaves the pins with their spacing and a corridor over OUTP and
+OUTN on Metal3, so a via from Metal4 reaches them. `check_lef` proves it: the analog area is
+covered but for pins and corridors, and every signal pin keeps room for a via from the layer above
+(a pin enclosed by OBS fails). Still to come in issue 7: power pins on an upper metal with via
+stacks, the EM gate, and block LVS beside a kit cell.
 
 ## Status (CMOS2CML_X1, post-layout, klayout-pex, sign-off form per_finger)
 

@@ -56,13 +56,13 @@ Every figure below was measured; none is a target.
 | eye_height_8Gbps_mV | mV | 381.4 | closed | 407.1 |
 | eye_height_10Gbps_mV | mV | 257.0 | closed | 405.9 |
 | eye_height_12p5Gbps_mV | mV | closed | closed | 394.0 |
-| eye_height_16Gbps_mV | mV | closed | closed | 214.3 |
+| eye_height_16Gbps_mV | mV | closed | closed | 214.4 |
 | eye_width_ps | ps | 65.03 | closed | 93.31 |
 | eye_width_2p5Gbps_ps | ps | 391.6 | 386.8 | 395.4 |
 | eye_width_5Gbps_ps | ps | 191.3 | 175.6 | 195.5 |
 | eye_width_8Gbps_ps | ps | 108.6 | closed | 119.9 |
 | eye_width_10Gbps_ps | ps | 65.03 | closed | 93.31 |
-| eye_width_12p5Gbps_ps | ps | closed | closed | 67.50 |
+| eye_width_12p5Gbps_ps | ps | closed | closed | 67.52 |
 | eye_width_16Gbps_ps | ps | closed | closed | 26.46 |
 | max_rate_Gbps | Gbps | 10.50 | 6.500 | 16.00 |
 | tail_current_mA | mA | 7.714 | 6.140 | 8.432 |
@@ -90,9 +90,9 @@ The headline figures on the sign-off form (per_finger) and on the other form (mu
 
 | figure | unit | typical: per_finger / multi_finger (difference) | slow: per_finger / multi_finger (difference) | fast: per_finger / multi_finger (difference) |
 |---|---|---:|---:|---:|
-| settled_swing_mVppd | mVppd | 387.1 / 386.5 (-0.642, -0.2 %) | 317.8 / 318.1 (+0.3096, +0.1 %) | 408.2 / 407.8 (-0.3621, -0.1 %) |
-| eye_height_mV | mV | 257.0 / 375.8 (+118.8, +46.2 %) | closed / closed (same) | 405.9 / 406.4 (+0.5472, +0.1 %) |
-| eye_width_ps | ps | 65.03 / 85.64 (+20.61, +31.7 %) | closed / closed (same) | 93.31 / 95.94 (+2.623, +2.8 %) |
+| settled_swing_mVppd | mVppd | 387.1 / 386.5 (-0.6426, -0.2 %) | 317.8 / 318.1 (+0.3094, +0.1 %) | 408.2 / 407.8 (-0.3601, -0.1 %) |
+| eye_height_mV | mV | 257.0 / 375.8 (+118.8, +46.2 %) | closed / closed (same) | 405.9 / 406.4 (+0.5491, +0.1 %) |
+| eye_width_ps | ps | 65.03 / 85.63 (+20.60, +31.7 %) | closed / closed (same) | 93.31 / 95.94 (+2.627, +2.8 %) |
 | delay_A_to_TX_rise_ps | ps | 126.3 / 107.8 (-18.51, -14.7 %) | 196.3 / 166.4 (-29.91, -15.2 %) | 86.52 / 74.29 (-12.23, -14.1 %) |
 | delay_A_to_TX_fall_ps | ps | 131.8 / 110.9 (-20.94, -15.9 %) | 204.4 / 172.2 (-32.16, -15.7 %) | 88.62 / 75.02 (-13.60, -15.3 %) |
 | max_rate_Gbps | Gbps | 10.50 / 13.00 (+2.5) | 6.500 / 7.500 (+1) | 16.00 / 16.00 (+0) |
