@@ -23,10 +23,10 @@ from pathlib import Path
 import numpy as np
 
 from exitswing import SPEC_FILE
+from exitswing.sim.spec import CLOSED
 from exitswing.template import HEIGHT_UM
 
 UNITS = ("mVppd", "mV", "V", "ps", "ns", "mA", "uA", "mW", "uW", "pJ", "Gbps", "um2", "um", "fF", "ohm", "C")
-CLOSED = "closed"
 # rows in this order (by name prefix), then any other figure alphabetically
 ROW_ORDER = ("settled_swing", "dc_swing", "swing", "eye_height", "eye_width", "max_rate", "supply_current",
              "tail_current", "predriver_current", "output_stage_current", "power_predriver",

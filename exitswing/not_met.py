@@ -14,8 +14,8 @@ from pathlib import Path
 
 from . import ROOT
 from .library import is_library_row
+from .sim.spec import CLOSED
 
-CLOSED = "closed"
 
 NOT_MET_FILE = ROOT / "NOT_MET.md"
 HEADER = "| figure | target | measured | cell |"

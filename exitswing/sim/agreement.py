@@ -20,9 +20,8 @@ from __future__ import annotations
 
 import math
 
-from exitswing.sim.spec import Spec
+from exitswing.sim.spec import CLOSED, Spec
 
-CLOSED = "closed"
 DELAYS = ("delay_A_to_TX_rise_ps", "delay_A_to_TX_fall_ps", "delay_A_to_TX_ps",
           "inv1_delay_rise_ps", "inv1_delay_fall_ps", "inv1_delay_ps", "skew_rise_ps", "skew_fall_ps")
 POWER = ("predriver_current_mA", "output_stage_current_mA", "power_predriver_mW",

@@ -270,7 +270,6 @@ class EdgeBench:
     t_fall_s: float          # start of the source's falling step
     window_s: float          # time after each step that belongs to it
     edge_s: float
-    probes: tuple[str, ...] = ()
 
 
 def edge_window_s(spec: Spec) -> float:
@@ -278,8 +277,7 @@ def edge_window_s(spec: Spec) -> float:
     return 3 * spec.link.delay_ns * 1e-9 + 1e-9
 
 
-def write_edge_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path,
-                     probes: tuple[str, ...] = ()) -> EdgeBench:
+def write_edge_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path) -> EdgeBench:
     """One rising and one falling step from the ideal source, through the same kit inverter chain
     into A, each after a settled window; plus the reference FO chain."""
     window = edge_window_s(spec)
@@ -290,10 +288,10 @@ def write_edge_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path,
     vdd = corner.vdd_V
     points = [(0.0, 0.0), (t_rise, 0.0), (t_rise + edge, vdd), (t_fall, vdd), (t_fall + edge, 0.0)]
     vectors = ["v(src)", "v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", *SUPPLY_VECTORS] + \
-        [f"v({n})" for n in ref_chain_nets(spec)] + [probe_vector(n) for n in probes]
+        [f"v({n})" for n in ref_chain_nets(spec)]
     _source_bench(dut, spec, corner, run_dir, "single-edge bench: one rising and one falling step on A",
                   points, tstop, vectors, _ref_chain(spec, "src"))
-    return EdgeBench(run_dir, corner, t_rise, t_fall, window, edge, tuple(probes))
+    return EdgeBench(run_dir, corner, t_rise, t_fall, window, edge)
 
 
 @dataclass

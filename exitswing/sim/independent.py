@@ -51,9 +51,8 @@ import numpy as np
 from exitswing.sim.benches import (LATENCY_MARGIN_S, DcBench, EdgeBench, HistoryBench, InputCapBench, PrbsBench,
                                    PulseBench, probe_vector)
 from exitswing.sim.runner import read_waves
-from exitswing.sim.spec import Spec
+from exitswing.sim.spec import CLOSED, Spec
 
-CLOSED = "closed"
 SETTLED_BEFORE_STEP_S = 200e-12
 
 

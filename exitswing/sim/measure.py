@@ -51,7 +51,7 @@ import numpy as np
 
 from exitswing.sim.benches import LATENCY_MARGIN_S, PrbsBench, probe_vector
 from exitswing.sim.runner import read_waves
-from exitswing.sim.spec import Spec
+from exitswing.sim.spec import CLOSED, Spec
 
 
 class MeasureError(RuntimeError):
@@ -102,7 +102,6 @@ def _crossings(t: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, 
     return times[rising], times[~rising]
 
 
-CLOSED = "closed"     # the value of eye_height_mV / eye_width_ps when the eye is closed
 
 
 def settled_mask(bits: np.ndarray, k: np.ndarray, run: int) -> np.ndarray:

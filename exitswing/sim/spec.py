@@ -13,6 +13,11 @@ from pathlib import Path
 from exitswing import SPEC_FILE
 
 
+# The value of an eye figure (eye_height_*, eye_width_*) when the eye is closed: a closed eye is
+# reported as closed, not as a negative number.
+CLOSED = "closed"
+
+
 class SpecError(ValueError):
     """spec.toml is missing a key, has an unknown one, or holds a value no bench may use."""
 
