@@ -111,18 +111,6 @@ def format_table(figures_by_corner: dict[str, dict[str, float]], *, area_um2: fl
     return "\n".join(lines) + "\n"
 
 
-def write_table(figures_by_corner: dict[str, dict[str, float]], out: Path, *, area_um2: float | None = None,
-                corners: dict[str, dict] | None = None, title: str | None = None) -> str:
-    """Write the measured table (cells/<NAME>/<NAME>_measured.md); returns the text."""
-    out = Path(out)
-    heading = title or out.stem.replace("_measured", "") + ": measured figures"
-    text = (f"# {heading}\n\nMeasured values only; columns are corners (MOS models, resistor models, "
-            f"VDD, temperature).\n\n" + format_table(figures_by_corner, area_um2=area_um2, corners=corners))
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return text
-
-
 def _difference(signoff, other, name: str) -> str:
     if CLOSED in (signoff, other):
         return "same" if signoff == other else "open/closed"

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from exitswing.datasheet import (FiguresError, format_table, spec_corners, unit_of, write_datasheet,
-                                 write_measured, write_table)
+                                 write_measured)
 from exitswing.build import cell_spec
 
 CELL = "CMOS2CML_X1"
@@ -45,11 +45,12 @@ def _rows(text: str) -> list[list[str]]:
 
 
 def test_table_rows_units_and_columns(tmp_path):
-    text = write_table(FIGURES, tmp_path / f"{CELL}_measured.md", area_um2=442.7136, corners=CORNERS)
-    header = next(line for line in text.splitlines() if line.startswith("| figure"))
+    text = write_measured(MEASURED, tmp_path / f"{CELL}_measured.md", corners=CORNERS)
+    signoff = text.split("## Other netlist form")[0]
+    header = next(line for line in signoff.splitlines() if line.startswith("| figure"))
     assert header == ("| figure | unit | typical (mos_tt, res_typ, 1.20 V, 27 C) | "
                       "slow (mos_ss, res_wcs, 1.08 V, 125 C) |")
-    rows = _rows(text)
+    rows = _rows(signoff)
     assert [r[0] for r in rows] == ROWS
     by_name = {r[0]: r[1:] for r in rows}
     assert by_name["settled_swing_mVppd"] == ["mVppd", "312.4", "301.0"]
@@ -92,7 +93,7 @@ def test_table_refuses(tmp_path, damage):
     else:
         figures["typical"]["eye_height_mV"] = "250"
     with pytest.raises(FiguresError):
-        write_table(figures, tmp_path / "t.md", corners=CORNERS)
+        write_measured({**MEASURED, "per_finger": figures}, tmp_path / "t.md", corners=CORNERS)
     assert not (tmp_path / "t.md").exists()
     with pytest.raises(FiguresError):
         write_datasheet(CELL, cell_spec(CELL), {**MEASURED, "per_finger": figures}, tmp_path / "d.md",

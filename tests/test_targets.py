@@ -98,3 +98,30 @@ def test_a_row_whose_number_went_stale_fails():
     assert compare(rows, listed, CELL)
     listed = [dict(rows[0], measured="292.0")]          # 0.7 %: the same measurement
     assert compare(rows, listed, CELL) == []
+
+
+def _liberty_input_cap_fF(cell: str, pin: str) -> float:
+    """A pin's capacitance in the kit's typical Liberty (pF there), read from the file itself."""
+    from exitswing import kit
+    text = (kit.stdcell_dir() / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").read_text()
+    body = text[text.index(f"cell ({cell})"):]
+    body = body[body.index(f"pin ({pin})"):]
+    return float(body.split("capacitance :", 1)[1].split(";", 1)[0]) * 1e3
+
+
+def test_the_spec_reference_is_the_kit_liberty_and_the_bench_reads_it_near():
+    """[targets] a_capacitance_max_fF is the kit inv_4's A in the typical Liberty; the input-cap
+    bench, which measures A and the inv_4 the same way, reads the inv_4 within 15 % of it (a charge
+    over the whole transition, Miller included): a reference off by a factor of 2 fails."""
+    import json
+    from exitswing.build import cell_dir
+    liberty = _liberty_input_cap_fF(SPEC.bench.cap_ref_cell, "A")
+    assert TG.a_capacitance_max_fF == pytest.approx(round(liberty, 1))
+    measured = json.loads((cell_dir(CELL) / f"{CELL}_measured.json").read_text())
+    bench = measured[SPEC.extraction.signoff_form]["typical"]["ref_input_capacitance_fF"]
+
+    def near(value):
+        return abs(value / TG.a_capacitance_max_fF - 1) <= 0.15
+
+    assert near(bench)
+    assert not near(bench * 2) and not near(bench / 2)

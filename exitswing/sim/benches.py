@@ -75,25 +75,25 @@ def _bias(spec: Spec, vbn: str) -> list[str]:
     ]
 
 
-def _link(spec: Spec, suffix: str, vterm: str) -> list[str]:
-    """TX caps, one ideal lossless line per leg, RX caps, RX terminations to the DUT's VDD net.
+def _link(spec: Spec, vterm: str) -> list[str]:
+    """TX caps, one ideal lossless line per leg, RX caps, RX terminations to vterm (VDD).
 
     The line is ngspice's LTRA with R = G = 0 (its lossless case): L = Z0*TD, C = TD/Z0 per metre,
     LEN = 1. The T element (same waveforms) stalled with trap and took twice as long with gear.
     """
     ln = spec.link
     z0, td = ln.z0_ohm, ln.delay_ns * 1e-9
-    model = f"line{suffix}"
-    lines = [f"* link{suffix}: TX cap, ideal lossless line (Z0={_num(z0)} TD={_num(td)}), RX cap, "
+    model = "line"
+    lines = [f"* link: TX cap, ideal lossless line (Z0={_num(z0)} TD={_num(td)}), RX cap, "
              "termination to VDD per leg",
              f".model {model} ltra r=0 g=0 l={_num(z0 * td)} c={_num(td / z0)} len=1"]
     for leg in ("p", "n"):
-        tx, rx = f"tx{leg}{suffix}", f"rx{leg}{suffix}"
+        tx, rx = f"tx{leg}", f"rx{leg}"
         lines += [
-            f"CTX{leg.upper()}{suffix} {tx} 0 {_num(ln.c_tx_fF * 1e-15)}",
-            f"OLINE{leg.upper()}{suffix} {tx} 0 {rx} 0 {model}",
-            f"CRX{leg.upper()}{suffix} {rx} 0 {_num(ln.c_rx_fF * 1e-15)}",
-            f"RTERM{leg.upper()}{suffix} {rx} {vterm} {_num(ln.rx_term_ohm)}",
+            f"CTX{leg.upper()} {tx} 0 {_num(ln.c_tx_fF * 1e-15)}",
+            f"OLINE{leg.upper()} {tx} 0 {rx} 0 {model}",
+            f"CRX{leg.upper()} {rx} 0 {_num(ln.c_rx_fF * 1e-15)}",
+            f"RTERM{leg.upper()} {rx} {vterm} {_num(ln.rx_term_ohm)}",
         ]
     return lines
 
@@ -179,7 +179,7 @@ def _source_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path, title: st
         *_driver_chain(spec, "src", "a", "drv"),
         *_bias(spec, "vbn"),
         _dut(dut, "a", "vbn"),
-        *_link(spec, "", "vterm"),
+        *_link(spec, "vterm"),
         *extra,
     ]
     tstep = spec.sim.tstep_ps * 1e-12
@@ -254,7 +254,7 @@ def write_dc_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path) -> DcBen
         "VA a 0 0",
         *_bias(spec, "vbn"),
         _dut(dut, "a", "vbn"),
-        *_link(spec, "", "vterm"),
+        *_link(spec, "vterm"),
     ]
     vectors = ["v(a)", "v(txp)", "v(txn)", "v(rxp)", "v(rxn)", *SUPPLY_VECTORS]
     lines += _control(f".dc VA 0 {_num(corner.vdd_V)} {_num(corner.vdd_V)}", vectors)
@@ -376,7 +376,7 @@ def write_input_cap_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path,
     ref = _stdcell(spec.bench.cap_ref_cell)
     lines += [ref.instance("XCAPREF", {"A": "aref", "Y": "yref", "VDD": "vstim", "VSS": "0"})]
     lines += [ref.instance(f"XCAPREFL{i}", {"A": "yref", "Y": f"yref{i}", "VDD": "vstim", "VSS": "0"}) for i in range(4)]
-    lines += [*_bias(spec, "vbn"), _dut(dut, "a", "vbn"), *_link(spec, "", "vterm")]
+    lines += [*_bias(spec, "vbn"), _dut(dut, "a", "vbn"), *_link(spec, "vterm")]
     tstep = spec.sim.tstep_ps * 1e-12
     vectors = ["v(a)", "v(aref)", "i(va)", "i(varef)"] + (["v(srca)", "v(srcaref)"] if series_ohm else [])
     lines += _control(f".tran {_num(tstep / 10)} {_num(tstop)} 0 {_num(tstep / 10)}", vectors)

@@ -6,8 +6,7 @@ of their own (nothing here calls measure.py). Each definition is written once, h
     swing); sense = its sign;
   * tail_current_mA: the tail device's DC current, read on the loads' side: -I(VLOAD) - I(VTERM)
     (all that the loads and terminations deliver flows through the pair into the tail), the
-    mean over A low and A high;
-  * predriver_static_mA = -I(VDUT), the mean over the two states.
+    mean over A low and A high.
 - History bench (history_figures): every settled edge of one PRBS period (settled_run_bits
   equal bits before it and as many after it, chosen here by code of its own) replayed on its
   own after a quiet window, with the 2 x line delay + 4 bits of PRBS history before it, so the
@@ -71,7 +70,6 @@ def dc_figures(bench: DcBench, spec: Spec) -> dict:
         "dc_swing_mVppd": swing * 1e3,
         "sense": 1 if swing > 0 else -1,
         "tail_current_mA": float(np.mean(-w["i(vload)"] - w["i(vterm)"])) * 1e3,
-        "predriver_static_mA": float(np.mean(-w["i(vdut)"])) * 1e3,
     }
 
 
