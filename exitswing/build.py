@@ -3,7 +3,8 @@
 For each cell: layout from its generator -> GDS; the kit's DRC on the cell and on an abutment
 array; the kit's LVS against the hand-written schematic; XOR against the kit's standard cells;
 klayout-pex extraction; ngspice characterisation of the extracted netlist at every spec corner;
-then the views (LEF, measured table, datasheet). Prints a sign-off summary and exits non-zero on
+then the views (LEF, measured table, datasheet, Liberty per corner with its independent checks,
+Verilog), and the demo block's SDC and corner list. Prints a sign-off summary and exits non-zero on
 any failed gate.
 """
 from __future__ import annotations
@@ -429,6 +430,15 @@ def main(argv: list[str] | None = None) -> int:
             write_rx_views(cell, area_um2, char)
         else:
             write_views(cell, area_um2, char)
+        # Liberty (every corner) and Verilog, from the sign-off form's netlist, checked by the
+        # independent benches (exitswing/lib_build.py)
+        from .lib_build import build_liberty
+        from .sim.spec import load_spec
+        signoff = load_spec().extraction.signoff_form
+        lib = build_liberty(cell, cell_kind(cell), char["netlists"][signoff], area_um2, out_dir / "liberty", args.jobs)
+        summary["liberty"] = [_repo_relative(f) for f in lib["files"].values()] + [_repo_relative(lib["verilog"])]
+        summary["seconds"]["liberty"] = lib["seconds"]
+        char["problems"] += lib["problems"]
         from .signoff import em
         findings = em_findings(cell, res["gds"], char["table"])
         (cell_dir(cell) / f"{cell}_em.md").write_text(em.report(cell, findings))
@@ -471,6 +481,10 @@ def main(argv: list[str] | None = None) -> int:
         for p in link["problems"]:
             print(f"  FAIL {p}")
         failed |= bool(link["problems"])
+    # the demo block's SDC and corner list name every Liberty file there is (exitswing/timing_setup.py)
+    from . import ROOT
+    from .timing_setup import write_timing_setup
+    write_timing_setup(ROOT)
     from .library import check_library_rows
     from .not_met import read_rows
     for p in check_library_rows(read_rows()):      # unbuilt cells, views, items, damaged copies

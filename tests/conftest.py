@@ -19,6 +19,7 @@ from exitswing.signoff.lvs import run_lvs  # noqa: E402
 from exitswing.signoff.pex import extract_kpex  # noqa: E402
 
 CELL = "CMOS2CML_X1"
+RX_CELL = "CML2CMOS_X1"
 
 
 def block_arrays(gds: Path, cell: str, root: Path) -> dict:
@@ -49,6 +50,17 @@ def run_root(tmp_path_factory) -> Path:
 @pytest.fixture(scope="session")
 def cell_gds(run_root) -> Path:
     return build_gds(CELL, run_root / CELL)
+
+
+@pytest.fixture(scope="session")
+def rx_gds(run_root) -> Path:
+    return build_gds(RX_CELL, run_root / RX_CELL)
+
+
+@pytest.fixture(scope="session")
+def rx_pex(rx_gds, run_root):
+    """CML2CMOS_X1's extraction, as the build makes it."""
+    return extract_kpex(rx_gds, RX_CELL, schematic(RX_CELL), run_root / "rx_pex", 2, probe_nets(RX_CELL))
 
 
 @pytest.fixture(scope="session")

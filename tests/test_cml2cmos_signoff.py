@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import damage  # noqa: E402
 from conftest import cell_signoff_jobs  # noqa: E402
-from exitswing.build import (ABUTMENTS, build_gds, cell_dir, cell_spec, load_generator,  # noqa: E402
+from exitswing.build import (ABUTMENTS, cell_dir, cell_spec, load_generator,  # noqa: E402
                              probe_nets, schematic)
 from exitswing.lef import check_lef, committed_lef, write_lef  # noqa: E402
 from exitswing.signoff import em  # noqa: E402
@@ -25,11 +25,6 @@ from exitswing.signoff.lvs import run_lvs  # noqa: E402
 from exitswing.template import check_template  # noqa: E402
 
 CELL = "CML2CMOS_X1"
-
-
-@pytest.fixture(scope="module")
-def rx_gds(run_root) -> Path:
-    return build_gds(CELL, run_root / CELL)
 
 
 @pytest.fixture(scope="module")

@@ -35,7 +35,7 @@ def test_limits_are_the_process_spec_table():
 
 
 def test_a_spec_missing_a_limit_is_an_error():
-    lines = [l for l in em._pdf_lines(em.process_spec_pdf()) if not l.strip().startswith("Via2 JMAXVIA2")]
+    lines = [l for l in em.pdf_lines(em.process_spec_pdf()) if not l.strip().startswith("Via2 JMAXVIA2")]
     with pytest.raises(ValueError, match="Via2"):
         em.parse_limits(lines)
 

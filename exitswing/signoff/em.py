@@ -69,7 +69,7 @@ _NUM = r"(\d+(?:\.\d+)?)"
 
 
 @functools.lru_cache(maxsize=None)
-def _pdf_lines(path: Path) -> tuple[str, ...]:
+def pdf_lines(path: Path) -> tuple[str, ...]:
     from pypdf import PdfReader
     if not path.is_file():
         raise kit.NoKitError(f"nokit: {path} is missing")
@@ -123,7 +123,7 @@ def parse_limits(lines: tuple[str, ...] | list[str]) -> EmLimits:
 
 @functools.lru_cache(maxsize=None)
 def em_limits() -> EmLimits:
-    return parse_limits(_pdf_lines(process_spec_pdf()))
+    return parse_limits(pdf_lines(process_spec_pdf()))
 
 
 # ---- currents ----------------------------------------------------------------------------------

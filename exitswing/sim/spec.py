@@ -119,6 +119,30 @@ class Rx:
     max_latency_ns: float
 
 
+@dataclass(frozen=True)
+class Liberty:
+    """Liberty characterisation and its checks (spec.toml [liberty])."""
+    cml_input_transition_ps: tuple[float, ...]
+    cmos_input_transition_ps: tuple[float, ...]
+    cmos_output_load_fF: tuple[float, ...]
+    cmos_output_max_transition_UI: float
+    settle_ns: float
+    hold_ns: float
+    quiet_ns: float
+    energy_window_ns: float
+    regeneration_rel: float
+    regeneration_abs_ps: float
+    resim_point: dict
+    resim_rel: float
+    resim_abs_ps: float
+    check_point: dict
+    check_rel: float
+    check_abs_ps: float
+    check_power_rel: float
+    check_limit_rel: float
+    verilog_point: dict
+
+
 FORMS = ("per_finger", "multi_finger")
 
 
@@ -172,6 +196,7 @@ class Spec:
     bias: Bias
     bench: Bench
     rx: Rx
+    liberty: Liberty
 
     def corner(self, name: str) -> Corner:
         if name not in self.corners:
@@ -197,9 +222,12 @@ def _build(cls, table: dict, where: str, **extra):
 def load_spec(path: Path = SPEC_FILE) -> Spec:
     with open(path, "rb") as fh:
         raw = tomllib.load(fh)
-    sections = {"corners", "extraction", "link", "prbs", "swing", "max_rate", "targets", "agreement", "sim", "bias", "bench", "rx", "library"}
-    if set(raw) != sections:
-        raise SpecError(f"{path}: sections {sorted(raw)}, expected {sorted(sections)}")
+    sections = {"corners", "extraction", "link", "prbs", "swing", "max_rate", "targets", "agreement", "sim", "bias",
+                "bench", "rx", "liberty", "library"}
+    # read by modules of their own: [library] by exitswing/library.py, [demo] by exitswing/timing_setup.py
+    own_readers = {"demo"}
+    if not sections <= set(raw) <= sections | own_readers:
+        raise SpecError(f"{path}: sections {sorted(raw)}, expected {sorted(sections)} (and {sorted(own_readers)})")
     spec = Spec(
         corners={name: _build(Corner, table, f"corners.{name}", name=name)
                  for name, table in raw["corners"].items()},
@@ -214,6 +242,7 @@ def load_spec(path: Path = SPEC_FILE) -> Spec:
         bias=_build(Bias, raw["bias"], "bias"),
         bench=_build(Bench, raw["bench"], "bench"),
         rx=_build(Rx, raw["rx"], "rx"),
+        liberty=_build(Liberty, raw["liberty"], "liberty"),
     )
     # Rules of the field, not preferences: refuse a spec that would break them.
     if spec.sim.threads != 1:
@@ -249,6 +278,23 @@ def load_spec(path: Path = SPEC_FILE) -> Spec:
             raise SpecError(f"[rx] {name}: {sorted(set(values) - set(listed))} are not in the searched list")
     if not 0 < rx.edge_ps * 1e-3 < 1 / max(rx.rates_Gbps):
         raise SpecError("[rx] edge_ps must be shorter than one UI at the highest listed rate")
+    lib = spec.liberty
+    for name in ("cml_input_transition_ps", "cmos_input_transition_ps", "cmos_output_load_fF"):
+        values = getattr(lib, name)
+        if len(values) < 5 or list(values) != sorted(set(values)) or values[0] <= 0:
+            raise SpecError(f"[liberty] {name}: five or more rising positive index points")
+    for name in ("check_point", "verilog_point"):
+        point = getattr(lib, name)
+        if set(point) != {"transition_index", "load_index"} or not (
+                0 <= point["transition_index"] < min(len(lib.cml_input_transition_ps), len(lib.cmos_input_transition_ps))
+                and 0 <= point["load_index"] < len(lib.cmos_output_load_fF)):
+            raise SpecError(f"[liberty] {name}: transition_index and load_index inside the tables")
+    for key, index in (("cml_input_transition_ps", lib.cml_input_transition_ps),
+                       ("cmos_input_transition_ps", lib.cmos_input_transition_ps),
+                       ("cmos_output_load_fF", lib.cmos_output_load_fF)):
+        v = lib.resim_point.get(key)
+        if v is None or v in index or not index[0] < v < index[-1]:
+            raise SpecError(f"[liberty] resim_point {key}: off the index points, inside the table")
     if not 0 < spec.prbs.seed < 2 ** spec.prbs.order:
         raise SpecError("[prbs] seed must be a non-zero state of `order` bits")
     return spec

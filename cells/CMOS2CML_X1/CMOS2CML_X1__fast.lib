@@ -1,0 +1,168 @@
+/* CMOS2CML_X1, corner fast: Exit-Swing, written by exitswing/liberty.py from ngspice runs
+   ngspice 45, the kit's cornerMOSlv mos_ff and cornerRES res_bcs, VDD 1.32 V, -40 C, on the
+   per_finger form of the klayout-pex netlist (exitswing/sim/lib_char.py).
+   Delays at 50 %, transitions 20-80 % of VDD, as the kit's sg13g2_stdcell Liberty.
+   A: an ideal linear ramp, index_1 its 20-80 % time. OUTP/OUTN into the reference link (100 fF, an
+   ideal 50 ohm 1 ns line, 100 fF, 50 ohm to VDD on a supply of its own), VBN from a diode mirror of
+   225 uA: the delay is to the zero crossing of V(OUTP) - V(OUTN), the transition its 20-80 %.
+   leakage_power: the VDD pin's static power with the tail biased (the terminations' current is
+   not drawn through VDD). Internal energy can be negative where an edge saves static current.
+   Internal power: VDD's energy from the ramp's start to 1 ns after its end, less the static power;
+   on a rising CMOS output also less C x VDD^2 (a timer adds the switching power).
+*/
+library (CMOS2CML_X1__fast) {
+  comment : "Exit-Swing CMOS/CML cells for IHP SG13G2, characterised by ngspice on the extracted netlist";
+  delay_model : table_lookup;
+  technology (cmos);
+  define ("add_pg_pin_to_lib", "library", "boolean");
+  add_pg_pin_to_lib : true;
+  capacitive_load_unit (1,pf);
+  current_unit : "1uA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  voltage_map (VDD, 1.32);
+  voltage_map (VSS, 0);
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+  nom_process : 1;
+  nom_temperature : -40;
+  nom_voltage : 1.32;
+  operating_conditions (CMOS2CML_X1__fast) {
+    process : 1;
+    temperature : -40;
+    voltage : 1.32;
+  }
+  default_operating_conditions : CMOS2CML_X1__fast;
+  /* process: the kit's ngspice model sections mos_ff res_bcs (cornerMOSlv.lib, cornerRES.lib) */
+  lu_table_template (delay_5) {
+    variable_1 : input_net_transition;
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+  }
+  power_lut_template (power_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+  }
+  cell (CMOS2CML_X1) {
+    area : 671.33;
+    dont_use : true;
+    dont_touch : true;
+    cell_leakage_power : 5.64833e+06;
+    leakage_power () {
+      value : 5.64808e+06;
+      when : "!A";
+      related_pg_pin : "VDD";
+    }
+    leakage_power () {
+      value : 5.64858e+06;
+      when : "A";
+      related_pg_pin : "VDD";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      /* CMOS input, 20-80 % transition */
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0453632;
+      rise_capacitance : 0.0453552;
+      fall_capacitance : 0.0453712;
+      max_transition : 0.16;
+    }
+    pin (VBN) {
+      /* analog bias of the tail (a mirror's gate), untimed */
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+    }
+    pin (OUTP) {
+      /* CML output into the reference link: timed to the zero crossing of V(OUTP) - V(OUTN), transition 20-80 % of that differential */
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+          values ("0.083617, 0.0874035, 0.0955937, 0.111904, 0.139203");
+        }
+        cell_fall (delay_5) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+          values ("0.087732, 0.0914971, 0.0988705, 0.11093, 0.126404");
+        }
+        rise_transition (delay_5) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+          values ("0.0132097, 0.0132165, 0.0132284, 0.013125, 0.0129441");
+        }
+        fall_transition (delay_5) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+          values ("0.0426265, 0.042506, 0.0420926, 0.039336, 0.0342033");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        related_pg_pin : "VDD";
+        rise_power (power_5) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+          values ("0.437379, 0.434743, 0.431856, 0.429839, 0.428374");
+        }
+        fall_power (power_5) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+          values ("0.324073, 0.322447, 0.32005, 0.330548, 0.356942");
+        }
+      }
+    }
+    pin (OUTN) {
+      /* CML output, complement of OUTP; timed as OUTP */
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_5) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+          values ("0.087732, 0.0914971, 0.0988705, 0.11093, 0.126404");
+        }
+        cell_fall (delay_5) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+          values ("0.083617, 0.0874035, 0.0955937, 0.111904, 0.139203");
+        }
+        rise_transition (delay_5) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+          values ("0.0426265, 0.042506, 0.0420926, 0.039336, 0.0342033");
+        }
+        fall_transition (delay_5) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
+          values ("0.0132097, 0.0132165, 0.0132284, 0.013125, 0.0129441");
+        }
+      }
+    }
+  }
+}

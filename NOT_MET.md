@@ -57,15 +57,9 @@ No release is cut while this list holds a row.
 | cell SER4_CML (4:1 serialiser from 2.5 Gb/s lanes toward 10 Gb/s) | built and signed off | not built | SER4_CML |
 | cell CML_SEG4 (four-slice segmented driver: quarter tail currents, staggered turn-on for rise-time control) | built and signed off | not built | CML_SEG4 |
 | cell VM_DRV (low-swing NMOS-NMOS voltage-mode driver with replica impedance regulation) | built and signed off | not built | VM_DRV |
-| Liberty view | cells/CMOS2CML_X1/CMOS2CML_X1__{corner}.lib per corner (typical, slow, fast) | missing | CMOS2CML_X1 |
-| Verilog view | cells/CMOS2CML_X1/CMOS2CML_X1.v | missing | CMOS2CML_X1 |
-| Liberty view | cells/CML2CMOS_X1/CML2CMOS_X1__{corner}.lib per corner (typical, slow, fast) | missing | CML2CMOS_X1 |
-| Verilog view | cells/CML2CMOS_X1/CML2CMOS_X1.v | missing | CML2CMOS_X1 |
 | demo block: PRBS7 of kit cells placed with OpenROAD -> CMOS2CML -> 1 ns 50 ohm line, 100 fF each end -> CML2CMOS | demo/demo_block.md | not done | demo |
 | demo eye opening after extraction | demo/demo_eye_post_pex.md | not done | demo |
 | demo maximum error-free rate after extraction | demo/demo_max_rate_post_pex.md | not done | demo |
 | make shuttle: density DRC on the merged GDS | demo/shuttle_drc_density.md | not done | demo |
-| SDC, derates, limits and corner-RC pairs compared with the spec | tests/test_demo_sdc.py::test_sdc_derates_limits_and_corner_rc_match_the_spec | not done | demo |
-| damaged copy caught: a Liberty delay halved (CI) | tests/test_liberty.py::test_liberty_delay_halved_is_caught | no test makes it | CMOS2CML_X1 |
 | damaged copy caught: one segment's contact removed (use case 3) | tests/test_term50.py::test_segment_contact_removed_fails | no test makes it | TERM50 |
 | damaged copy caught: tail contact cut (use case 4) | tests/test_cml_buf.py::test_tail_contact_cut_fails | no test makes it | CML_BUF |

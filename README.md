@@ -6,10 +6,10 @@ termination). Each cell is drawn by our own generator from the kit's rule table,
 the kit's own tools, characterised after extraction, and delivered as a LEF block with a measured
 table and a datasheet of measured figures.
 
-Cells now: **CMOS2CML_X1** (the transmitter, small form) and **CML2CMOS_X1** (the receiver), and
-the link of the two through the reference line. Next: Liberty and Verilog for both (issue 9),
-CMOS2CML_X2, CML_BIAS, TERM50, CML_BUF, then CML_MUX2, a 4:1 serialiser, a segmented driver and a
-voltage-mode driver.
+Cells now: **CMOS2CML_X1** (the transmitter, small form) and **CML2CMOS_X1** (the receiver), each
+with Liberty per corner and a Verilog model, and the link of the two through the reference line.
+Next: CMOS2CML_X2, CML_BIAS, TERM50, CML_BUF, then CML_MUX2, a 4:1 serialiser, a segmented driver
+and a voltage-mode driver, and the demo block (its SDC and corner list are written already).
 
 ## The two commands
 
@@ -24,8 +24,8 @@ make test       # the test suite (CI runs exactly this, via .ci/run)
 Both install what they use first (`pip install -e .` into Python 3.11: gdstk, numpy, matplotlib,
 pytest, klayout, pypdf); the first extraction creates `.venv-kpex` (Python 3.12, klayout-pex 0.6.12 via
 uv). `make library JOBS=N` bounds the parallel ngspice runs (one thread each).
-On this machine (8 cores) `make` takes about 9 minutes and `make test` about 5.5 (739 tests; CI,
-`.ci/run` on a clean clone with an empty HOME: 327 s).
+On this machine (8 cores) `make` takes about 12 minutes and `make test` about 8 (866 tests; CI,
+`.ci/run` on a clean clone with an empty HOME: see the closing note of the last issue).
 
 Only `PDK_ROOT` comes from the caller. Every tool (the kit's DRC and LVS, kpex, Magic, ngspice) gets
 `PDK=ihp-sg13g2` from the code (`exitswing.kit.tool_env()`), whatever `PDK` the caller's environment
@@ -65,6 +65,9 @@ stops `make` at once with a `nokit` error that names that `PDK_ROOT`.
 8. Views: `cells/<NAME>/<NAME>.lef` (CLASS BLOCK), `<NAME>.cdl` (the block-level netlist),
    `<NAME>_measured.md` / `.json` (both forms, every corner, and the stimulus eye),
    `<NAME>_datasheet.md`, `<NAME>_em.md` (the EM gate's table); the eye diagrams stay in `build/`.
+   For a cell with a CMOS pin, `<NAME>__<corner>.lib` per corner from ngspice on the sign-off
+   netlist, checked by the independent benches, and `<NAME>.v` from the typical one (below,
+   "Liberty views"). At the end the demo block's `demo/demo.sdc` and `demo/corners.tcl`.
 
 A cell of kind `cml_to_cmos` (CML2CMOS_X1, `[cell] kind` in its spec) takes the receiver benches
 instead in step 6 (`exitswing/rx_build.py`, `exitswing/sim/rx*.py`): the CML stimulus as the
@@ -137,6 +140,126 @@ their template Metal2 track and on the inner 2.4 um of their Metal3 output bus: 
 current (4 mA at fast) cannot pass through a single Metal2 track (0.6 mA), so a block lands its
 output wire on the Metal3 pin (20 Via3 cuts from Metal4 fit, 8 mA). Before the Metal3 pins the
 router found no access point to OUTP (DRT-0073): the bus's Metal3 over the pin track was OBS.
+
+### Liberty views
+
+Each cell with a CMOS pin has `cells/<CELL>/<CELL>__<corner>.lib` for typical, slow and fast, library
+`<CELL>__<corner>`: OpenROAD takes one Liberty per corner, and the double underscore keeps the corner
+apart from the cell's name. They are written by `make` from ngspice runs on the sign-off form of the
+cell's extracted netlist (`exitswing/sim/lib_char.py` characterises, `exitswing/liberty.py` writes
+and reads), laid out as the kit's `sg13g2_stdcell` Liberty (ns, pF, delays at 50 %, transitions
+20-80 % of VDD, `lu_table_template` / `power_lut_template`) with the power pins of its `sg13g2_sram`
+Liberty (`voltage_map`, `pg_pin` VDD and VSS, `related_power_pin` / `related_ground_pin`). The
+header gives the corner's voltage, temperature and the model sections; each cell has its area,
+`dont_use` and `dont_touch` (placed by hand, never picked by synthesis), leakage per input state
+and pin capacitances (rise, fall, mean).
+
+| | CML2CMOS_X1 | CMOS2CML_X1 |
+|---|---|---|
+| arcs | Y from INP (positive_unate) and from INN (negative_unate), the same tables | OUTP from A (positive_unate), OUTN from A (negative_unate, OUTP's rise and fall swapped) |
+| index_1 | INP/INN transition: 10-90 % of V(INP) - V(INN): 10, 25, 50, 80, 120 ps | A's 20-80 % transition: 10, 20, 40, 80, 160 ps |
+| index_2 | Y's load: 1, 3, 8, 20, 50, 120 fF | none: the reference link is the load |
+| stimulus | ideal ramps on both legs, each between VDD and VDD - swing/2 at the corner's `[rx]` swing | an ideal ramp on A, VBN from the bench mirror |
+| delay | the differential's zero crossing to Y at VDD/2 | A at VDD/2 to the zero crossing of V(OUTP) - V(OUTN) |
+| tables | cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power (5 x 6) | the same (5) |
+| limits | INP/INN max_transition: the largest index; Y max_transition 0.5 UI at the corner's rate, max_capacitance where Y's slower edge reaches it (9.9 / 7.7 / 20.9 fF) | A max_transition: the largest index |
+| leakage | the whole static power with the bias on: 2.34 / 1.99 mW at typical | the VDD pin's static power: 4.54 mW at typical |
+
+Internal power (pJ per transition) is the energy the VDD pin draws from the ramp's start to 1 ns
+after its end, less the static power of the states before and after the input's 50 % point, and on
+Y's rise less C x VDD^2 (the share a timer adds as switching power). It sits on one arc of each
+differential event (INP -> Y, A -> OUTP) so that a timer toggling both legs counts it once. It can be
+negative (CMOS2CML_X1's fall at slow: -0.014 pJ), where an edge saves static current.
+
+**Checks** (`tests/test_liberty.py`, and the build's gate on every file it writes):
+- Regeneration: the characteriser again on a fresh extraction gives every committed figure within
+  1 % (times within 0.5 ps when that is larger; indices, senses and states exactly)
+  (`exitswing.lib_build.regeneration_problems`).
+- Independent benches (`exitswing/sim/lib_independent.py`, none of the characteriser's code: PULSE
+  sources, ngspice's own `meas`, the operating point for leakage, each input through 1 kohm for its
+  capacitance), per cell and corner: every table at an index point (`[liberty] check_point`) within
+  1 % or 0.1 ps (energies 2 %); the timing sense from which way each output pin itself moved; pin
+  capacitances and leakage within 1 %; the slower Y transition at `max_capacitance` within 2 % of
+  `max_transition`; every input's `max_transition` the largest index it bounds; and the mission's
+  re-simulated arc off the index points (35 ps and 12 fF, 30 ps for A) within 5 % or 2 ps of the
+  table interpolated as OpenSTA does. Worst seen: 0.001 ps at the index point, 0.7 ps (0.5 %)
+  re-simulated, capacitances 0.3 %, energies 0.2 %. `cells/<CELL>/<CELL>_liberty.md` lists every
+  comparison at every corner.
+- Damaged copies, each caught: a cell_rise table halved (the regeneration check, the check point
+  and the re-simulated arc); cell_rise/cell_fall and the transitions swapped (the check point);
+  timing_sense flipped (the sense bench); Y's max_transition replaced by the least of its transition
+  tables and an input's by the least of its index (the limit checks); Y's max_capacitance by the
+  least of its index (the limit bench planned from that file); and each comparison with the value
+  just inside and just past its tolerance on each side.
+
+### Demo timing set-up (SDC and corners)
+
+`python3 -m exitswing.timing_setup` writes the demo block's `demo/demo.sdc` and `demo/corners.tcl`
+from `spec.toml` `[demo]`, which says why each value is what it is. The SDC: `core_clock` on `clk`
+at 1.25 ns (the kit-cell PRBS7 needs 0.40-0.48 ns at typical and 1.95x that at slow, 0.98 ns with
+the late derate), input and output delays of 20 % of the period, `sg13g2_buf_2` driving every
+input but the clock, 100 fF on the outputs (the line's TX-end capacitor, `[link] c_tx_fF`),
+derates 0.95 / 1.05, and limits of 0.25 ns, 35 fF and a fanout of 8. `corners.tcl` defines the
+three `[corners]`, reads each one's kit standard-cell Liberty and every `cells/*/*__<corner>.lib`
+present when it is written (regenerate when one lands), and holds a proc `demo_corner_rc` that
+OpenROAD calls after `link_design` (set_layer_rc / set_wire_rc need a linked design and are not
+OpenSTA's). Wire RC is never typed: typical takes the ORFS platform's `setRC.tcl`
+(`$FLOW_HOME/platforms/ihp-sg13g2/`) as it stands; slow takes the max-RC set and fast the min-RC
+set, each layer scaled by max / target or min / target of the kit's process spec figure
+(`SG13G2_os_process_spec.pdf`: metal and via resistances; the area capacitance to the layer below,
+the spec gives no fringe or coupling); the process spread only, no temperature coefficient.
+`tests/test_demo_sdc.py` reads both files back with parsers of its own and compares every value
+with the spec, `setRC.tcl` and the PDF; checks that the committed files equal a regeneration; runs
+OpenSTA on a small block of kit cells (each corner live, slow slower than fast, the derates
+applied) and OpenROAD (every corner's RC taken exactly); and damages copies (the period 1 % off,
+the derates swapped, max_transition 1 % off, slow paired with the min-RC set, one layer's RC 1 %
+off, and values just past the compare's tolerance), each of which must fail.
+
+### OpenSTA
+
+`exitswing/signoff/sta.py` runs OpenSTA 3.1 (`sta -no_init -exit bench.tcl`) per cell and corner
+in a run folder of its own: the kit's `sg13g2_stdcell` Liberty of that corner (`spec.toml`
+`[demo.corners]`) and our `cells/<CELL>/<CELL>__<corner>.lib`, a small netlist of kit cells around
+the cell (CML2CMOS_X1: ports `inp`/`inn` -> INP/INN, Y into the D of an `sg13g2_dfrbpq_1` on
+`clk`; CMOS2CML_X1: an `sg13g2_dfrbpq_1` -> `sg13g2_buf_4` -> A, OUTP/OUTN to ports, VBN on a
+port), and an SDC (clock, IO delays, `set_input_transition` on every input, 35 ps on INP/INN
+between two index points, `set_load` on the outputs). For each arc and output edge it runs
+`report_checks -unconstrained -through dut/<in> -rise_through|-fall_through dut/<out> -fields
+{slew cap input_pins} -digits 6`. The verdict is read from the text, never from the exit code (sta
+exits 0 after an error): any `Warning`/`Error` line, a script that stops before its last marker,
+`No paths found.`, an unconstrained path or a path that misses the arc's pins or edge fails. From
+each path it keeps the points: the slew at our cell's input pin, the load at its output pin and
+the arc's incremental delay, which must equal `exitswing.liberty.lookup` of the committed table
+at that slew and load within what the printed digits allow (half a digit on the delay, plus the
+table's change over half a digit of slew and load, plus float32 rounding: about 1-3e-6 ns).
+`tests/test_sta.py` runs all six files; damaged copies must fail: the output pin renamed (`Z`),
+the arc's timing group removed (the pin is untimed, "No paths found."), the cell_rise entry that
+weighs most doubled (sta is silent, the compare fails on that path only), the SDC without its
+clock, and the bound and the table's ends moved just past, each side.
+
+### Verilog models
+
+`python3 -m exitswing.verilog` writes `cells/<CELL>/<CELL>.v` for every cell with a typical Liberty:
+a behavioural model (`timescale 1ns/1ps`, `celldefine`) with a specify block. The behaviour comes
+from the Liberty's arcs: CML2CMOS_X1's Y follows INP while INP and INN are opposite levels and is X
+when they are equal or either is X or Z; CMOS2CML_X1 is `buf (OUTP, A)` and `not (OUTN, A)`; VBN,
+the tail's analog bias, is an input that affects nothing. The ports are the schematic's signal
+pins in its order, as the kit's standard-cell models (no power pins); VDD and VSS follow as inout
+only under `` `ifdef USE_POWER_PINS``. Each path, `(INP +=> Y)`, `(INN -=> Y)`, `(A +=> OUTP)`,
+`(A -=> OUTN)`, = (rise, fall) is the arc's cell_rise and cell_fall in
+`cells/<CELL>/<CELL>__typical.lib` at `spec.toml` `[liberty] verilog_point` (transition index into
+index_1, load index into index_2; CMOS2CML_X1's one-dimensional tables take the transition only),
+written with the Liberty's 6 significant digits, so the text is the Liberty's value; simulators
+round it to 1 ps, and apply it only with specify on (`iverilog -gspecify`). `tests/test_verilog.py`
+checks that each committed model equals a regeneration, that its specify paths (read back by a
+parser of its own) equal the Liberty's arcs, senses and delays exactly, and that copies with one
+delay +1 %, one -1 %, one last digit off or one sense swapped fail; Icarus Verilog 13
+(`-g2012 -gspecify`, with and without `USE_POWER_PINS`) compiles each model with a bench the test
+writes, connected by position in the schematic's port order, which prints PASS/FAIL per check
+(the levels, X for equal or X/Z legs, VBN changing nothing, and each output's arrival in whole ps
+after the step equal to its delay; the shorter one when both legs switch at once, as simulators
+take it); the bench must fail on a copy with the sense swapped and on one with every delay 1 ps
+longer.
 
 ## Electromigration: the EM gate
 
@@ -486,9 +609,12 @@ VDD, temperature, rate, swing, the legs' network, the FO1/FO4 loads; `tests/test
   TAIL strap and output buses, with its EM elements; CMOS2CML_X1's output stage is one),
   `rx_build.py` (the build's path for a CML-input cell and the link),
   `signoff/` (drc, lvs, pex, xor, em: the EM gate, block: a small block of the cell
-  beside a kit cell for block LVS), `sim/` (benches, measurement, characterisation; `rx*.py` the
-  receiver's, `link.py` the link's), `lef.py`,
-  `datasheet.py`, `build.py`.
+  beside a kit cell for block LVS, sta: OpenSTA through the cell), `sim/` (benches, measurement,
+  characterisation; `rx*.py` the receiver's, `link.py` the link's, `lib_char.py` the Liberty
+  characteriser, `lib_independent.py` its independent benches), `lef.py`, `liberty.py` (Liberty
+  writer and reader), `lib_build.py` (the build's Liberty step), `verilog.py` (the models),
+  `timing_setup.py` (the demo's SDC and corner list), `datasheet.py`, `build.py`.
+- `demo/` - the demo block's SDC and corner list (the block itself is not built yet).
 - `cells/<NAME>/` - layout generator, hand-written schematic, cell spec (pins, sense), and the
   committed views.
 - `tests/` - pytest; `tests/cases/` inputs we write ourselves, `tests/fixtures/` files taken from

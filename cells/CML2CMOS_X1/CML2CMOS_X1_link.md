@@ -11,7 +11,7 @@ sent ones after the measured latency; the maximum error-free rate bisected to 0.
 | bit errors at that rate | 38 | 42 | 0 |
 | maximum error-free rate (Gb/s) | 8.5 | 5.5 | 12 |
 | eye at the RX input, height (mV) | 238.1 | closed | 396.4 |
-| eye at the RX input, width (ps) | 62.4 | closed | 92.74 |
+| eye at the RX input, width (ps) | 62.39 | closed | 92.74 |
 | eye at Y, height (x VDD) | closed | closed | 0.9995 |
 | eye at Y, width (ps) | closed | closed | 81.73 |
 | latency, source to Y (ps) | 1289 | 1441 | 1211 |
