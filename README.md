@@ -25,7 +25,7 @@ Both install what they use first (`pip install -e .` into Python 3.11: gdstk, nu
 pytest, klayout, pypdf); the first extraction creates `.venv-kpex` (Python 3.12, klayout-pex 0.6.12 via
 uv). `make library JOBS=N` bounds the parallel ngspice runs (one thread each).
 On this machine (8 cores) `make` takes about 12 minutes and `make test` about 8 (866 tests; CI,
-`.ci/run` on a clean clone with an empty HOME: see the closing note of the last issue).
+`.ci/run` on a clean clone with an empty HOME: 612 s).
 
 Only `PDK_ROOT` comes from the caller. Every tool (the kit's DRC and LVS, kpex, Magic, ngspice) gets
 `PDK=ihp-sg13g2` from the code (`exitswing.kit.tool_env()`), whatever `PDK` the caller's environment
