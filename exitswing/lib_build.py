@@ -35,16 +35,16 @@ def characterise_libs(cell: str, kind: str, netlist: Path, area_um2: float, out_
     return {c: from_timing(cell, kind, spec.corner(c), area_um2, t) for c, t in timing.items()}
 
 
-def check_libs(cell: str, kind: str, netlist: Path, files: dict[str, Path], out_dir: Path, jobs: int,
+def check_libs(cell: str, kind: str, netlist: Path, libs: dict[str, CellLiberty], out_dir: Path, jobs: int,
                spec=None) -> tuple[list[str], dict[str, list]]:
-    """The independent benches on the Liberty files as written (read back from disk): the problems,
-    and every comparison by corner (what, file's value, bench's value, unit) for the report."""
+    """The independent benches on the Liberty files (each corner's CellLiberty as read back from
+    disk): the problems, and every comparison by corner (what, file's value, bench's value, unit)
+    for the report."""
     from exitswing.sim import lib_independent as li
     from exitswing.sim.netlist import Dut
     from exitswing.sim.spec import load_spec
     spec = spec or load_spec()
     dut = Dut.from_netlist(netlist, cell)
-    libs = {c: read_liberty(p) for c, p in files.items()}
     benches = {c: li.plan(dut, kind, spec, spec.corner(c), lib, out_dir / c) for c, lib in libs.items()}
     results = li.run(benches, jobs)
     records = {c: [] for c in libs}
@@ -110,12 +110,12 @@ def build_liberty(cell: str, cell_kind: str, netlist: Path, area_um2: float, out
     t_char = time.monotonic() - t0
     files = {c: write_liberty(lib, lib_path(CELLS_DIR, cell, c), comment=_comment(cell, kind, spec, c))
              for c, lib in libs.items()}
-    typical = read_liberty(files["typical"])
-    verilog = write_verilog(typical, spec.liberty.verilog_point, CELLS_DIR / cell / f"{cell}.v")
+    written = {c: read_liberty(f) for c, f in files.items()}      # every check reads the files as written
+    verilog = write_verilog(written["typical"], spec.liberty.verilog_point, CELLS_DIR / cell / f"{cell}.v")
     t1 = time.monotonic()
-    problems, records = check_libs(cell, kind, netlist, files, out_dir / "independent", jobs, spec)
+    problems, records = check_libs(cell, kind, netlist, written, out_dir / "independent", jobs, spec)
     report = CELLS_DIR / cell / REPORT.format(cell=cell)
-    report.write_text(liberty_report(cell, {c: read_liberty(f) for c, f in files.items()}, records, spec))
+    report.write_text(liberty_report(cell, written, records, spec))
     return {"files": files, "verilog": verilog, "problems": problems, "report": report,
             "seconds": {"characterise": round(t_char, 1), "independent": round(time.monotonic() - t1, 1)}}
 
@@ -142,7 +142,8 @@ def _comment(cell: str, kind: str, spec, corner: str) -> str:
                   f"{spec.bias.iref_uA:g} uA: the delay is to the zero crossing of V(OUTP) - V(OUTN), the transition its 20-80 %.",
                   "leakage_power: the VDD pin's static power with the tail biased (the terminations' current is",
                   "not drawn through VDD). Internal energy can be negative where an edge saves static current."]
-    lines.append("Internal power: VDD's energy from the ramp's start to 1 ns after its end, less the static power;")
+    lines.append(f"Internal power: VDD's energy from the ramp's start to {lp.energy_window_ns:g} ns after its end, "
+                 "less the static power;")
     lines.append("on a rising CMOS output also less C x VDD^2 (a timer adds the switching power).")
     return "\n".join(lines)
 

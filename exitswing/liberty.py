@@ -99,6 +99,8 @@ class CellLiberty:
 # ---- from the characteriser's tables ------------------------------------------------------------
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# The leakage states of each bench kind (exitswing/sim/lib_char.py): (output low, output high).
+LEAKAGE_STATES = {"cml_in": ("!INP&INN", "INP&!INN"), "cmos_in": ("!A", "A")}
 POWERS = {"rise_power": "rise_energy", "fall_power": "fall_energy"}
 
 
@@ -129,7 +131,6 @@ def from_timing(cell: str, kind: str, corner, area_um2: float, timing: dict) -> 
                     max_capacitance=timing["max_capacitance_F"] / CAP_UNIT_F)]
         arcs = [Arc("Y", "INP", "positive_unate", idx1, idx2, tables, power),
                 Arc("Y", "INN", "negative_unate", idx1, idx2, {k: [r[:] for r in v] for k, v in tables.items()})]
-        leakage = [("!INP&INN", low), ("INP&!INN", high)]
     else:
         pins = [in_pin("A", "CMOS input, 20-80 % transition"),
                 Pin("VBN", "input", "analog bias of the tail (a mirror's gate), untimed"),
@@ -142,7 +143,7 @@ def from_timing(cell: str, kind: str, corner, area_um2: float, timing: dict) -> 
         outn = {k: [r[:] for r in tables[src]] for k, src in mirrored.items()}
         arcs = [Arc("OUTP", "A", "positive_unate", idx1, None, tables, power),
                 Arc("OUTN", "A", "negative_unate", idx1, None, outn)]
-        leakage = [("!A", low), ("A", high)]
+    leakage = list(zip(LEAKAGE_STATES[kind], (low, high)))
     return CellLiberty(cell, corner.name, f"{corner.mos_lib} {corner.res_lib}", corner.vdd_V, corner.temp_C,
                        area_um2, pins, arcs, leakage)
 
@@ -202,8 +203,7 @@ def write_liberty(lib: CellLiberty, path: Path, comment: str = "") -> Path:
     w(f'  /* process: the kit\'s ngspice model sections {lib.process} (cornerMOSlv.lib, cornerRES.lib) */')
     templates = {}
     for arc in lib.arcs:
-        kind = "delay"
-        templates[_template_name(kind, arc)] = arc
+        templates[_template_name("delay", arc)] = arc
         if arc.power:
             templates[_template_name("power", arc)] = arc
     for name, arc in templates.items():

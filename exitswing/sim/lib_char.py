@@ -32,14 +32,14 @@ Figures of one edge (rise = the output rising; the input edge that makes it):
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from exitswing.sim.benches import (DUT_SUBCKT_FILE, SUBSTRATE_PORTS, _bias, _control, _header, _link, _num)
+from exitswing.sim.benches import SUBSTRATE_PORTS, _bias, _control, _header, _link, _num, _prepare
 from exitswing.sim.netlist import Dut
-from exitswing.sim.runner import read_waves, run_many, write_run_folder, WAVES
+from exitswing.sim.runner import WAVES, read_waves, run_many, write_run_folder
 from exitswing.sim.spec import Corner, Spec
 
 CML_SLEW = (0.1, 0.9)       # the CML input index: 10-90 % of the differential
@@ -57,8 +57,8 @@ class EdgeBench:
     corner: Corner
     transition_s: float       # the indexed input transition
     load_F: float | None      # the CMOS output's load (cml_in only)
-    ramps: list[tuple[float, float]] = field(default_factory=list)   # (start, end) of each input ramp
-    input_swing_V: float = 0.0   # one input source's voltage step
+    ramps: list[tuple[float, float]]   # (start, end) of each input ramp
+    input_swing_V: float               # one input source's voltage step
 
 
 def _ramps(spec: Spec, transition_s: float, slew: tuple[float, float]) -> tuple[list[tuple[float, float]], float]:
@@ -90,8 +90,7 @@ def _substrate(dut: Dut) -> dict[str, str]:
 def write_cml_edge_bench(dut: Dut, spec: Spec, corner: Corner, transition_s: float, load_F: float,
                          run_dir: Path) -> EdgeBench:
     """CML2CMOS_X1-like cell (INP INN Y VDD VSS): ideal ramps on both legs, Y into load_F."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    dut_file = dut.write_ngspice(run_dir / DUT_SUBCKT_FILE)
+    dut_file = _prepare(dut, run_dir)
     vdd = corner.vdd_V
     leg = spec.rx.swing_mVppd[corner.name] * 1e-3 / 2
     ramps, tstop = _ramps(spec, transition_s, CML_SLEW)
@@ -110,8 +109,7 @@ def write_cml_edge_bench(dut: Dut, spec: Spec, corner: Corner, transition_s: flo
 
 def write_cmos_edge_bench(dut: Dut, spec: Spec, corner: Corner, transition_s: float, run_dir: Path) -> EdgeBench:
     """CMOS2CML_X1-like cell (A VBN OUTP OUTN VDD VSS): an ideal ramp on A, the outputs into the link."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    dut_file = dut.write_ngspice(run_dir / DUT_SUBCKT_FILE)
+    dut_file = _prepare(dut, run_dir)
     vdd = corner.vdd_V
     ramps, tstop = _ramps(spec, transition_s, CMOS_SLEW)
     nets = {"A": "a", "VBN": "vbn", "OUTP": "txp", "OUTN": "txn", "VDD": "vdd", "VSS": "0", **_substrate(dut)}

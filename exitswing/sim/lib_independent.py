@@ -30,8 +30,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from exitswing.liberty import CAP_UNIT_F, ENERGY_UNIT_J, LEAKAGE_UNIT_W, TIME_UNIT_S, CellLiberty, lookup
-from exitswing.sim.benches import DUT_SUBCKT_FILE, SUBSTRATE_PORTS, _bias, _header, _link, _num
+from exitswing.liberty import (CAP_UNIT_F, ENERGY_UNIT_J, LEAKAGE_STATES, LEAKAGE_UNIT_W, TIME_UNIT_S, CellLiberty,
+                               lookup)
+from exitswing.sim.benches import SUBSTRATE_PORTS, _bias, _header, _link, _num, _prepare
 from exitswing.sim.netlist import Dut
 from exitswing.sim.runner import LOG, WAVES, run_many, write_run_folder
 from exitswing.sim.spec import Corner, Spec
@@ -68,8 +69,7 @@ def _edges(spec: Spec, full_ramp: float) -> tuple[float, float, float]:
 
 def _write(dut: Dut, run_dir: Path, title: str, corner: Corner, body: list[str], control: list[str],
            spec: Spec) -> Path:
-    run_dir.mkdir(parents=True, exist_ok=True)
-    dut_file = dut.write_ngspice(run_dir / DUT_SUBCKT_FILE)
+    dut_file = _prepare(dut, run_dir)
     lines = _header(title, corner, dut_file) + body + [".control"] + control + [".endc", ".end"]
     write_run_folder(run_dir, "\n".join(lines) + "\n", spec.sim.threads)
     return run_dir
@@ -239,7 +239,7 @@ def plan(dut: Dut, kind: str, spec: Spec, corner: Corner, lib: CellLiberty, out_
         "static_high": write_static_bench(dut, kind, spec, corner, True, out_dir / "static_high"),
         "cap": write_cap_bench(dut, kind, spec, corner, out_dir / "cap"),
     }
-    out_pin = next(p for p in lib.pins if p.max_capacitance is not None) if kind == "cml_in" else None
+    out_pin = next((p for p in lib.pins if p.max_capacitance is not None), None)   # a CMOS output's load limit
     if out_pin is not None:
         benches["limit"] = write_arc_bench(dut, kind, spec, corner, arc.index_1[-1] * TIME_UNIT_S,
                                            out_pin.max_capacitance * CAP_UNIT_F, out_dir / "limit", "limit")
@@ -300,8 +300,7 @@ def liberty_problems(lib: CellLiberty, results: dict[str, dict], spec: Spec,
     static = {"low": results["static_low"]["static_W"], "high": results["static_high"]["static_W"]}
     # leakage: the file's states against the operating points
     by_state = dict(lib.leakage)
-    kind = "cml_in" if any(p.name == "INP" for p in lib.pins) else "cmos_in"
-    states = ({"low": "!INP&INN", "high": "INP&!INN"} if kind == "cml_in" else {"low": "!A", "high": "A"})
+    states = dict(zip(("low", "high"), LEAKAGE_STATES[results["check"]["_params"]["kind"]]))
     for level, when in states.items():
         got, want = by_state.get(when), static[level] / LEAKAGE_UNIT_W
         note(f"leakage_power when {when}", got, want, "nW")
