@@ -286,37 +286,46 @@ TOP_STACK = (("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"), ("Via3"
 
 
 def power_bands(d: Drawing, width: float, keep_out_um: dict[str, dict[str, float]] | None = None) -> PowerBands:
-    """VDD and VSS on TopMetal1, each a strap over half the cell (TopMetal1 carries the cell's whole
+    """VDD and VSS on TopMetal1, each a strap in its half of the cell (TopMetal1 carries the cell's whole
     current from any one feed point, which Metal4/Metal5 inside 7.56 um cannot: 2 mA/um against
     15 mA/um), joined to its Metal1 rail by a via stack along the full width: one row of cuts on
     each of Via1..Via4 over the rail and one row of TopVia1, so that every strap that meets the
     rail finds a via within one cut pitch and the rail carries no current along its length.
 
-    The straps run edge to edge and are split by the TopMetal1 space at mid-height; Metal2..Metal5
-    keep to the rail's band, except that Metal4/Metal5 widen inward to hold the TopVia1 row with
-    its TopMetal1 enclosure from the cell edge. keep_out_um: net -> layer -> the distance the band's
-    metal keeps from its inner edge to the cell's own metal (e.g. Metal2 stubs ending near the
-    VDD rail): the band of that layer is trimmed to it. Cut rows stay half a cut space from the
-    side edges, so that copies abutted side by side keep the cut spacing, and the TopVia1 row
-    keeps TopMetal1's enclosure from them."""
+    The straps run from side edge to side edge (copies side by side join them) and keep half the
+    TopMetal1 space from the top and bottom edges, with the TopMetal1 space between them at
+    mid-height: copies stacked in the rows above and below keep TM1.b from them at any site offset.
+    A strap reaching the edge met a staggered copy's over the overlap only, one site, under TM1.a
+    (issue 28); Metal1..Metal5 bands, whose width and space are under a site, may reach it.
+    Metal2..Metal4 keep to the rail's band; Metal5 widens inward to hold the TopVia1 row, which
+    sits inside the strap with TopMetal1's enclosure (a Metal4 widened with it put a supply plate
+    one level over the signal tracks under the rails: +2 fF on OUTP/OUTN). keep_out_um: net -> layer
+    -> the distance the band's metal keeps from its inner edge to the cell's own metal (e.g.
+    Metal2 stubs ending near the VDD rail): the band of that layer is trimmed to it. Cut rows stay
+    half a cut space from the side edges, so that copies abutted side by side keep the cut
+    spacing, and the TopVia1 row keeps TopMetal1's enclosure from them."""
     keep_out_um = keep_out_um or {}
     H, rail_w = HEIGHT_UM, rail_width_um()
     tm1_space = rule("TM1.b")
     tv1_a, tv1_enc_m5, tv1_enc_tm1 = rule("TV1.a"), rule("TV1.c"), rule("TV1.d")
     res = PowerBands()
-    half = snap((H - tm1_space) / 2)
-    for net, (y0, y1), edge in (("VSS", (0.0, half), 0.0), ("VDD", (H - half, H), H)):
+    edge_gap = snap_up(tm1_space / 2)          # each strap from its edge: half TM1.b
+    strap_h = snap((H - 2 * edge_gap - tm1_space) / 2)
+    for net, (y0, y1), edge in (("VSS", (edge_gap, edge_gap + strap_h), 0.0),
+                                ("VDD", (H - edge_gap - strap_h, H - edge_gap), H)):
         strap = d.rect("TopMetal1", 0, y0, width, y1)
         d.pin("TopMetal1", net, strap)
         res.straps[net] = strap
         inward = 1 if edge == 0.0 else -1
         rail_inner = edge + inward * rail_w
-        # TopVia1 row: TopMetal1 enclosure from the cell edge; Metal5 (and Metal4 under it) to hold it
-        tv_near = edge + inward * tv1_enc_tm1
+        # TopVia1 row: TopMetal1's enclosure inside the strap's outer edge; Metal5 widens to hold
+        # it, Metal4 keeps to the rail's band (no wider supply plate over the signal tracks under
+        # the rails than the via stack needs)
+        tv_near = edge + inward * (edge_gap + tv1_enc_tm1)
         tv_far = tv_near + inward * tv1_a
-        m45_inner = tv_far + inward * tv1_enc_m5
+        m5_inner = tv_far + inward * tv1_enc_m5
         bands = {"Metal1": rail_inner, "Metal2": rail_inner, "Metal3": rail_inner,
-                 "Metal4": m45_inner, "Metal5": m45_inner}
+                 "Metal4": rail_inner, "Metal5": m5_inner}
         for name, inner in bands.items():
             inner -= inward * keep_out_um.get(net, {}).get(name, 0.0)
             if name != "Metal1":                      # the rail itself is the template's
@@ -364,9 +373,13 @@ def nwell_with_tie(d: Drawing, x0: float, x1: float, y0: float) -> Tie:
 
 
 def ptap_under_vss(d: Drawing, width: float) -> Tie:
-    """The substrate tie (ptap1) along the cell under the VSS rail, its contacts centred on it; its
-    pSD reaches the bottom edge, so a copy mirrored below (MX, sharing VSS) merges with it."""
-    return draw_ptap(d, TIE_INSET_UM, width - TIE_INSET_UM, snap(rail_width_um() / 2 - tie_height_um() / 2), psd_y0=0.0)
+    """The substrate tie (ptap1) along the cell under the VSS rail, its contacts centred on it. Its
+    pSD is a band over the whole width from the bottom edge: a copy mirrored below (MX, sharing
+    VSS) merges with it at any site offset over their overlap, at least a site (over pSD.a), or
+    keeps a site from it (over pSD.b); a pSD stopping short of the side edges met a staggered
+    copy's over a neck (issue 28: pSD.a)."""
+    return draw_ptap(d, TIE_INSET_UM, width - TIE_INSET_UM, snap(rail_width_um() / 2 - tie_height_um() / 2),
+                     psd_band=(0.0, width, 0.0))
 
 
 # -- loads and gate risers ----------------------------------------------------------------------

@@ -14,42 +14,18 @@ import importlib.util
 import json
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
 
-from . import BUILD_DIR, CELLS_DIR, kit
+from . import BUILD_DIR, kit
 from .cdl import write_block_netlist
+from .cellinfo import (block_netlist_path, cell_dir, cell_kind, cell_names, cell_spec,  # noqa: F401 (re-exported)
+                       declared_ports, probe_nets, schematic)
+from .placement import (ABUTMENTS, LABEL_DATATYPE, LVS_ABUTMENTS, abutment_arrays, cell_width,  # noqa: F401
+                        place, positional_wrapper)
 
-
-
-def cell_names() -> list[str]:
-    return sorted(p.name for p in CELLS_DIR.iterdir() if (p / "layout.py").is_file())
-
-
-def cell_dir(cell: str) -> Path:
-    return CELLS_DIR / cell
-
-
-def cell_spec(cell: str) -> dict:
-    with open(cell_dir(cell) / "spec.toml", "rb") as f:
-        return tomllib.load(f)
-
-
-def probe_nets(cell: str) -> tuple[str, ...]:
-    """Internal nets the cell names by a label for the benches to probe (its spec's [probes])."""
-    return tuple(n for nets in cell_spec(cell).get("probes", {}).values() for n in nets)
-
-
-def cell_kind(cell: str) -> str:
-    """What the cell converts ([cell] kind in its spec): "cmos_to_cml" (the default) or "cml_to_cmos"."""
-    return cell_spec(cell)["cell"].get("kind", "cmos_to_cml")
-
-
-def schematic(cell: str) -> Path:
-    return cell_dir(cell) / f"{cell}.spice"
 
 
 def load_generator(cell: str):
@@ -63,85 +39,6 @@ def load_generator(cell: str):
 
 def build_gds(cell: str, out_dir: Path) -> Path:
     return load_generator(cell).build(out_dir)
-
-
-# Every placement the LEF's SYMMETRY X Y lets a block make against another copy: side by side
-# (R0|R0, MY|R0 left edge to left edge, R0|MY right edge to right edge) and stacked (MX above
-# sharing VDD, MX below sharing VSS). name -> ([(orientation, column, row)], nets the copies share:
-# rails and the VBN track run edge to edge, so side by side they join).
-ABUTMENTS = {
-    "R0_R0": ([("R0", 0, 0), ("R0", 1, 0)], ("VDD", "VSS", "VBN")),
-    "MY_R0": ([("MY", 0, 0), ("R0", 1, 0)], ("VDD", "VSS", "VBN")),
-    "R0_MY": ([("R0", 0, 0), ("MY", 1, 0)], ("VDD", "VSS", "VBN")),
-    "R0_MXabove": ([("R0", 0, 0), ("MX", 0, 1)], ("VDD",)),
-    "MXbelow_R0": ([("MX", 0, -1), ("R0", 0, 0)], ("VSS",)),
-}
-LABEL_DATATYPE = 25
-# Every placement is also LVS-checked: stacked with VDD shared (MX above) each copy's NWell stops
-# half its spacing under the top edge, so the two wells stay apart and each keeps its own ntap1.
-LVS_ABUTMENTS = tuple(ABUTMENTS)
-
-
-def block_netlist_path(cell: str) -> Path:
-    return cell_dir(cell) / f"{cell}.cdl"
-
-
-def abutment_arrays(gds: Path, cell: str, out_dir: Path, block_cdl: Path) -> dict[str, tuple[Path, str, Path]]:
-    """One GDS per ABUTMENTS placement: the cell's copies on shared rails, each copy's pin labels
-    repeated at the top (shared nets once, the others numbered by copy), and the array's schematic
-    (the block-level netlist and a top subcircuit of the copies on one substrate).
-    name -> (GDS, top cell, schematic)."""
-    from .sim.netlist import subckt_ports
-    ports = subckt_ports(Path(block_cdl).read_text(), cell)
-    out = {}
-    for name, (placements, shared) in ABUTMENTS.items():
-        lib = gdstk.read_gds(gds)
-        unit = next(c for c in lib.cells if c.name == cell)
-        pins = {lab.text: lab for lab in unit.labels if lab.texttype == LABEL_DATATYPE and lab.text in ports}
-        (x0, y0), (x1, y1) = unit.bounding_box()
-        w, h = x1 - x0, y1 - y0
-        top = gdstk.Cell(f"{cell}_{name}")
-        instances = []
-        for i, (orient, col, row) in enumerate(placements):
-            if orient == "R0":
-                ref = gdstk.Reference(unit, origin=(col * w, row * h))
-            elif orient == "MY":      # mirrored left-right: x -> -x, placed back into its column
-                ref = gdstk.Reference(unit, origin=((col + 1) * w, row * h), rotation=3.141592653589793,
-                                      x_reflection=True)
-            else:                     # MX, mirrored top-bottom: y -> -y, placed back into its row
-                ref = gdstk.Reference(unit, origin=(col * w, (row + 1) * h), x_reflection=True)
-            top.add(ref)
-            nets = {}
-            for net, lab in pins.items():
-                nets[net] = net if net in shared else f"{net}{i + 1}"
-                if net in shared and i > 0:
-                    continue
-                px, py = _transform(ref, lab.origin)
-                top.add(gdstk.Label(nets[net], (px, py), layer=lab.layer, texttype=lab.texttype))
-            instances.append(nets)
-        lib.add(top)
-        (out_dir / name).mkdir(parents=True, exist_ok=True)
-        path = out_dir / name / f"{top.name}.gds"
-        lib.write_gds(path)
-        top_ports = sorted({n for nets in instances for n in nets.values()})
-        lines = [Path(block_cdl).read_text(), f".SUBCKT {top.name} " + " ".join(top_ports)]
-        for i, nets in enumerate(instances):
-            lines.append(f"X{i + 1} " + " ".join(nets.get(p, "substrate") for p in ports) + f" {cell}")
-        lines.append(f".ENDS {top.name}\n")
-        sch = out_dir / name / f"{top.name}.spice"
-        sch.write_text("\n".join(lines))
-        out[name] = (path, top.name, sch)
-    return out
-
-
-def _transform(ref: gdstk.Reference, point: tuple[float, float]) -> tuple[float, float]:
-    """A point of the referenced cell in the parent's coordinates (reflection, rotation, origin)."""
-    import math
-    x, y = point
-    if ref.x_reflection:
-        y = -y
-    c, s = round(math.cos(ref.rotation)), round(math.sin(ref.rotation))    # quarter turns only
-    return (round(ref.origin[0] + c * x - s * y, 4), round(ref.origin[1] + s * x + c * y, 4))
 
 
 def signoff_layout(cell: str, out_dir: Path, mp: int = 1) -> dict:
@@ -197,8 +94,8 @@ def layout_problems(res: dict) -> list[str]:
     for name, r in res["lvs_arrays"].items():
         if not r.match:
             problems.append(f"LVS on the abutment {name}: netlists do not match")
-    if not res["lvs"].match:
-        problems.append("LVS: netlists do not match")
+    if not res["lvs"].match:      # by name, or by position (exitswing.signoff.lvs.run_lvs)
+        problems.append("LVS: netlists do not match: " + "; ".join(res["lvs"].mismatches[:3]))
     if res["xor_equal"]:
         problems.append(f"XOR: equal to kit cells {res['xor_equal']}")
     return problems
@@ -260,7 +157,8 @@ def characterise_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
     """ngspice on the extracted netlist in both forms (exitswing/sim/forms.py) at every spec
     corner, all runs sharing `jobs` slots, with the gates on the figures; the sign-off form's
     spec misses are checked against NOT_MET.md."""
-    from .not_met import compare, read_rows, spec_misses
+    from .not_met import compare, drive_misses, read_rows, spec_misses
+    from .sim import a_drive
     from .sim.benches import bench_dut
     from .sim.characterise import bisect_max_rates, measure_corner, plan, rate_tag, run_all, split
     from .sim.spec import load_spec
@@ -269,22 +167,26 @@ def characterise_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
     probes = tuple(cell_spec(cell).get("probes", {}).get("pair_gates", ()))
     _fresh(sim_dir)
     sim_dir.mkdir(parents=True)
-    plans = {}
+    plans, duts = {}, {}
     netlists = {form: simulation_netlist(cell, pex, form, sim_dir) for form in spec.extraction.forms}
     for form, netlist in netlists.items():
-        dut = bench_dut(netlist, cell, sim_dir / f"{cell}_{form}_bench.spice")
+        duts[form] = bench_dut(netlist, cell, sim_dir / f"{cell}_{form}_bench.spice")
         for corner in spec.corners:
-            plans[form, corner] = plan(dut, corner, sim_dir / form, spec, probes)
+            plans[form, corner] = plan(duts[form], corner, sim_dir / form, spec, probes)
     seconds = run_all(list(plans.values()), jobs)
     flat = {key: measure_corner(p, spec, seconds) for key, p in plans.items()}
     seconds.update(bisect_max_rates(plans, spec, flat, jobs))
     figures = {form: {c: flat[form, c] for c in spec.corners} for form in spec.extraction.forms}
+    # A's drive limit on the sign-off form: its Liberty's max_transition (exitswing/sim/a_drive.py)
+    drives = a_drive.report_json(a_drive.characterise(duts[spec.extraction.signoff_form], spec,
+                                                      sim_dir / "drive", jobs))
     problems = [p for (form, corner) in plans for p in figure_problems(form, corner, figures[form][corner], spec)]
     misses = [m for form in spec.extraction.forms
               for m in spec_misses(cell, {c: split(f)[0] for c, f in figures[form].items()}, spec, form)]
+    misses += drive_misses(cell, drives, spec)
     problems += compare(misses, read_rows(), cell)
     tag = rate_tag(spec.prbs.rate_Gbps)
-    return {"figures": figures, "misses": misses, "netlists": netlists,
+    return {"figures": figures, "misses": misses, "netlists": netlists, "drives": drives,
             "table": {form: {c: table_figures(split(f)[0]) for c, f in by_corner.items()}
                       for form, by_corner in figures.items()},
             "stimulus": {form: {c: split(f)[2] for c, f in by_corner.items()} for form, by_corner in figures.items()},
@@ -298,27 +200,60 @@ def write_layout_views(cell: str, gds: Path) -> float:
     from .lef import write_lef
     write_lef(gds, cell, cell_spec(cell), cell_dir(cell) / f"{cell}.lef")
     write_block_netlist(schematic(cell), cell, block_netlist_path(cell))
+    return cell_area_um2(gds, cell)
+
+
+def cell_area_um2(gds: Path, cell: str) -> float:
+    """The cell's area from its GDS (its bounding box, the template's outline), as the views give it."""
     lib = gdstk.read_gds(gds)
     (x0, y0), (x1, y1) = next(c for c in lib.cells if c.name == cell).bounding_box()
     return round((x1 - x0) * (y1 - y0), 2)
 
 
 def write_views(cell: str, area_um2: float, char: dict) -> None:
-    """A CMOS-input cell's measured table (Markdown and JSON) and datasheet."""
-    from .datasheet import write_datasheet, write_measured
-    from .sim.spec import load_spec
+    """A CMOS-input cell's measured table (Markdown and JSON), datasheet and drive report."""
+    write_views_from(cell, measured_from(char, area_um2), char["drives"], cell_dir(cell))
 
+
+def measured_from(char: dict, area_um2: float) -> dict:
+    """A CMOS-input cell's measured table (both forms, every corner, the stimulus eye at A), as the
+    JSON holds it."""
+    from .sim.spec import load_spec
     spec = load_spec()
-    d = cell_dir(cell)
-    forms = spec.extraction.forms
-    measured = {"signoff_form": spec.extraction.signoff_form, "area_um2": area_um2,
-                **{form: char["table"][form] for form in forms},
-                "stimulus_eye_A_fraction": char["stimulus"][spec.extraction.signoff_form]}
-    (d / f"{cell}_measured.json").write_text(json.dumps(measured, indent=1, sort_keys=True) + "\n")
-    write_measured(measured, d / f"{cell}_measured.md")
-    write_datasheet(cell, cell_spec(cell), measured, d / f"{cell}_datasheet.md",
-                    headline=HEADLINE_FIGURES, eye_png=_repo_relative(char["eye_png"]["typical"]),
-                    bench=BENCH_TEXT, extraction=EXTRACTION_TEXT)
+    return {"signoff_form": spec.extraction.signoff_form, "area_um2": area_um2,
+            **{form: char["table"][form] for form in spec.extraction.forms},
+            "stimulus_eye_A_fraction": char["stimulus"][spec.extraction.signoff_form]}
+
+
+def eye_png_path(cell: str) -> str:
+    """Where the build leaves the typical eye diagram of the sign-off form (the datasheet names it)."""
+    from .sim.characterise import rate_tag
+    from .sim.spec import load_spec
+    spec = load_spec()
+    return _repo_relative(BUILD_DIR / cell / "sim" / spec.extraction.signoff_form / "typical"
+                          / f"eye_{rate_tag(spec.prbs.rate_Gbps)}.png")
+
+
+def write_views_from(cell: str, measured: dict, drives: dict, out_dir: Path) -> dict[str, str]:
+    """The measured table (JSON, Markdown), the datasheet and the drive report of `measured` and
+    `drives` into out_dir; returns file name -> text (exitswing.freshness compares the committed
+    files with these)."""
+    from .datasheet import write_measured_views
+    return {**write_measured_views(cell, cell_spec(cell), measured, out_dir, headline=HEADLINE_FIGURES,
+                                   eye_png=eye_png_path(cell), bench=BENCH_TEXT, extraction=EXTRACTION_TEXT),
+            **write_drive_report(cell, drives, out_dir)}
+
+
+def write_drive_report(cell: str, drives: dict, out_dir: Path) -> dict[str, str]:
+    """A's drive report (exitswing/sim/a_drive.py): <cell>_drive.json and the Markdown written from
+    it; returns file name -> text."""
+    from .sim import a_drive
+    from .sim.spec import load_spec
+    text = json.dumps(drives, indent=1, sort_keys=True) + "\n"
+    md = a_drive.report_md(cell, drives, load_spec())
+    (Path(out_dir) / f"{cell}_drive.json").write_text(text)
+    (Path(out_dir) / f"{cell}_drive.md").write_text(md)
+    return {f"{cell}_drive.json": text, f"{cell}_drive.md": md}
 
 
 def em_findings(cell: str, gds: Path, table: dict) -> list:
@@ -353,7 +288,11 @@ BENCH_TEXT = ("ngspice 45 with the kit's .spiceinit and cornerMOSlv/cornerRES, o
               "figure is checked at every corner at 10 Gb/s by a bench of its own: DC (swing), single-edge "
               "(tail current on the VSS side; load current, the VSS side less the terminations; inv1), "
               "history (each settled edge replayed with 24 bits of "
-              "history), power (the PRBS half a period on) and isolated bits (eye, maximum rate).")
+              "history), power (the PRBS half a period on) and isolated bits (eye, maximum rate). The eye "
+              "figures hold for that drive at A (A's 20-80 % time about 14 ps at typical): a slower drive "
+              "closes the eye sooner than its 20-80 % time says, and A's max_transition in the Liberty is the "
+              "largest transition at which the eye targets still hold over the drives of the drive report "
+              "(the cell's _drive.md beside this file; the smallest indexed transition where none does).")
 EXTRACTION_TEXT = ("klayout-pex 0.6.12, 2.5D engine, capacitance with coupling (CC), on the GDS signed off by the "
                    "kit's DRC and LVS. Sign-off form: kpex's one device per drawn finger (identical parallel "
                    "fingers folded into one m=N instance, which is the same circuit); the other form merges the "
@@ -435,7 +374,8 @@ def main(argv: list[str] | None = None) -> int:
         from .lib_build import build_liberty
         from .sim.spec import load_spec
         signoff = load_spec().extraction.signoff_form
-        lib = build_liberty(cell, cell_kind(cell), char["netlists"][signoff], area_um2, out_dir / "liberty", args.jobs)
+        lib = build_liberty(cell, cell_kind(cell), char["netlists"][signoff], area_um2, out_dir / "liberty", args.jobs,
+                            char.get("drives"))
         summary["liberty"] = [_repo_relative(f) for f in lib["files"].values()] + [_repo_relative(lib["verilog"])]
         summary["seconds"]["liberty"] = lib["seconds"]
         char["problems"] += lib["problems"]

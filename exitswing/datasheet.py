@@ -24,7 +24,7 @@ import numpy as np
 
 from exitswing import SPEC_FILE
 from exitswing.sim.spec import CLOSED
-from exitswing.template import HEIGHT_UM
+from exitswing.template import HEIGHT_UM, SITE_UM
 
 UNITS = ("mVppd", "mV", "V", "ps", "ns", "mA", "uA", "mW", "uW", "pJ", "Gbps", "um2", "um", "fF", "ohm", "C",
          "UI", "fraction", "bits")
@@ -36,6 +36,24 @@ ROW_ORDER = ("settled_swing", "dc_swing", "swing", "eye_height", "eye_width", "m
              "tail_current", "load_current", "predriver_current", "output_stage_current", "power_predriver",
              "power_output", "power", "energy", "delay_A_to", "delay", "inv1_delay", "inv", "area")
 EDGE_ORDER = {"": 0, "rise": 1, "fall": 2}
+
+
+def placement_text() -> str:
+    """What the LEF's SYMMETRY X Y lets a block do with a cell of the template, and the placements it
+    must not make (tests/test_abut_stagger.py proves both; README, "What make does", step 2)."""
+    from exitswing.rules import rule
+    gap_sites = math.ceil(rule("TM1.b") / SITE_UM - 1e-9)
+    return (
+        f"SYMMETRY X Y on the {SITE_UM} um site. Side by side with a copy (R0|R0, MY|R0, R0|MY), abutted: the "
+        "rails, straps and bands join; not abutted, at least "
+        f"{gap_sites} sites ({gap_sites * SITE_UM:.2f} um) apart: the TopMetal1 straps run to the side edges, "
+        f"and a gap of 1 to {gap_sites - 1} sites leaves them under TM1.b ({rule('TM1.b'):g} um). Stacked in "
+        "the row above or below, sharing VDD (MX above) or VSS (MX below), with a copy or another cell of "
+        "this library, the kit's DRC is clean at every whole-site offset but one, which is not allowed: a "
+        "stacked cell's end exactly over the other's end (a corner touch) with no cell beside them "
+        "continuing either row, where the rails and supply bands meet only at a point (the kit's DRC marks "
+        "M1.a/M1.b to M5.a/M5.b there, and pSD.a/pSD.b on VSS). One site either way, or a cell continuing "
+        "the row, is clean.")
 
 
 class FiguresError(ValueError):
@@ -244,6 +262,10 @@ def write_datasheet(cell: str, cell_spec: dict, measured: dict, out: Path, *, he
         "|---|---|---|---|---|",
         *(f"| {n} | {p['direction']} | {p['use']} | {_layers(p['layer'])} | {p.get('kind', '')} |" for n, p in pins.items()),
         "",
+        "## Placement",
+        "",
+        placement_text(),
+        "",
         "## Characterization corners",
         "",
         "| Corner | MOS models | Resistor models | VDD (V) | Temperature (C) |",
@@ -274,3 +296,20 @@ def write_datasheet(cell: str, cell_spec: dict, measured: dict, out: Path, *, he
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return text
+
+
+def write_measured_views(cell: str, cell_spec: dict, measured: dict, out_dir: Path, *, headline: tuple[str, ...],
+                         eye_png: str | None, bench: str, extraction: str) -> dict[str, str]:
+    """A cell's measured table (<cell>_measured.json, written sorted, and .md) and its datasheet of
+    `measured` into out_dir; returns file name -> text (exitswing.freshness compares the committed
+    files with what this makes of the committed JSON)."""
+    import json
+    d = Path(out_dir)
+    d.mkdir(parents=True, exist_ok=True)
+    text = json.dumps(measured, indent=1, sort_keys=True) + "\n"
+    (d / f"{cell}_measured.json").write_text(text)
+    return {f"{cell}_measured.json": text,
+            f"{cell}_measured.md": write_measured(measured, d / f"{cell}_measured.md"),
+            f"{cell}_datasheet.md": write_datasheet(cell, cell_spec, measured, d / f"{cell}_datasheet.md",
+                                                    headline=headline, eye_png=eye_png, bench=bench,
+                                                    extraction=extraction)}

@@ -309,15 +309,22 @@ def tie_height_um() -> float:
     return snap_up(rule("Cnt.a") + 2 * rule("Cnt.c"))
 
 
-def draw_ptap(d: Drawing, x0: float, x1: float, y0: float, psd_y0: float | None = None) -> Tie:
+def draw_ptap(d: Drawing, x0: float, x1: float, y0: float,
+              psd_band: tuple[float, float, float] | None = None) -> Tie:
     """Substrate tie (ptap1): P+ Activ strip with one contact row, the Substrate marker over it and
-    the text 'sub!' that makes the kit's LVS extract it as a ptap1 device. psd_y0: run the pSD down
-    to here (a cell's edge, so that a copy mirrored below it merges its pSD instead of spacing it)."""
+    the text 'sub!' that makes the kit's LVS extract it as a ptap1 device. psd_band = (x0, x1, y):
+    the pSD runs from y (a cell's edge) to its enclosure past the tie, over x0..x1 (the cell's
+    width): a band, so that a copy stacked across that edge at any offset merges its pSD with it
+    over their whole overlap instead of spacing it or meeting it over a neck."""
     h = tie_height_um()
     activ = d.rect("Activ", x0, y0, x1, y0 + h)
     n = d.contacts(Box(x0 + rule("Cnt.c"), y0 + rule("Cnt.c"), x1 - rule("Cnt.c"), y0 + h - rule("Cnt.c")))
     enc = rule("pSD.c1")
-    d.rect("pSD", x0 - enc, y0 - enc if psd_y0 is None else min(psd_y0, y0 - enc), x1 + enc, y0 + h + enc)
+    if psd_band is None:
+        d.rect("pSD", x0 - enc, y0 - enc, x1 + enc, y0 + h + enc)
+    else:
+        bx0, bx1, edge_y = psd_band
+        d.rect("pSD", min(bx0, x0 - enc), min(edge_y, y0 - enc), max(bx1, x1 + enc), y0 + h + enc)
     d.rect("Substrate", x0, y0, x1, y0 + h)
     d.text("TEXT", "drawing", "sub!", activ.xc, activ.yc)
     return Tie(activ, n)

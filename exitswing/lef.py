@@ -19,6 +19,7 @@ klayout.db), so a bug in one path does not hide itself in the other.
 from __future__ import annotations
 
 import functools
+import math
 import re
 from pathlib import Path
 
@@ -252,10 +253,15 @@ def analog_box_nm(reader: "GdsReader") -> db.Box | None:
     return db.Box(box.left - halo, 0, box.right + halo, HEIGHT_NM)
 
 
+def _rule_key(name: str) -> str:
+    """A routing layer's rule prefix in the deck: Metal1 -> M1, TopMetal1 -> TM1."""
+    return {"TopMetal1": "TM1", "TopMetal2": "TM2"}.get(name, name.replace("Metal", "M"))
+
+
 def _rule_space(name: str) -> float:
     """The larger of a routing layer's minimum and wide-metal spacing (um)."""
     from exitswing.rules import rules
-    key = {"Metal1": "M1"}.get(name, name.replace("Metal", "M"))
+    key = _rule_key(name)
     return max(rules().get(f"{key}.b", 0.0), rules().get(f"{key}.e", 0.0))
 
 
@@ -518,15 +524,34 @@ def _template_problems(lef_data: dict, width_nm: int) -> list[str]:
                  and (r[4] == HEIGHT_NM if edge == "top" else r[2] == 0)]
         if not rails:
             problems.append(f"{net} is not a Metal1 rail across the {edge} edge")
-        # besides its rail, a supply is a strap on an upper metal across the cell, from the same edge
-        # (so that copies abutted side by side or mirrored onto that edge join it)
+        # besides its rail, a supply is a strap on an upper metal across the cell (copies side by side
+        # join it) on its rail's side of mid-height, which copies stacked on that edge at any site
+        # offset (SYMMETRY X Y) meet cleanly: it keeps half its layer's spacing from the edge, or
+        # reaches it as a band whose layer's width and spacing rules fit in one site (the stagger's
+        # least overlap or gap)
         straps = [r for r in pins[net]["rects"] if r[0] in UPPER_SUPPLY_LAYERS and (r[1], r[3]) == (0, width_nm)
-                  and (r[4] == HEIGHT_NM if edge == "top" else r[2] == 0)]
+                  and _strap_clears_edge(r, edge)]
         others = [r for r in pins[net]["rects"] if r[0] != "Metal1" and r not in straps]
         if not straps or others:
-            problems.append(f"{net}: no upper-metal strap ({'/'.join(UPPER_SUPPLY_LAYERS)}) across the cell from the "
-                            f"{edge} edge, or a port that is neither that nor the rail: {others}")
+            problems.append(f"{net}: no upper-metal strap ({'/'.join(UPPER_SUPPLY_LAYERS)}) across the cell on the "
+                            f"{edge} half that keeps half its spacing from the {edge} edge or reaches it as a band "
+                            f"within one site's rules, or a port that is neither that nor the rail: {others}")
     return problems
+
+
+def _strap_clears_edge(rect: tuple, edge: str) -> bool:
+    """A supply strap (layer, x0, y0, x1, y1 in nm) on its edge's side of mid-height that keeps half
+    its layer's spacing from that edge, or touches it with its layer's width and spacing within a
+    site (a staggered copy's strap then overlaps it by a site or stays a site away)."""
+    from exitswing.rules import rules
+    name, _, y0, _, y1 = rect
+    gap = y0 if edge == "bottom" else HEIGHT_NM - y1
+    if (y1 > HEIGHT_NM // 2) if edge == "bottom" else (y0 < HEIGHT_NM // 2):
+        return False
+    if gap == 0:
+        width_rule = rules().get(f"{_rule_key(name)}.a", math.inf)
+        return max(width_rule, _rule_space(name)) * 1000 <= SITE_NM
+    return gap * 2 >= round(_rule_space(name) * 1000)
 
 
 def _obs_problems(lef_data: dict, polygons) -> list[str]:

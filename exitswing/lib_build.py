@@ -26,12 +26,14 @@ def lib_kind(cell_kind: str) -> str:
 
 
 def characterise_libs(cell: str, kind: str, netlist: Path, area_um2: float, out_dir: Path, jobs: int,
-                      spec=None) -> dict[str, CellLiberty]:
-    """The cell's Liberty at every corner, from ngspice runs under out_dir."""
-    from exitswing.sim import lib_char
+                      spec=None, drives: dict | None = None) -> dict[str, CellLiberty]:
+    """The cell's Liberty at every corner, from ngspice runs under out_dir. drives: a CMOS-input
+    cell's drive report (exitswing/sim/a_drive.py), whose limits are A's max_transition."""
+    from exitswing.sim import a_drive, lib_char
     from exitswing.sim.spec import load_spec
     spec = spec or load_spec()
-    timing = lib_char.characterise(netlist, cell, kind, spec, out_dir, jobs)
+    limits = a_drive.limits_s(drives) if drives is not None else None
+    timing = lib_char.characterise(netlist, cell, kind, spec, out_dir, jobs, input_limits_s=limits)
     return {c: from_timing(cell, kind, spec.corner(c), area_um2, t) for c, t in timing.items()}
 
 
@@ -97,8 +99,10 @@ def _fmt(v) -> str:
     return v if isinstance(v, str) else ("-" if v is None else f"{v:.6g}")
 
 
-def build_liberty(cell: str, cell_kind: str, netlist: Path, area_um2: float, out_dir: Path, jobs: int) -> dict:
-    """Write cells/<cell>/<cell>__<corner>.lib and <cell>.v; run the independent checks."""
+def build_liberty(cell: str, cell_kind: str, netlist: Path, area_um2: float, out_dir: Path, jobs: int,
+                  drives: dict | None = None) -> dict:
+    """Write cells/<cell>/<cell>__<corner>.lib and <cell>.v; run the independent checks (and, for a
+    CMOS input, drive_problems against the drive report)."""
     from exitswing.sim.spec import load_spec
     from exitswing.verilog import write_verilog
     spec = load_spec()
@@ -106,7 +110,7 @@ def build_liberty(cell: str, cell_kind: str, netlist: Path, area_um2: float, out
         shutil.rmtree(out_dir)
     kind = lib_kind(cell_kind)
     t0 = time.monotonic()
-    libs = characterise_libs(cell, kind, netlist, area_um2, out_dir / "char", jobs, spec)
+    libs = characterise_libs(cell, kind, netlist, area_um2, out_dir / "char", jobs, spec, drives)
     t_char = time.monotonic() - t0
     files = {c: write_liberty(lib, lib_path(CELLS_DIR, cell, c), comment=_comment(cell, kind, spec, c))
              for c, lib in libs.items()}
@@ -114,6 +118,8 @@ def build_liberty(cell: str, cell_kind: str, netlist: Path, area_um2: float, out
     verilog = write_verilog(written["typical"], spec.liberty.verilog_point, CELLS_DIR / cell / f"{cell}.v")
     t1 = time.monotonic()
     problems, records = check_libs(cell, kind, netlist, written, out_dir / "independent", jobs, spec)
+    if drives is not None:
+        problems += drive_problems(written, drives)
     report = CELLS_DIR / cell / REPORT.format(cell=cell)
     report.write_text(liberty_report(cell, written, records, spec))
     return {"files": files, "verilog": verilog, "problems": problems, "report": report,
@@ -137,7 +143,10 @@ def _comment(cell: str, kind: str, spec, corner: str) -> str:
                   "reaches it at the largest indexed input transition.",
                   "leakage_power: the cell's whole static power with its bias on (the pre-amplifiers' tails)."]
     else:
-        lines += ["A: an ideal linear ramp, index_1 its 20-80 % time. OUTP/OUTN into the reference link (100 fF, an",
+        lines += ["A: an ideal linear ramp, index_1 its 20-80 % time; A's max_transition is the largest 20-80 % time",
+                  "at which the RX eye meets its targets at this corner's eye rate over the drives of",
+                  f"{cell}_drive.md (exitswing/sim/a_drive.py), the smallest index where none does.",
+                  "OUTP/OUTN into the reference link (100 fF, an",
                   "ideal 50 ohm 1 ns line, 100 fF, 50 ohm to VDD on a supply of its own), VBN from a diode mirror of",
                   f"{spec.bias.iref_uA:g} uA: the delay is to the zero crossing of V(OUTP) - V(OUTN), the transition its 20-80 %.",
                   "leakage_power: the VDD pin's static power with the tail biased (the terminations' current is",
@@ -146,6 +155,43 @@ def _comment(cell: str, kind: str, spec, corner: str) -> str:
                  "less the static power;")
     lines.append("on a rising CMOS output also less C x VDD^2 (a timer adds the switching power).")
     return "\n".join(lines)
+
+
+DRIVEN_PIN = "A"     # the CMOS input whose max_transition is the drive limit (exitswing/sim/a_drive.py)
+
+
+def drive_problems(libs: dict[str, CellLiberty], drives: dict) -> list[str]:
+    """A's max_transition in each corner's Liberty against the drive report: the limit's transition
+    (within the regeneration tolerance: the file keeps 6 digits) or, where no drive meets the eye
+    targets, the smallest indexed transition; and every drive of the report at or under that
+    max_transition meets the targets, the one past it does not."""
+    problems = []
+    for corner, lib in libs.items():
+        d = drives.get(corner)
+        if d is None:
+            problems.append(f"{lib.cell} {corner}: no drive report for this corner")
+            continue
+        got = lib.pin(DRIVEN_PIN).max_transition
+        arc = next(a for a in lib.arcs if a.related_pin == DRIVEN_PIN)
+        want = arc.index_1[0] if d["limit_ps"] is None else d["limit_ps"] * 1e-12 / TIME_UNIT_S
+        if got is None or abs(got - want) > max(1e-6 * want, 1e-9):
+            problems.append(f"{lib.cell} {corner}: {DRIVEN_PIN} max_transition {got} ns, the drive limit gives "
+                            f"{want:.6g} ns")
+            continue
+        if d["limit_ps"] is None:       # no drive meets the targets: NOT_MET.md lists it (not_met.drive_misses)
+            if d["at"] is not None or any(f["meets"] for f in d["drives"].values()):
+                problems.append(f"{lib.cell} {corner}: no limit in the report, yet a drive meets the targets")
+            continue
+        for name, f in d["drives"].items():
+            t_ns = f["a_transition_ps"] * 1e-3
+            if t_ns <= got * (1 + 1e-6) and not f["meets"]:
+                problems.append(f"{lib.cell} {corner}: drive {name} at {t_ns:.4g} ns, within {DRIVEN_PIN}'s "
+                                f"max_transition {got:g} ns, misses the eye targets")
+        if d["past"] is not None and d["drives"][d["past"]]["meets"]:
+            problems.append(f"{lib.cell} {corner}: the drive one step past the limit ({d['past']}) meets the targets")
+        if d["at"] is not None and not d["drives"][d["at"]]["meets"]:
+            problems.append(f"{lib.cell} {corner}: the drive at the limit ({d['at']}) misses the targets")
+    return problems
 
 
 # ---- the regeneration check -----------------------------------------------------------------------

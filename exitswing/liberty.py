@@ -132,7 +132,8 @@ def from_timing(cell: str, kind: str, corner, area_um2: float, timing: dict) -> 
         arcs = [Arc("Y", "INP", "positive_unate", idx1, idx2, tables, power),
                 Arc("Y", "INN", "negative_unate", idx1, idx2, {k: [r[:] for r in v] for k, v in tables.items()})]
     else:
-        pins = [in_pin("A", "CMOS input, 20-80 % transition"),
+        pins = [in_pin("A", "CMOS input, 20-80 % transition; max_transition: the largest at which the RX eye "
+                            "meets its targets (the cell's _drive.md)"),
                 Pin("VBN", "input", "analog bias of the tail (a mirror's gate), untimed"),
                 Pin("OUTP", "output", "CML output into the reference link: timed to the zero crossing of "
                                       "V(OUTP) - V(OUTN), transition 20-80 % of that differential", function="A"),

@@ -117,6 +117,25 @@ def rx_misses(cell: str, figures_by_corner: dict[str, dict], spec, form: str | N
     return rows
 
 
+def drive_misses(cell: str, drives: dict[str, dict], spec, form: str | None = None) -> list[dict[str, str]]:
+    """A CMOS-input cell's drive limit (exitswing/sim/a_drive.py): a corner where even the drive of
+    the smallest transition tried misses the eye targets has no max_transition that holds them; the
+    row gives the eye height at that drive (its Liberty then carries the smallest indexed transition)."""
+    form = form or spec.extraction.signoff_form
+    rows = []
+    for corner, d in drives.items():
+        if d["at"] is not None:
+            continue
+        first = d["drives"][d["past"]]
+        rate = spec.targets.eye_rate_Gbps[corner]
+        height = first["eye_height_mV"]
+        rows.append(_row(cell, f"RX eye height at {rate:g} Gb/s with A's smallest drive tried ({d['past']}, "
+                               f"{first['a_transition_ps']:.1f} ps): no A max_transition holds the eye targets",
+                         corner, form, "mV", f">= {spec.targets.eye_height_min_mV:g}",
+                         height if height == CLOSED else f"{height:.1f}"))
+    return rows
+
+
 def link_misses(figures_by_corner: dict[str, dict], spec, cell: str | None = None,
                 form: str | None = None) -> list[dict[str, str]]:
     """The link's targets (exitswing/sim/link.py): every bit right at the corner's [rx] rate, and

@@ -95,20 +95,28 @@ RX_BENCH_TEXT = ("ngspice 45 with the kit's .spiceinit and cornerMOSlv/cornerRES
                  "half a period on for the current, PRBS7's worst patterns for the error-free points).")
 
 
+def measured_from(char: dict, area_um2: float) -> dict:
+    """The measured table (both forms, every corner) of a characterisation, as the JSON holds it."""
+    from exitswing.sim.spec import load_spec
+    spec = load_spec()
+    return {"signoff_form": spec.extraction.signoff_form, "area_um2": area_um2,
+            **{form: char["table"][form] for form in spec.extraction.forms}}
+
+
+def write_rx_views_from(cell: str, measured: dict, out_dir: Path) -> dict[str, str]:
+    """The measured table (Markdown and JSON) and the datasheet of `measured` into out_dir; returns
+    file name -> text (exitswing.freshness compares the committed files with these)."""
+    from exitswing.build import EXTRACTION_TEXT, cell_spec
+    from exitswing.datasheet import write_measured_views
+    return write_measured_views(cell, cell_spec(cell), measured, out_dir, headline=RX_HEADLINE, eye_png=None,
+                                bench=RX_BENCH_TEXT, extraction=EXTRACTION_TEXT)
+
+
 def write_rx_views(cell: str, area_um2: float, char: dict) -> dict:
     """The measured table (Markdown and JSON, both forms) and the datasheet; returns the table."""
-    from exitswing.build import EXTRACTION_TEXT, cell_dir, cell_spec
-    from exitswing.datasheet import write_datasheet, write_measured
-    from exitswing.sim.spec import load_spec
-
-    spec = load_spec()
-    d = cell_dir(cell)
-    measured = {"signoff_form": spec.extraction.signoff_form, "area_um2": area_um2,
-                **{form: char["table"][form] for form in spec.extraction.forms}}
-    (d / f"{cell}_measured.json").write_text(json.dumps(measured, indent=1, sort_keys=True) + "\n")
-    write_measured(measured, d / f"{cell}_measured.md")
-    write_datasheet(cell, cell_spec(cell), measured, d / f"{cell}_datasheet.md", headline=RX_HEADLINE,
-                    eye_png=None, bench=RX_BENCH_TEXT, extraction=EXTRACTION_TEXT)
+    from exitswing.build import cell_dir
+    measured = measured_from(char, area_um2)
+    write_rx_views_from(cell, measured, cell_dir(cell))
     return measured
 
 
@@ -139,10 +147,27 @@ def run_link(tx_netlists: dict[str, Path], rx_netlists: dict[str, Path], out_dir
     return {"figures": figures, "problems": problems, "misses": misses}
 
 
-def _fmt(v) -> str:
+def report_value(v) -> str:
+    """A figure as the link report prints it: 4 significant digits, or the word (closed)."""
     if v == CLOSED or isinstance(v, str):
         return str(v)
     return f"{v:.4g}"
+
+
+def number_or_word(text: str):
+    """A report cell read back: a number, or a word (closed)."""
+    try:
+        return float(text)
+    except ValueError:
+        return text.strip()
+
+
+# The link report's rows: (label, figure of exitswing/sim/link.py)
+LINK_ROWS = (("rate (Gb/s)", "rate_Gbps"), ("bit errors at that rate", "link_bit_errors"),
+             ("maximum error-free rate (Gb/s)", "max_error_free_rate_Gbps"),
+             ("eye at the RX input, height (mV)", "rx_eye_height_mV"), ("eye at the RX input, width (ps)", "rx_eye_width_ps"),
+             ("eye at Y, height (x VDD)", "eye_height_Y_fraction"), ("eye at Y, width (ps)", "eye_width_Y_ps"),
+             ("latency, source to Y (ps)", "link_latency_ps"), ("stimulus eye at A (x VDD)", "stimulus_eye_A_fraction"))
 
 
 def link_report(figures: dict) -> str:
@@ -150,11 +175,6 @@ def link_report(figures: dict) -> str:
     from exitswing.sim.spec import load_spec
     spec = load_spec()
     corners = list(figures)
-    rows = [("rate (Gb/s)", "rate_Gbps"), ("bit errors at that rate", "link_bit_errors"),
-            ("maximum error-free rate (Gb/s)", "max_error_free_rate_Gbps"),
-            ("eye at the RX input, height (mV)", "rx_eye_height_mV"), ("eye at the RX input, width (ps)", "rx_eye_width_ps"),
-            ("eye at Y, height (x VDD)", "eye_height_Y_fraction"), ("eye at Y, width (ps)", "eye_width_Y_ps"),
-            ("latency, source to Y (ps)", "link_latency_ps"), ("stimulus eye at A (x VDD)", "stimulus_eye_A_fraction")]
     lines = ["# The link: CMOS2CML_X1 -> reference line -> CML2CMOS_X1",
              "",
              "Written by `make` (exitswing/rx_build.py): PRBS 2^7-1 from the ideal source through the kit",
@@ -165,6 +185,37 @@ def link_report(figures: dict) -> str:
              "",
              "| figure | " + " | ".join(corners) + " |",
              "|---|" + "---:|" * len(corners)]
-    for label, key in rows:
-        lines.append(f"| {label} | " + " | ".join(_fmt(figures[c][key]) for c in corners) + " |")
+    for label, key in LINK_ROWS:
+        lines.append(f"| {label} | " + " | ".join(report_value(figures[c][key]) for c in corners) + " |")
     return "\n".join(lines) + "\n"
+
+
+class LinkReportError(ValueError):
+    """A link report that cannot be read back: a missing or unknown row, or a short row."""
+
+
+def read_link_report(text: str) -> dict[str, dict]:
+    """The link report's table back: corner -> figure -> number or word. Every row of LINK_ROWS must
+    be there once, each with a value for every corner of the header; anything else is an error."""
+    lines = [ln.strip() for ln in text.splitlines() if ln.strip().startswith("|")]
+    if len(lines) < 2 or not lines[0].startswith("| figure |"):
+        raise LinkReportError("no table with a '| figure |' header")
+    corners = [c.strip() for c in lines[0].strip("|").split("|")][1:]
+    by_label = dict(LINK_ROWS)
+    out: dict[str, dict] = {c: {} for c in corners}
+    for line in lines[2:]:
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        label, values = cells[0], cells[1:]
+        if label not in by_label:
+            raise LinkReportError(f"unknown row {label!r}")
+        if len(values) != len(corners):
+            raise LinkReportError(f"row {label!r} has {len(values)} values for {len(corners)} corners")
+        key = by_label[label]
+        if key in out[corners[0]]:
+            raise LinkReportError(f"row {label!r} twice")
+        for c, v in zip(corners, values):
+            out[c][key] = number_or_word(v)
+    missing = [label for label, key in LINK_ROWS if key not in out[corners[0]]]
+    if missing:
+        raise LinkReportError(f"rows missing: {missing}")
+    return out

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import sys
+import os
 from pathlib import Path
 
 import pytest
@@ -11,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))   # tests/damage.py
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 import damage  # noqa: E402
-from exitswing.build import (LVS_ABUTMENTS, abutment_arrays, build_gds, load_generator, probe_nets,  # noqa: E402
-                             schematic)
+from exitswing.build import (LVS_ABUTMENTS, abutment_arrays, build_gds, characterise_cell,  # noqa: E402
+                             load_generator, probe_nets, schematic)
 from exitswing.cdl import write_block_netlist  # noqa: E402
 from exitswing.signoff.drc import run_drc  # noqa: E402
 from exitswing.signoff.lvs import run_lvs  # noqa: E402
@@ -90,3 +91,10 @@ def runs(cell_gds, cell_drawing, run_root):
         out = {k: f.result() for k, f in jobs.items()}
     out["gaps"] = (gap_at, gap_under)
     return out
+
+
+@pytest.fixture(scope="session")
+def tx_char(runs, run_root):
+    """CMOS2CML_X1's characterisation on this run's extraction, as the build makes it (both netlist
+    forms, every corner, A's drive limit): its figures, the link and the Liberty tests share it."""
+    return characterise_cell(CELL, runs["pex"], run_root / "char", jobs=len(os.sched_getaffinity(0)))

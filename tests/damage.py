@@ -2,9 +2,12 @@
 
 Each function reads the GDS, changes one thing just past a gate's limit and writes a new GDS with
 the same top cell name, so the same sign-off call can be run on it. spec_with / spec_with_corner:
-a spec one step off, for the deck read-back tests.
+a spec one step off, for the deck read-back tests. schematic_*: a hand-written schematic with one
+change (the .SUBCKT port order, one device parameter), for the LVS gate.
 """
 from __future__ import annotations
+
+import re
 
 import dataclasses
 from pathlib import Path
@@ -174,3 +177,149 @@ def remove_cut_at(gds: Path, cell: str, out: Path, name: str, xy) -> Path:
         raise RuntimeError(f"expected one {name} cut at {xy}, found {len(hits)}")
     top.remove(hits[0])
     return _save(lib, out)
+
+
+def _subckt_line(lines: list[str], cell: str) -> int:
+    hits = [i for i, line in enumerate(lines) if line.split()[:2] == [".SUBCKT", cell]]
+    if len(hits) != 1:
+        raise RuntimeError(f"expected one .SUBCKT {cell} line, found {len(hits)}")
+    return hits[0]
+
+
+def swapped(ports: list[str], a: str, b: str) -> list[str]:
+    """ports with a and b exchanged."""
+    return [b if p == a else a if p == b else p for p in ports]
+
+
+def schematic_ports(schematic: Path, cell: str, out: Path, ports: list[str]) -> Path:
+    """A copy of the schematic with its `.SUBCKT cell` line alone changed: the same ports in the given
+    order (two swapped, the list rotated); the device lines stay as they are."""
+    lines = Path(schematic).read_text().splitlines(keepends=True)
+    i = _subckt_line(lines, cell)
+    old = lines[i].split()[2:]
+    if sorted(old) != sorted(ports) or old == ports:
+        raise RuntimeError(f"{ports} is not another order of {old}")
+    lines[i] = f".SUBCKT {cell} {' '.join(ports)}\n"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("".join(lines))
+    return out
+
+
+def schematic_without_subckt_line(schematic: Path, cell: str, out: Path) -> Path:
+    """A copy of the schematic with its `.SUBCKT cell` line removed (the devices and .ENDS stay)."""
+    lines = Path(schematic).read_text().splitlines(keepends=True)
+    del lines[_subckt_line(lines, cell)]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("".join(lines))
+    return out
+
+
+def device_parameter_um(schematic: Path, device: str, name: str) -> float:
+    """One device's w= or l= in um, as the schematic writes it (`w=2u`)."""
+    line = next(l for l in Path(schematic).read_text().splitlines() if l.split()[:1] == [device])
+    token = next(t for t in line.split() if t.lower().startswith(f"{name.lower()}="))
+    if not token.endswith("u"):
+        raise RuntimeError(f"{device} {token}: expected a value in u")
+    return float(token.split("=", 1)[1][:-1])
+
+
+def schematic_device_parameter(schematic: Path, device: str, name: str, value_um: float, out: Path) -> Path:
+    """A copy of the schematic with one device's w= or l= set to value_um; nothing else changed."""
+    lines = Path(schematic).read_text().splitlines(keepends=True)
+    hits = [i for i, line in enumerate(lines) if line.split()[:1] == [device]]
+    if len(hits) != 1:
+        raise RuntimeError(f"expected one device line {device}, found {len(hits)}")
+    words = lines[hits[0]].split()
+    keys = [k for k, w in enumerate(words) if w.lower().startswith(f"{name.lower()}=")]
+    if len(keys) != 1:
+        raise RuntimeError(f"{device} has {len(keys)} {name}= parameters")
+    new = f"{words[keys[0]].split('=')[0]}={value_um:.10g}u"
+    if new == words[keys[0]]:
+        raise RuntimeError(f"{device} {new}: the value did not change")
+    words[keys[0]] = new
+    lines[hits[0]] = " ".join(words) + "\n"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("".join(lines))
+    return out
+
+
+class PatchError(RuntimeError):
+    """A handed-over patch that cannot be applied to the copy: the case did not run."""
+
+
+def apply_patch(text: str, root: Path) -> list[str]:
+    """Apply a unified diff (git format, paths a/... b/...) to the files under root, as `patch
+    --fuzz` would: each hunk's removed and added lines exactly, its context lines trimmed from the
+    outside in until the hunk's text is found once (the committed figures around a damaged line move
+    with every rebuild; the damaged line itself must be found exactly). Returns the files changed."""
+    files, path, hunks = [], None, []
+
+    def flush():
+        if path is not None:
+            _apply_hunks(root / path, hunks)
+            files.append(path)
+
+    lines = text.splitlines()
+    i = 0
+    while i < len(lines):
+        line = lines[i]
+        if line.startswith("--- "):
+            flush()
+            path, hunks = None, []
+        elif line.startswith("+++ "):
+            name = line[4:].split("\t")[0].strip()
+            path = name[2:] if name.startswith("b/") else name
+        elif line.startswith("@@") and path is not None:
+            # @@ -start,count +start,count @@: read exactly that many old and new lines (a git
+            # format-patch ends with a "-- " signature that is not part of the last hunk)
+            m = re.match(r"@@ -\d+(?:,(\d+))? \+\d+(?:,(\d+))? @@", line)
+            if not m:
+                raise PatchError(f"unreadable hunk header {line!r}")
+            n_old, n_new = (int(g) if g is not None else 1 for g in m.groups())
+            hunk = []
+            i += 1
+            while n_old or n_new:
+                if i >= len(lines):
+                    raise PatchError("a hunk ends early")
+                ln = lines[i] or " "
+                tag = ln[:1]
+                if tag not in " -+":
+                    raise PatchError(f"unreadable hunk line {ln!r}")
+                n_old -= tag in " -"
+                n_new -= tag in " +"
+                if n_old < 0 or n_new < 0:
+                    raise PatchError("a hunk longer than its header says")
+                hunk.append(ln)
+                i += 1
+            hunks.append(hunk)
+            continue
+        i += 1
+    flush()
+    if not files:
+        raise PatchError("no file in the patch")
+    return files
+
+
+def _apply_hunks(path: Path, hunks: list[list[str]]) -> None:
+    if not path.is_file():
+        raise PatchError(f"{path}: not in the copy")
+    text = path.read_text().split("\n")
+    for hunk in hunks:
+        body = [(ln[:1] or " ", ln[1:]) for ln in hunk]
+        changed = [k for k, (tag, _) in enumerate(body) if tag != " "]
+        if not changed:
+            continue
+        lead, tail = changed[0], len(body) - 1 - changed[-1]
+        for trim in range(max(lead, tail) + 1):
+            part = body[min(trim, lead):len(body) - min(trim, tail)]
+            old = [t for tag, t in part if tag != "+"]
+            new = [t for tag, t in part if tag != "-"]
+            hits = [k for k in range(len(text) - len(old) + 1) if text[k:k + len(old)] == old]
+            if len(hits) == 1:
+                text[hits[0]:hits[0] + len(old)] = new
+                break
+            if len(hits) > 1:
+                raise PatchError(f"{path}: a hunk matches {len(hits)} places")
+        else:
+            raise PatchError(f"{path}: a hunk's changed lines are not in the file: {[t for tag, t in body if tag == '-']}")
+    path.write_text("\n".join(text))

@@ -5,13 +5,13 @@ from __future__ import annotations
 
 import copy
 import json
-import math
 
 import pytest
 
-from exitswing.build import cell_dir, characterise_cell, figure_problems
+from exitswing.build import cell_area_um2, cell_dir, figure_problems
 from exitswing.datasheet import format_table
-from exitswing.not_met import compare, read_rows, spec_misses
+from exitswing.freshness import close, tx_cell_problems
+from exitswing.not_met import compare, drive_misses, read_rows, spec_misses
 from exitswing.sim.agreement import COMPARED, agreement
 from exitswing.sim.characterise import INDEPENDENT, STIMULUS, rate_tag, split
 from exitswing.sim.deckcheck import check_deck
@@ -26,8 +26,8 @@ FORMS = list(SPEC.extraction.forms)
 
 
 @pytest.fixture(scope="module")
-def char(runs, run_root):
-    return characterise_cell(CELL, runs["pex"], run_root / "char", jobs=8)
+def char(tx_char):
+    return tx_char
 
 
 def test_three_corners_both_forms():
@@ -131,6 +131,7 @@ def test_swapping_slow_and_fast_fails(char, form):
 def test_not_met_lists_exactly_the_misses(char):
     misses = [m for form in FORMS
               for m in spec_misses(CELL, {c: split(f)[0] for c, f in char["figures"][form].items()}, SPEC, form)]
+    misses += drive_misses(CELL, char["drives"], SPEC)       # A's drive limit (issue 27)
     assert misses == char["misses"]
     assert compare(misses, read_rows(), CELL) == []
 
@@ -149,10 +150,7 @@ def test_a_stale_measured_number_in_not_met_fails(char):
 
 
 def _close(a, b, key: str) -> bool:
-    if isinstance(a, str) or isinstance(b, str):
-        return a == b
-    tol = max(0.01 * abs(b), 0.5 if key.endswith("_ps") else 0.0)
-    return math.isclose(a, b, rel_tol=0, abs_tol=tol + 1e-12)
+    return close(a, b, key)      # the comparison every committed figure gets (exitswing/freshness.py)
 
 
 def _committed() -> dict:
@@ -207,3 +205,24 @@ def test_figures_are_named_once(char):
     assert set(char["table"]["per_finger"]["typical"]) <= set(own)
     for old in ("swing_mVppd", "supply_current_mA", "delay_A_to_out_ps", "power_output_mW"):
         assert old not in own
+
+
+def test_committed_views_drive_report_and_rows_match_the_fresh_run(char, cell_gds):
+    """The measured table, its Markdown, the datasheet, the drive report and NOT_MET.md's rows of the
+    cell, each against this run (exitswing/freshness.py)."""
+    assert tx_cell_problems(CELL, char, cell_area_um2(cell_gds, CELL)) == []
+
+
+def test_a_number_changed_in_the_datasheet_alone_fails(char, cell_gds, tmp_path):
+    import shutil
+    from exitswing import CELLS_DIR, ROOT
+    root = tmp_path / "tree"
+    shutil.copytree(CELLS_DIR, root / "cells")
+    shutil.copy(ROOT / "NOT_MET.md", root / "NOT_MET.md")
+    path = root / "cells" / CELL / f"{CELL}_datasheet.md"
+    text = path.read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("| settled_swing_mVppd |"))
+    cells = line.split("|")
+    cells[3] = " 1.000 "
+    path.write_text(text.replace(line, "|".join(cells), 1))
+    assert any("datasheet" in p for p in tx_cell_problems(CELL, char, cell_area_um2(cell_gds, CELL), root))

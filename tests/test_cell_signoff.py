@@ -22,8 +22,8 @@ def test_drc_cell_clean(runs):
 
 @pytest.mark.parametrize("placement", list(ABUTMENTS))
 def test_drc_every_abutment_clean(runs, placement):
-    """Each placement the LEF's SYMMETRY X Y allows against another copy: R0|R0, MY|R0, R0|MY, MX
-    above (sharing VDD) and MX below (sharing VSS)."""
+    """Each placement of the build's ABUTMENTS: R0|R0, MY|R0, R0|MY, MX above (sharing VDD) and MX
+    below (sharing VSS), x-aligned and staggered by a site (tests/test_abut_stagger.py: the rest)."""
     r = runs[f"drc_{placement}"]
     assert r.clean, r.violations
 
@@ -36,7 +36,7 @@ def test_lvs_abutment_matches_the_block_netlist(runs, placement):
 def test_lef_declares_the_symmetry_the_placements_check():
     lef = (cell_dir(CELL) / f"{CELL}.lef").read_text()
     assert "SYMMETRY X Y ;" in lef
-    kinds = {o for placements, _ in ABUTMENTS.values() for o, _, _ in placements}
+    kinds = {o for placements, _ in ABUTMENTS.values() for o, *_ in placements}
     assert kinds == {"R0", "MX", "MY"}
 
 

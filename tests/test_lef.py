@@ -250,11 +250,20 @@ def test_synthetic_vss_not_metal1(tmp_path):
     assert found[1].startswith("VSS: no upper-metal strap") and "Metal2" in found[1]
 
 
-@pytest.mark.parametrize("dy", [STEP_NM, -STEP_NM])
-def test_synthetic_supply_strap_off_its_edge(tmp_path, dy):
-    """VSS's TopMetal1 strap moved one grid step up (or down, past the boundary): copies abutted
-    on that edge no longer share it."""
+@pytest.mark.parametrize("dy,fails", [(0, False), (-STEP_NM, True), (STEP_NM, False)])
+def test_synthetic_supply_strap_half_its_space_from_its_edge(tmp_path, dy, fails):
+    """VSS's TopMetal1 strap keeps half TM1.b from the bottom edge, so copies stacked on that edge
+    keep TM1.b between their straps at any site offset: at the limit it passes, one grid step
+    nearer the edge it fails, one step farther it passes."""
     gds, lef = _synth_pair(tmp_path, strap_dy_nm=dy)
+    found = check_lef(lef, gds, synth.CELL)
+    assert any(p.startswith("VSS: no upper-metal strap") for p in found) == fails, found
+
+
+def test_synthetic_supply_strap_to_its_edge(tmp_path):
+    """VSS's TopMetal1 strap run down to the bottom edge (as before issue 28): a copy stacked on that
+    edge a site off meets it over one site, under TM1.a, so the check fails."""
+    gds, lef = _synth_pair(tmp_path, strap_edge_reach_nm=synth.strap_edge_gap_nm())
     found = check_lef(lef, gds, synth.CELL)
     assert any(p.startswith("VSS: no upper-metal strap") for p in found), found
 

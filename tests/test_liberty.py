@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import copy
 import dataclasses
+import json
 import re
 from pathlib import Path
 
@@ -14,7 +15,7 @@ import pytest
 
 from exitswing import CELLS_DIR
 from exitswing.build import cell_kind, simulation_netlist
-from exitswing.lib_build import characterise_libs, lib_kind, regeneration_problems
+from exitswing.lib_build import characterise_libs, drive_problems, lib_kind, regeneration_problems
 from exitswing.liberty import CAP_UNIT_F, LEAKAGE_UNIT_W, TABLES, lib_path, read_liberty, write_liberty
 from exitswing.sim import lib_independent as li
 from exitswing.sim.netlist import Dut
@@ -40,11 +41,13 @@ def committed() -> dict[str, dict]:
 
 
 @pytest.fixture(scope="module")
-def fresh(netlists, committed, run_root) -> dict[str, dict]:
+def fresh(netlists, committed, run_root, tx_char) -> dict[str, dict]:
     """The characteriser again, on the fresh extraction (the area is the committed one: the LEF's
-    size, which tests/test_lef.py compares with the GDS)."""
+    size, which tests/test_lef.py compares with the GDS); A's max_transition from this run's own
+    drive limit (tx_char, exitswing/sim/a_drive.py)."""
+    drives = {"CMOS2CML_X1": tx_char["drives"], "CML2CMOS_X1": None}
     return {cell: characterise_libs(cell, lib_kind(cell_kind(cell)), netlists[cell], committed[cell]["typical"].area_um2,
-                                    run_root / "liberty" / cell / "char", JOBS) for cell in CELLS}
+                                    run_root / "liberty" / cell / "char", JOBS, drives=drives[cell]) for cell in CELLS}
 
 
 @pytest.fixture(scope="module")
@@ -198,11 +201,20 @@ def test_max_transition_replaced_by_the_min_of_its_table_is_caught(corner, commi
     damaged = read_liberty(_text_damage("CML2CMOS_X1", corner, tmp_path,
                                         lambda text: _pin_attr(text, "Y", "max_transition", least)))
     assert any("pin Y: at max_capacitance" in p for p in _problems(damaged, independent))
-    for cell, pin in (("CML2CMOS_X1", "INP"), ("CMOS2CML_X1", "A")):
-        least = committed[cell][corner].arcs[0].index_1[0]
-        damaged = read_liberty(_text_damage(cell, corner, tmp_path / pin,
-                                            lambda text: _pin_attr(text, pin, "max_transition", least)))
-        assert any(f"pin {pin}: max_transition" in p for p in _problems(damaged, independent))
+    least = committed["CML2CMOS_X1"][corner].arcs[0].index_1[0]
+    damaged = read_liberty(_text_damage("CML2CMOS_X1", corner, tmp_path / "INP",
+                                        lambda text: _pin_attr(text, "INP", "max_transition", least)))
+    assert any("pin INP: max_transition" in p for p in _problems(damaged, independent))
+    # A's is the drive limit (issue 27): the least of its index where that is not the limit, else
+    # (slow: no drive meets the eye targets) the largest, each against the drive report
+    lib = committed["CMOS2CML_X1"][corner]
+    index = lib.arcs[0].index_1
+    other = index[0] if lib.pin("A").max_transition != index[0] else index[-1]
+    damaged = read_liberty(_text_damage("CMOS2CML_X1", corner, tmp_path / "A",
+                                        lambda text: _pin_attr(text, "A", "max_transition", other)))
+    drives = json.loads((CELLS_DIR / "CMOS2CML_X1" / "CMOS2CML_X1_drive.json").read_text())
+    assert drive_problems({corner: lib}, drives) == []
+    assert any("A max_transition" in p for p in drive_problems({corner: damaged}, drives))
 
 
 @pytest.mark.parametrize("corner", CORNERS)

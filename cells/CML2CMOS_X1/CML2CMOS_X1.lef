@@ -43,7 +43,7 @@ MACRO CML2CMOS_X1
     END
     PORT
       LAYER TopMetal1 ;
-        RECT 0.000 4.600 89.280 7.560 ;
+        RECT 0.000 4.600 89.280 6.740 ;
     END
   END VDD
   PIN VSS
@@ -56,7 +56,7 @@ MACRO CML2CMOS_X1
     END
     PORT
       LAYER TopMetal1 ;
-        RECT 0.000 0.000 89.280 2.960 ;
+        RECT 0.000 0.820 89.280 2.960 ;
     END
   END VSS
   OBS
@@ -229,11 +229,11 @@ MACRO CML2CMOS_X1
       RECT 48.145 6.620 72.205 6.820 ;
       RECT 0.000 7.060 89.280 7.560 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 89.280 0.940 ;
-      RECT 0.000 6.620 89.280 7.560 ;
+      RECT 0.000 0.000 89.280 0.520 ;
+      RECT 0.000 7.040 89.280 7.560 ;
     LAYER Metal5 ;
-      RECT 0.000 0.000 89.280 0.940 ;
-      RECT 0.000 6.620 89.280 7.560 ;
+      RECT 0.000 0.000 89.280 1.760 ;
+      RECT 0.000 5.800 89.280 7.560 ;
   END
 END CML2CMOS_X1
 

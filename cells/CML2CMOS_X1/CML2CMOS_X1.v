@@ -25,9 +25,9 @@ module CML2CMOS_X1 (INP, INN, Y
 
   specify
     // positive_unate, input transition 0.025 ns, load 0.003 pF
-    (INP +=> Y) = (0.159447, 0.151233);
+    (INP +=> Y) = (0.15937, 0.151129);
     // negative_unate, input transition 0.025 ns, load 0.003 pF
-    (INN -=> Y) = (0.159447, 0.151233);
+    (INN -=> Y) = (0.15937, 0.151129);
   endspecify
 endmodule
 `endcelldefine

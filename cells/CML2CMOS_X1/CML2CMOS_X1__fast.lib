@@ -89,9 +89,9 @@ library (CML2CMOS_X1__fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0405778;
-      rise_capacitance : 0.0405365;
-      fall_capacitance : 0.0406191;
+      capacitance : 0.0405633;
+      rise_capacitance : 0.040522;
+      fall_capacitance : 0.0406046;
       max_transition : 0.12;
     }
     pin (INN) {
@@ -99,9 +99,9 @@ library (CML2CMOS_X1__fast) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0427805;
-      rise_capacitance : 0.0427525;
-      fall_capacitance : 0.0428085;
+      capacitance : 0.0426352;
+      rise_capacitance : 0.0426072;
+      fall_capacitance : 0.0426632;
       max_transition : 0.12;
     }
     pin (Y) {
@@ -110,7 +110,7 @@ library (CML2CMOS_X1__fast) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 0.05;
-      max_capacitance : 0.0209333;
+      max_capacitance : 0.0209393;
       timing () {
         related_pin : "INP";
         timing_sense : positive_unate;
@@ -119,44 +119,44 @@ library (CML2CMOS_X1__fast) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.120438, 0.124693, 0.133534, 0.151031, 0.190161, 0.278833", \
-            "0.121058, 0.125314, 0.134157, 0.151657, 0.190786, 0.279453", \
-            "0.123095, 0.127358, 0.136213, 0.153722, 0.192852, 0.281504", \
-            "0.126748, 0.131028, 0.139911, 0.15745, 0.19659, 0.28522", \
-            "0.132732, 0.137063, 0.146029, 0.163659, 0.202853, 0.291463" \
+            "0.120361, 0.124618, 0.133458, 0.150953, 0.190077, 0.278746", \
+            "0.120982, 0.125239, 0.134083, 0.15158, 0.190703, 0.279366", \
+            "0.123022, 0.127285, 0.13614, 0.153648, 0.192772, 0.28142", \
+            "0.126677, 0.130959, 0.139842, 0.157379, 0.196513, 0.285139", \
+            "0.132665, 0.136997, 0.145963, 0.163591, 0.202779, 0.291386" \
           );
         }
         cell_fall (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.110645, 0.113822, 0.12003, 0.130749, 0.150581, 0.190683", \
-            "0.111223, 0.114403, 0.120614, 0.131339, 0.151176, 0.191281", \
-            "0.113185, 0.116385, 0.122611, 0.133354, 0.153214, 0.193335", \
-            "0.116915, 0.120134, 0.126402, 0.137203, 0.157116, 0.197272", \
-            "0.123275, 0.126555, 0.132942, 0.143909, 0.163974, 0.204214" \
+            "0.110552, 0.113729, 0.119936, 0.130658, 0.15049, 0.190589", \
+            "0.111131, 0.114311, 0.120523, 0.131248, 0.151085, 0.191188", \
+            "0.113096, 0.116294, 0.122522, 0.133267, 0.153125, 0.193245", \
+            "0.116831, 0.120051, 0.126319, 0.137121, 0.157033, 0.197187", \
+            "0.123196, 0.126478, 0.132866, 0.143833, 0.163899, 0.204137" \
           );
         }
         rise_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.017912, 0.0212503, 0.0290253, 0.0479385, 0.0988473, 0.221412", \
-            "0.0179247, 0.021265, 0.0290369, 0.0479454, 0.0988494, 0.221406", \
-            "0.0179614, 0.0213126, 0.0290761, 0.0479909, 0.0988658, 0.221393", \
-            "0.0180918, 0.0214432, 0.0292081, 0.0481015, 0.0989215, 0.221383", \
-            "0.0184535, 0.0218134, 0.0295888, 0.0484234, 0.0991017, 0.221402" \
+            "0.0179042, 0.021243, 0.0290174, 0.0479292, 0.0988345, 0.221401", \
+            "0.0179183, 0.0212573, 0.0290298, 0.0479359, 0.0988368, 0.221396", \
+            "0.0179595, 0.0213087, 0.0290719, 0.0479798, 0.0988522, 0.221383", \
+            "0.018089, 0.0214387, 0.0292035, 0.0480905, 0.098908, 0.221373", \
+            "0.0184505, 0.0218094, 0.0295816, 0.0484133, 0.0990884, 0.22139" \
           );
         }
         fall_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0138726, 0.0157061, 0.0194803, 0.0272932, 0.0471211, 0.0975188", \
-            "0.0138898, 0.0157242, 0.0194992, 0.0273102, 0.0471328, 0.0975247", \
-            "0.013959, 0.0157885, 0.0195735, 0.027384, 0.0471773, 0.097548", \
-            "0.014139, 0.0159795, 0.0197634, 0.027558, 0.0472918, 0.0976047", \
-            "0.0146456, 0.0165127, 0.0203079, 0.0280409, 0.0476033, 0.0977515" \
+            "0.0138639, 0.0157002, 0.0194781, 0.0272891, 0.0471158, 0.0975133", \
+            "0.0138812, 0.0157184, 0.0194957, 0.0273068, 0.0471278, 0.0975193", \
+            "0.0139633, 0.0157893, 0.0195694, 0.0273804, 0.0471748, 0.0975429", \
+            "0.0141354, 0.0159785, 0.0197599, 0.0275552, 0.0472888, 0.0975999", \
+            "0.0146492, 0.0165107, 0.0203049, 0.0280395, 0.0476006, 0.0977466" \
           );
         }
       }
@@ -168,44 +168,44 @@ library (CML2CMOS_X1__fast) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.120438, 0.124693, 0.133534, 0.151031, 0.190161, 0.278833", \
-            "0.121058, 0.125314, 0.134157, 0.151657, 0.190786, 0.279453", \
-            "0.123095, 0.127358, 0.136213, 0.153722, 0.192852, 0.281504", \
-            "0.126748, 0.131028, 0.139911, 0.15745, 0.19659, 0.28522", \
-            "0.132732, 0.137063, 0.146029, 0.163659, 0.202853, 0.291463" \
+            "0.120361, 0.124618, 0.133458, 0.150953, 0.190077, 0.278746", \
+            "0.120982, 0.125239, 0.134083, 0.15158, 0.190703, 0.279366", \
+            "0.123022, 0.127285, 0.13614, 0.153648, 0.192772, 0.28142", \
+            "0.126677, 0.130959, 0.139842, 0.157379, 0.196513, 0.285139", \
+            "0.132665, 0.136997, 0.145963, 0.163591, 0.202779, 0.291386" \
           );
         }
         cell_fall (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.110645, 0.113822, 0.12003, 0.130749, 0.150581, 0.190683", \
-            "0.111223, 0.114403, 0.120614, 0.131339, 0.151176, 0.191281", \
-            "0.113185, 0.116385, 0.122611, 0.133354, 0.153214, 0.193335", \
-            "0.116915, 0.120134, 0.126402, 0.137203, 0.157116, 0.197272", \
-            "0.123275, 0.126555, 0.132942, 0.143909, 0.163974, 0.204214" \
+            "0.110552, 0.113729, 0.119936, 0.130658, 0.15049, 0.190589", \
+            "0.111131, 0.114311, 0.120523, 0.131248, 0.151085, 0.191188", \
+            "0.113096, 0.116294, 0.122522, 0.133267, 0.153125, 0.193245", \
+            "0.116831, 0.120051, 0.126319, 0.137121, 0.157033, 0.197187", \
+            "0.123196, 0.126478, 0.132866, 0.143833, 0.163899, 0.204137" \
           );
         }
         rise_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.017912, 0.0212503, 0.0290253, 0.0479385, 0.0988473, 0.221412", \
-            "0.0179247, 0.021265, 0.0290369, 0.0479454, 0.0988494, 0.221406", \
-            "0.0179614, 0.0213126, 0.0290761, 0.0479909, 0.0988658, 0.221393", \
-            "0.0180918, 0.0214432, 0.0292081, 0.0481015, 0.0989215, 0.221383", \
-            "0.0184535, 0.0218134, 0.0295888, 0.0484234, 0.0991017, 0.221402" \
+            "0.0179042, 0.021243, 0.0290174, 0.0479292, 0.0988345, 0.221401", \
+            "0.0179183, 0.0212573, 0.0290298, 0.0479359, 0.0988368, 0.221396", \
+            "0.0179595, 0.0213087, 0.0290719, 0.0479798, 0.0988522, 0.221383", \
+            "0.018089, 0.0214387, 0.0292035, 0.0480905, 0.098908, 0.221373", \
+            "0.0184505, 0.0218094, 0.0295816, 0.0484133, 0.0990884, 0.22139" \
           );
         }
         fall_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0138726, 0.0157061, 0.0194803, 0.0272932, 0.0471211, 0.0975188", \
-            "0.0138898, 0.0157242, 0.0194992, 0.0273102, 0.0471328, 0.0975247", \
-            "0.013959, 0.0157885, 0.0195735, 0.027384, 0.0471773, 0.097548", \
-            "0.014139, 0.0159795, 0.0197634, 0.027558, 0.0472918, 0.0976047", \
-            "0.0146456, 0.0165127, 0.0203079, 0.0280409, 0.0476033, 0.0977515" \
+            "0.0138639, 0.0157002, 0.0194781, 0.0272891, 0.0471158, 0.0975133", \
+            "0.0138812, 0.0157184, 0.0194957, 0.0273068, 0.0471278, 0.0975193", \
+            "0.0139633, 0.0157893, 0.0195694, 0.0273804, 0.0471748, 0.0975429", \
+            "0.0141354, 0.0159785, 0.0197599, 0.0275552, 0.0472888, 0.0975999", \
+            "0.0146492, 0.0165107, 0.0203049, 0.0280395, 0.0476006, 0.0977466" \
           );
         }
       }
@@ -216,22 +216,22 @@ library (CML2CMOS_X1__fast) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0710612, 0.071047, 0.0710791, 0.0712489, 0.0716465, 0.0721126", \
-            "0.0712945, 0.0712796, 0.0713114, 0.0714806, 0.0718757, 0.0723451", \
-            "0.072142, 0.0721263, 0.0721566, 0.0723208, 0.0727076, 0.0731772", \
-            "0.0738038, 0.0737853, 0.0738085, 0.0739603, 0.0743276, 0.0747905", \
-            "0.0768474, 0.076819, 0.0768233, 0.0769434, 0.0772691, 0.077716" \
+            "0.070912, 0.0708977, 0.0709297, 0.0710997, 0.0714973, 0.0719633", \
+            "0.0711456, 0.071131, 0.0711627, 0.0713313, 0.0717267, 0.0721961", \
+            "0.0719941, 0.0719783, 0.0720085, 0.0721726, 0.0725592, 0.0730288", \
+            "0.0736562, 0.0736381, 0.0736611, 0.0738127, 0.0741799, 0.0746427", \
+            "0.0767007, 0.0766722, 0.0766764, 0.0767963, 0.0771217, 0.0775685" \
           );
         }
         fall_power (power_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0333806, 0.0333627, 0.0334192, 0.0336179, 0.0339369, 0.0342112", \
-            "0.0336721, 0.0336508, 0.0337057, 0.0339053, 0.0342212, 0.0344963", \
-            "0.0347638, 0.0347472, 0.0347945, 0.0349834, 0.0352922, 0.0355708", \
-            "0.0369667, 0.0369407, 0.0369727, 0.03714, 0.0374315, 0.0377158", \
-            "0.0409667, 0.0409182, 0.040915, 0.0410349, 0.0412934, 0.0415804" \
+            "0.033505, 0.0334872, 0.0335401, 0.0337435, 0.0340625, 0.0343358", \
+            "0.033794, 0.0337754, 0.0338308, 0.0340302, 0.0343469, 0.0346211", \
+            "0.0348909, 0.0348721, 0.0349204, 0.0351094, 0.0354172, 0.0356968", \
+            "0.0370947, 0.0370688, 0.0371008, 0.0372682, 0.0375596, 0.037843", \
+            "0.0410991, 0.0410491, 0.041046, 0.0411658, 0.0414241, 0.0417112" \
           );
         }
       }

@@ -89,9 +89,9 @@ library (CML2CMOS_X1__slow) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0314724;
-      rise_capacitance : 0.0314176;
-      fall_capacitance : 0.0315272;
+      capacitance : 0.031458;
+      rise_capacitance : 0.0314031;
+      fall_capacitance : 0.0315128;
       max_transition : 0.12;
     }
     pin (INN) {
@@ -99,9 +99,9 @@ library (CML2CMOS_X1__slow) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0338795;
-      rise_capacitance : 0.0338576;
-      fall_capacitance : 0.0339014;
+      capacitance : 0.0337343;
+      rise_capacitance : 0.0337124;
+      fall_capacitance : 0.0337562;
       max_transition : 0.12;
     }
     pin (Y) {
@@ -110,7 +110,7 @@ library (CML2CMOS_X1__slow) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 0.0625;
-      max_capacitance : 0.00768005;
+      max_capacitance : 0.00768354;
       timing () {
         related_pin : "INP";
         timing_sense : positive_unate;
@@ -119,44 +119,44 @@ library (CML2CMOS_X1__slow) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.184709, 0.194005, 0.214039, 0.25628, 0.356396, 0.586216", \
-            "0.184942, 0.194238, 0.214274, 0.256513, 0.356622, 0.586434", \
-            "0.18632, 0.195621, 0.215662, 0.2579, 0.35799, 0.587788", \
-            "0.189023, 0.198336, 0.218392, 0.260634, 0.360695, 0.590475", \
-            "0.193728, 0.203074, 0.223172, 0.265438, 0.36547, 0.595232" \
+            "0.184627, 0.193924, 0.213958, 0.256195, 0.356306, 0.586124", \
+            "0.184861, 0.194159, 0.214194, 0.256429, 0.356534, 0.586344", \
+            "0.186242, 0.195544, 0.215584, 0.257818, 0.357904, 0.587699", \
+            "0.188947, 0.198261, 0.218317, 0.260554, 0.360611, 0.590389", \
+            "0.193655, 0.203001, 0.223099, 0.265361, 0.365389, 0.595148" \
           );
         }
         cell_fall (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.182268, 0.189209, 0.202722, 0.226829, 0.275049, 0.378815", \
-            "0.182484, 0.189427, 0.20294, 0.227049, 0.27527, 0.379037", \
-            "0.183843, 0.190791, 0.204309, 0.228429, 0.276662, 0.38044", \
-            "0.186669, 0.19363, 0.20717, 0.231316, 0.279579, 0.383381", \
-            "0.192009, 0.199005, 0.212601, 0.236816, 0.285149, 0.389001" \
+            "0.182159, 0.189103, 0.202619, 0.226732, 0.274953, 0.378719", \
+            "0.182377, 0.189322, 0.202839, 0.226952, 0.275176, 0.378943", \
+            "0.183739, 0.190688, 0.204212, 0.228335, 0.276571, 0.380348", \
+            "0.186569, 0.193533, 0.207076, 0.231226, 0.279492, 0.383293", \
+            "0.191914, 0.198913, 0.212514, 0.236733, 0.285067, 0.388919" \
           );
         }
         rise_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0352503, 0.0432706, 0.0634279, 0.114273, 0.248718, 0.563917", \
-            "0.0352574, 0.0432793, 0.0634329, 0.114274, 0.24871, 0.563905", \
-            "0.0352992, 0.0433171, 0.0634659, 0.114293, 0.248701, 0.563882", \
-            "0.0354012, 0.0434148, 0.0635544, 0.114352, 0.248701, 0.563851", \
-            "0.0356665, 0.043673, 0.0637871, 0.114514, 0.24873, 0.563811" \
+            "0.0352404, 0.0432606, 0.0634127, 0.114254, 0.248701, 0.563903", \
+            "0.0352471, 0.0432687, 0.0634172, 0.114255, 0.248693, 0.563892", \
+            "0.0352906, 0.0433054, 0.0634515, 0.114274, 0.248684, 0.563868", \
+            "0.0353925, 0.043403, 0.0635399, 0.114333, 0.248684, 0.563838", \
+            "0.0356581, 0.0436617, 0.0637729, 0.114495, 0.248713, 0.563797" \
           );
         }
         fall_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.027949, 0.0319626, 0.0407879, 0.0608186, 0.113719, 0.246477", \
-            "0.0279539, 0.0319752, 0.0407979, 0.0608268, 0.113722, 0.246477", \
-            "0.0280084, 0.0320276, 0.0408495, 0.0608659, 0.113742, 0.246487", \
-            "0.0281274, 0.0321484, 0.040967, 0.0609612, 0.113796, 0.246515", \
-            "0.0284197, 0.0324401, 0.0412408, 0.0611781, 0.11392, 0.246579" \
+            "0.0279431, 0.0319633, 0.0407882, 0.0608199, 0.113716, 0.246472", \
+            "0.0279529, 0.0319756, 0.0407999, 0.0608276, 0.113718, 0.246472", \
+            "0.0280071, 0.0320279, 0.0408502, 0.0608659, 0.113739, 0.246481", \
+            "0.0281265, 0.0321477, 0.0409683, 0.0609616, 0.113793, 0.24651", \
+            "0.0284178, 0.0324387, 0.0412418, 0.0611798, 0.113917, 0.246574" \
           );
         }
       }
@@ -168,44 +168,44 @@ library (CML2CMOS_X1__slow) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.184709, 0.194005, 0.214039, 0.25628, 0.356396, 0.586216", \
-            "0.184942, 0.194238, 0.214274, 0.256513, 0.356622, 0.586434", \
-            "0.18632, 0.195621, 0.215662, 0.2579, 0.35799, 0.587788", \
-            "0.189023, 0.198336, 0.218392, 0.260634, 0.360695, 0.590475", \
-            "0.193728, 0.203074, 0.223172, 0.265438, 0.36547, 0.595232" \
+            "0.184627, 0.193924, 0.213958, 0.256195, 0.356306, 0.586124", \
+            "0.184861, 0.194159, 0.214194, 0.256429, 0.356534, 0.586344", \
+            "0.186242, 0.195544, 0.215584, 0.257818, 0.357904, 0.587699", \
+            "0.188947, 0.198261, 0.218317, 0.260554, 0.360611, 0.590389", \
+            "0.193655, 0.203001, 0.223099, 0.265361, 0.365389, 0.595148" \
           );
         }
         cell_fall (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.182268, 0.189209, 0.202722, 0.226829, 0.275049, 0.378815", \
-            "0.182484, 0.189427, 0.20294, 0.227049, 0.27527, 0.379037", \
-            "0.183843, 0.190791, 0.204309, 0.228429, 0.276662, 0.38044", \
-            "0.186669, 0.19363, 0.20717, 0.231316, 0.279579, 0.383381", \
-            "0.192009, 0.199005, 0.212601, 0.236816, 0.285149, 0.389001" \
+            "0.182159, 0.189103, 0.202619, 0.226732, 0.274953, 0.378719", \
+            "0.182377, 0.189322, 0.202839, 0.226952, 0.275176, 0.378943", \
+            "0.183739, 0.190688, 0.204212, 0.228335, 0.276571, 0.380348", \
+            "0.186569, 0.193533, 0.207076, 0.231226, 0.279492, 0.383293", \
+            "0.191914, 0.198913, 0.212514, 0.236733, 0.285067, 0.388919" \
           );
         }
         rise_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0352503, 0.0432706, 0.0634279, 0.114273, 0.248718, 0.563917", \
-            "0.0352574, 0.0432793, 0.0634329, 0.114274, 0.24871, 0.563905", \
-            "0.0352992, 0.0433171, 0.0634659, 0.114293, 0.248701, 0.563882", \
-            "0.0354012, 0.0434148, 0.0635544, 0.114352, 0.248701, 0.563851", \
-            "0.0356665, 0.043673, 0.0637871, 0.114514, 0.24873, 0.563811" \
+            "0.0352404, 0.0432606, 0.0634127, 0.114254, 0.248701, 0.563903", \
+            "0.0352471, 0.0432687, 0.0634172, 0.114255, 0.248693, 0.563892", \
+            "0.0352906, 0.0433054, 0.0634515, 0.114274, 0.248684, 0.563868", \
+            "0.0353925, 0.043403, 0.0635399, 0.114333, 0.248684, 0.563838", \
+            "0.0356581, 0.0436617, 0.0637729, 0.114495, 0.248713, 0.563797" \
           );
         }
         fall_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.027949, 0.0319626, 0.0407879, 0.0608186, 0.113719, 0.246477", \
-            "0.0279539, 0.0319752, 0.0407979, 0.0608268, 0.113722, 0.246477", \
-            "0.0280084, 0.0320276, 0.0408495, 0.0608659, 0.113742, 0.246487", \
-            "0.0281274, 0.0321484, 0.040967, 0.0609612, 0.113796, 0.246515", \
-            "0.0284197, 0.0324401, 0.0412408, 0.0611781, 0.11392, 0.246579" \
+            "0.0279431, 0.0319633, 0.0407882, 0.0608199, 0.113716, 0.246472", \
+            "0.0279529, 0.0319756, 0.0407999, 0.0608276, 0.113718, 0.246472", \
+            "0.0280071, 0.0320279, 0.0408502, 0.0608659, 0.113739, 0.246481", \
+            "0.0281265, 0.0321477, 0.0409683, 0.0609616, 0.113793, 0.24651", \
+            "0.0284178, 0.0324387, 0.0412418, 0.0611798, 0.113917, 0.246574" \
           );
         }
       }
@@ -216,22 +216,22 @@ library (CML2CMOS_X1__slow) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.033608, 0.0336708, 0.0338032, 0.0340284, 0.0342859, 0.015899", \
-            "0.0335743, 0.033637, 0.0337693, 0.033994, 0.0342555, 0.0165644", \
-            "0.0336954, 0.0337576, 0.033889, 0.0341116, 0.0343764, 0.0177291", \
-            "0.0340492, 0.0341105, 0.0342395, 0.0344573, 0.034722, 0.0191912", \
-            "0.0347758, 0.0348345, 0.0349579, 0.0351657, 0.0354267, 0.021218" \
+            "0.0335356, 0.0335983, 0.0337307, 0.033956, 0.0342135, 0.0158344", \
+            "0.0335018, 0.0335645, 0.0336967, 0.0339214, 0.0341829, 0.0164993", \
+            "0.0336232, 0.0336855, 0.0338168, 0.0340393, 0.0343042, 0.0176639", \
+            "0.033977, 0.0340383, 0.0341673, 0.0343849, 0.0346497, 0.0191255", \
+            "0.0347034, 0.034762, 0.0348853, 0.0350931, 0.0353541, 0.0211514" \
           );
         }
         fall_power (power_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0142972, 0.0143679, 0.0145155, 0.0147335, 0.0149504, 0.015084", \
-            "0.0143738, 0.0144445, 0.0145915, 0.0148088, 0.0150258, 0.01516", \
-            "0.0145854, 0.0146546, 0.0147996, 0.0150143, 0.0152314, 0.015368", \
-            "0.0150689, 0.0151367, 0.0152772, 0.0154869, 0.0157045, 0.0158457", \
-            "0.0160672, 0.0161297, 0.0162617, 0.0164623, 0.0166809, 0.0168306" \
+            "0.0143691, 0.0144399, 0.0145875, 0.0148055, 0.0150224, 0.015156", \
+            "0.0144464, 0.0145158, 0.0146628, 0.0148802, 0.0150971, 0.0152314", \
+            "0.0146572, 0.0147262, 0.0148715, 0.0150862, 0.0153033, 0.0154399", \
+            "0.0151419, 0.0152091, 0.0153496, 0.0155592, 0.0157768, 0.015918", \
+            "0.0161403, 0.0162029, 0.0163349, 0.0165355, 0.0167539, 0.0169036" \
           );
         }
       }

@@ -89,9 +89,9 @@ library (CML2CMOS_X1__typical) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0364972;
-      rise_capacitance : 0.0364538;
-      fall_capacitance : 0.0365407;
+      capacitance : 0.0364828;
+      rise_capacitance : 0.0364394;
+      fall_capacitance : 0.0365262;
       max_transition : 0.12;
     }
     pin (INN) {
@@ -99,9 +99,9 @@ library (CML2CMOS_X1__typical) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0388055;
-      rise_capacitance : 0.0387814;
-      fall_capacitance : 0.0388295;
+      capacitance : 0.0386602;
+      rise_capacitance : 0.0386362;
+      fall_capacitance : 0.0386843;
       max_transition : 0.12;
     }
     pin (Y) {
@@ -110,7 +110,7 @@ library (CML2CMOS_X1__typical) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 0.05;
-      max_capacitance : 0.00987368;
+      max_capacitance : 0.00987735;
       timing () {
         related_pin : "INP";
         timing_sense : positive_unate;
@@ -119,44 +119,44 @@ library (CML2CMOS_X1__typical) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.152337, 0.158955, 0.172774, 0.200883, 0.265968, 0.414867", \
-            "0.152829, 0.159447, 0.17327, 0.201381, 0.266462, 0.415357", \
-            "0.154525, 0.161152, 0.174987, 0.203107, 0.268181, 0.417063", \
-            "0.157644, 0.164291, 0.178153, 0.206293, 0.271356, 0.420212", \
-            "0.162952, 0.169651, 0.183589, 0.211794, 0.27686, 0.425685" \
+            "0.152258, 0.158876, 0.172696, 0.200801, 0.265881, 0.414778", \
+            "0.15275, 0.15937, 0.173192, 0.2013, 0.266376, 0.415268", \
+            "0.154447, 0.161076, 0.174911, 0.203027, 0.268097, 0.416974", \
+            "0.157571, 0.164217, 0.17808, 0.206218, 0.271275, 0.420128", \
+            "0.162881, 0.169582, 0.183519, 0.211721, 0.276781, 0.425604" \
           );
         }
         cell_fall (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.145721, 0.150734, 0.160416, 0.177123, 0.208325, 0.271795", \
-            "0.146217, 0.151233, 0.160916, 0.177628, 0.208836, 0.272309", \
-            "0.147979, 0.153004, 0.162703, 0.179432, 0.210659, 0.274149", \
-            "0.151418, 0.156464, 0.166196, 0.18297, 0.214243, 0.277767", \
-            "0.157665, 0.16276, 0.172584, 0.189475, 0.220859, 0.284455" \
+            "0.145617, 0.150632, 0.160315, 0.177024, 0.208227, 0.271695", \
+            "0.146113, 0.151129, 0.160817, 0.17753, 0.208738, 0.272211", \
+            "0.147879, 0.152905, 0.162605, 0.179337, 0.210565, 0.274053", \
+            "0.151321, 0.156368, 0.166103, 0.18288, 0.214154, 0.277676", \
+            "0.157579, 0.162673, 0.172499, 0.189391, 0.220777, 0.284371" \
           );
         }
         rise_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0266397, 0.0317979, 0.0444892, 0.0765412, 0.162875, 0.367803", \
-            "0.0266606, 0.0318091, 0.0445021, 0.0765499, 0.162876, 0.367799", \
-            "0.0267161, 0.0318624, 0.0445528, 0.0765867, 0.162886, 0.367789", \
-            "0.026854, 0.0320057, 0.0446821, 0.0766811, 0.162919, 0.367776", \
-            "0.0272224, 0.03237, 0.0450164, 0.0769339, 0.163016, 0.367767" \
+            "0.026638, 0.0317912, 0.0444784, 0.0765264, 0.162861, 0.367792", \
+            "0.0266531, 0.0318031, 0.0444917, 0.0765354, 0.162862, 0.367787", \
+            "0.026716, 0.0318569, 0.044543, 0.0765724, 0.162871, 0.367777", \
+            "0.026848, 0.0319965, 0.0446713, 0.076667, 0.162904, 0.367765", \
+            "0.0272135, 0.0323632, 0.0450075, 0.0769193, 0.163001, 0.367756" \
           );
         }
         fall_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0210168, 0.0238152, 0.0296053, 0.0417936, 0.0726599, 0.15076", \
-            "0.0210354, 0.0238276, 0.0296253, 0.0418111, 0.0726697, 0.150765", \
-            "0.0211026, 0.0238916, 0.0296949, 0.0418741, 0.0727103, 0.150787", \
-            "0.0212534, 0.0240606, 0.0298548, 0.0420166, 0.0728046, 0.150838", \
-            "0.0216427, 0.024462, 0.0302555, 0.0423601, 0.0730285, 0.150952" \
+            "0.0210069, 0.0238111, 0.0296015, 0.0417894, 0.0726567, 0.150754", \
+            "0.0210286, 0.0238276, 0.0296202, 0.0418077, 0.0726664, 0.150759", \
+            "0.0210967, 0.0238901, 0.0296918, 0.0418717, 0.0727069, 0.150782", \
+            "0.0212446, 0.0240575, 0.0298499, 0.0420128, 0.0728018, 0.150832", \
+            "0.0216344, 0.0244572, 0.0302534, 0.0423598, 0.0730245, 0.150946" \
           );
         }
       }
@@ -168,44 +168,44 @@ library (CML2CMOS_X1__typical) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.152337, 0.158955, 0.172774, 0.200883, 0.265968, 0.414867", \
-            "0.152829, 0.159447, 0.17327, 0.201381, 0.266462, 0.415357", \
-            "0.154525, 0.161152, 0.174987, 0.203107, 0.268181, 0.417063", \
-            "0.157644, 0.164291, 0.178153, 0.206293, 0.271356, 0.420212", \
-            "0.162952, 0.169651, 0.183589, 0.211794, 0.27686, 0.425685" \
+            "0.152258, 0.158876, 0.172696, 0.200801, 0.265881, 0.414778", \
+            "0.15275, 0.15937, 0.173192, 0.2013, 0.266376, 0.415268", \
+            "0.154447, 0.161076, 0.174911, 0.203027, 0.268097, 0.416974", \
+            "0.157571, 0.164217, 0.17808, 0.206218, 0.271275, 0.420128", \
+            "0.162881, 0.169582, 0.183519, 0.211721, 0.276781, 0.425604" \
           );
         }
         cell_fall (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.145721, 0.150734, 0.160416, 0.177123, 0.208325, 0.271795", \
-            "0.146217, 0.151233, 0.160916, 0.177628, 0.208836, 0.272309", \
-            "0.147979, 0.153004, 0.162703, 0.179432, 0.210659, 0.274149", \
-            "0.151418, 0.156464, 0.166196, 0.18297, 0.214243, 0.277767", \
-            "0.157665, 0.16276, 0.172584, 0.189475, 0.220859, 0.284455" \
+            "0.145617, 0.150632, 0.160315, 0.177024, 0.208227, 0.271695", \
+            "0.146113, 0.151129, 0.160817, 0.17753, 0.208738, 0.272211", \
+            "0.147879, 0.152905, 0.162605, 0.179337, 0.210565, 0.274053", \
+            "0.151321, 0.156368, 0.166103, 0.18288, 0.214154, 0.277676", \
+            "0.157579, 0.162673, 0.172499, 0.189391, 0.220777, 0.284371" \
           );
         }
         rise_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0266397, 0.0317979, 0.0444892, 0.0765412, 0.162875, 0.367803", \
-            "0.0266606, 0.0318091, 0.0445021, 0.0765499, 0.162876, 0.367799", \
-            "0.0267161, 0.0318624, 0.0445528, 0.0765867, 0.162886, 0.367789", \
-            "0.026854, 0.0320057, 0.0446821, 0.0766811, 0.162919, 0.367776", \
-            "0.0272224, 0.03237, 0.0450164, 0.0769339, 0.163016, 0.367767" \
+            "0.026638, 0.0317912, 0.0444784, 0.0765264, 0.162861, 0.367792", \
+            "0.0266531, 0.0318031, 0.0444917, 0.0765354, 0.162862, 0.367787", \
+            "0.026716, 0.0318569, 0.044543, 0.0765724, 0.162871, 0.367777", \
+            "0.026848, 0.0319965, 0.0446713, 0.076667, 0.162904, 0.367765", \
+            "0.0272135, 0.0323632, 0.0450075, 0.0769193, 0.163001, 0.367756" \
           );
         }
         fall_transition (delay_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0210168, 0.0238152, 0.0296053, 0.0417936, 0.0726599, 0.15076", \
-            "0.0210354, 0.0238276, 0.0296253, 0.0418111, 0.0726697, 0.150765", \
-            "0.0211026, 0.0238916, 0.0296949, 0.0418741, 0.0727103, 0.150787", \
-            "0.0212534, 0.0240606, 0.0298548, 0.0420166, 0.0728046, 0.150838", \
-            "0.0216427, 0.024462, 0.0302555, 0.0423601, 0.0730285, 0.150952" \
+            "0.0210069, 0.0238111, 0.0296015, 0.0417894, 0.0726567, 0.150754", \
+            "0.0210286, 0.0238276, 0.0296202, 0.0418077, 0.0726664, 0.150759", \
+            "0.0210967, 0.0238901, 0.0296918, 0.0418717, 0.0727069, 0.150782", \
+            "0.0212446, 0.0240575, 0.0298499, 0.0420128, 0.0728018, 0.150832", \
+            "0.0216344, 0.0244572, 0.0302534, 0.0423598, 0.0730245, 0.150946" \
           );
         }
       }
@@ -216,22 +216,22 @@ library (CML2CMOS_X1__typical) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0377754, 0.037813, 0.0379172, 0.0381381, 0.0385061, 0.0362442", \
-            "0.0378637, 0.037901, 0.0380048, 0.038225, 0.0385915, 0.0364934", \
-            "0.0382441, 0.038281, 0.0383835, 0.0386014, 0.0389624, 0.0371001", \
-            "0.039015, 0.0390493, 0.0391475, 0.0393569, 0.0397058, 0.0380774", \
-            "0.0404426, 0.0404722, 0.0405606, 0.0407532, 0.0410808, 0.0397105" \
+            "0.0376883, 0.0377258, 0.0378298, 0.0380504, 0.0384187, 0.0361588", \
+            "0.0377766, 0.0378138, 0.0379175, 0.0381376, 0.0385037, 0.0364078", \
+            "0.038157, 0.0381937, 0.0382961, 0.0385136, 0.0388746, 0.0370133", \
+            "0.0389284, 0.0389625, 0.0390606, 0.03927, 0.0396188, 0.0379918", \
+            "0.0403559, 0.0403854, 0.0404738, 0.0406662, 0.0409938, 0.0396246" \
           );
         }
         fall_power (power_5x6) {
           index_1 ("0.01, 0.025, 0.05, 0.08, 0.12");
           index_2 ("0.001, 0.003, 0.008, 0.02, 0.05, 0.12");
           values ( \
-            "0.0218541, 0.0218936, 0.0220102, 0.0222375, 0.022515, 0.0227155", \
-            "0.0219919, 0.0220312, 0.0221459, 0.0223721, 0.0226491, 0.0228502", \
-            "0.0224853, 0.0225239, 0.0226343, 0.0228554, 0.02313, 0.0233344", \
-            "0.0234838, 0.0235191, 0.0236232, 0.0238326, 0.0241029, 0.0243132", \
-            "0.0253366, 0.0253634, 0.0254516, 0.0256419, 0.0259034, 0.0261234" \
+            "0.0219315, 0.0219722, 0.0220884, 0.0223158, 0.0225933, 0.0227937", \
+            "0.0220689, 0.0221089, 0.0222246, 0.0224505, 0.0227274, 0.0229286", \
+            "0.0225631, 0.0226018, 0.0227131, 0.0229342, 0.0232088, 0.023413", \
+            "0.0235634, 0.0235982, 0.0237023, 0.0239127, 0.0241826, 0.0243928", \
+            "0.0254178, 0.0254446, 0.0255326, 0.0257226, 0.0259844, 0.0262044" \
           );
         }
       }

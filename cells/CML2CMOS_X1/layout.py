@@ -11,8 +11,8 @@ the bottom under VSS.
 The bias (VBN, the reference's gate node) runs on the template's mid-height Metal3 track from the
 reference to the last tail, inside the cell's edges: it is the cell's own, not shared by abutment.
 Each stage's outputs rise to the next stage's input tracks (exitswing.cml.output_risers).
-VDD and VSS also on TopMetal1 straps over each half, joined to the rails by a via stack along the
-full width (exitswing.blocks.power_bands).
+VDD and VSS also on TopMetal1 straps in each half, half TM1.b off the top and bottom edges, joined
+to the rails by a via stack along the full width (exitswing.blocks.power_bands).
 """
 from __future__ import annotations
 

@@ -59,7 +59,7 @@ MACRO CMOS2CML_X1
     END
     PORT
       LAYER TopMetal1 ;
-        RECT 0.000 4.600 88.800 7.560 ;
+        RECT 0.000 4.600 88.800 6.740 ;
     END
   END VDD
   PIN VSS
@@ -72,7 +72,7 @@ MACRO CMOS2CML_X1
     END
     PORT
       LAYER TopMetal1 ;
-        RECT 0.000 0.000 88.800 2.960 ;
+        RECT 0.000 0.820 88.800 2.960 ;
     END
   END VSS
   OBS
@@ -220,11 +220,11 @@ MACRO CMOS2CML_X1
       RECT 9.455 6.620 19.880 6.820 ;
       RECT 0.000 7.060 88.800 7.560 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 88.800 0.940 ;
-      RECT 0.000 6.620 88.800 7.560 ;
+      RECT 0.000 0.000 88.800 0.520 ;
+      RECT 0.000 7.040 88.800 7.560 ;
     LAYER Metal5 ;
-      RECT 0.000 0.000 88.800 0.940 ;
-      RECT 0.000 6.620 88.800 7.560 ;
+      RECT 0.000 0.000 88.800 1.760 ;
+      RECT 0.000 5.800 88.800 7.560 ;
   END
 END CMOS2CML_X1
 

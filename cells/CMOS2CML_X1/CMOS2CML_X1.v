@@ -24,9 +24,9 @@ module CMOS2CML_X1 (A, VBN, OUTP, OUTN
 
   specify
     // positive_unate, input transition 0.02 ns
-    (A +=> OUTP) = (0.123897, 0.133087);
+    (A +=> OUTP) = (0.123868, 0.133044);
     // negative_unate, input transition 0.02 ns
-    (A -=> OUTN) = (0.133087, 0.123897);
+    (A -=> OUTN) = (0.133044, 0.123868);
   endspecify
 endmodule
 `endcelldefine

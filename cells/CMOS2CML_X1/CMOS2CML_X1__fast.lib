@@ -2,7 +2,10 @@
    ngspice 45, the kit's cornerMOSlv mos_ff and cornerRES res_bcs, VDD 1.32 V, -40 C, on the
    per_finger form of the klayout-pex netlist (exitswing/sim/lib_char.py).
    Delays at 50 %, transitions 20-80 % of VDD, as the kit's sg13g2_stdcell Liberty.
-   A: an ideal linear ramp, index_1 its 20-80 % time. OUTP/OUTN into the reference link (100 fF, an
+   A: an ideal linear ramp, index_1 its 20-80 % time; A's max_transition is the largest 20-80 % time
+   at which the RX eye meets its targets at this corner's eye rate over the drives of
+   CMOS2CML_X1_drive.md (exitswing/sim/a_drive.py), the smallest index where none does.
+   OUTP/OUTN into the reference link (100 fF, an
    ideal 50 ohm 1 ns line, 100 fF, 50 ohm to VDD on a supply of its own), VBN from a diode mirror of
    225 uA: the delay is to the zero crossing of V(OUTP) - V(OUTN), the transition its 20-80 %.
    leakage_power: the VDD pin's static power with the tail biased (the terminations' current is
@@ -81,14 +84,14 @@ library (CMOS2CML_X1__fast) {
       voltage_name : VSS;
     }
     pin (A) {
-      /* CMOS input, 20-80 % transition */
+      /* CMOS input, 20-80 % transition; max_transition: the largest at which the RX eye meets its targets (the cell's _drive.md) */
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0453632;
-      rise_capacitance : 0.0453552;
-      fall_capacitance : 0.0453712;
-      max_transition : 0.16;
+      capacitance : 0.0453775;
+      rise_capacitance : 0.0453695;
+      fall_capacitance : 0.0453855;
+      max_transition : 0.05;
     }
     pin (VBN) {
       /* analog bias of the tail (a mirror's gate), untimed */
@@ -108,19 +111,19 @@ library (CMOS2CML_X1__fast) {
         timing_type : combinational;
         cell_rise (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.083617, 0.0874035, 0.0955937, 0.111904, 0.139203");
+          values ("0.0835972, 0.0873836, 0.095574, 0.111883, 0.13918");
         }
         cell_fall (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.087732, 0.0914971, 0.0988705, 0.11093, 0.126404");
+          values ("0.0877037, 0.0914693, 0.0988418, 0.1109, 0.126374");
         }
         rise_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.0132097, 0.0132165, 0.0132284, 0.013125, 0.0129441");
+          values ("0.0132018, 0.0132096, 0.0132206, 0.013113, 0.0129372");
         }
         fall_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.0426265, 0.042506, 0.0420926, 0.039336, 0.0342033");
+          values ("0.0425833, 0.0424614, 0.0420485, 0.0392915, 0.0341591");
         }
       }
       internal_power () {
@@ -128,11 +131,11 @@ library (CMOS2CML_X1__fast) {
         related_pg_pin : "VDD";
         rise_power (power_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.437379, 0.434743, 0.431856, 0.429839, 0.428374");
+          values ("0.436963, 0.434326, 0.43144, 0.429439, 0.427953");
         }
         fall_power (power_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.324073, 0.322447, 0.32005, 0.330548, 0.356942");
+          values ("0.324145, 0.322517, 0.320123, 0.330626, 0.357019");
         }
       }
     }
@@ -148,19 +151,19 @@ library (CMOS2CML_X1__fast) {
         timing_type : combinational;
         cell_rise (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.087732, 0.0914971, 0.0988705, 0.11093, 0.126404");
+          values ("0.0877037, 0.0914693, 0.0988418, 0.1109, 0.126374");
         }
         cell_fall (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.083617, 0.0874035, 0.0955937, 0.111904, 0.139203");
+          values ("0.0835972, 0.0873836, 0.095574, 0.111883, 0.13918");
         }
         rise_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.0426265, 0.042506, 0.0420926, 0.039336, 0.0342033");
+          values ("0.0425833, 0.0424614, 0.0420485, 0.0392915, 0.0341591");
         }
         fall_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.0132097, 0.0132165, 0.0132284, 0.013125, 0.0129441");
+          values ("0.0132018, 0.0132096, 0.0132206, 0.013113, 0.0129372");
         }
       }
     }

@@ -2,7 +2,10 @@
    ngspice 45, the kit's cornerMOSlv mos_ss and cornerRES res_wcs, VDD 1.08 V, 125 C, on the
    per_finger form of the klayout-pex netlist (exitswing/sim/lib_char.py).
    Delays at 50 %, transitions 20-80 % of VDD, as the kit's sg13g2_stdcell Liberty.
-   A: an ideal linear ramp, index_1 its 20-80 % time. OUTP/OUTN into the reference link (100 fF, an
+   A: an ideal linear ramp, index_1 its 20-80 % time; A's max_transition is the largest 20-80 % time
+   at which the RX eye meets its targets at this corner's eye rate over the drives of
+   CMOS2CML_X1_drive.md (exitswing/sim/a_drive.py), the smallest index where none does.
+   OUTP/OUTN into the reference link (100 fF, an
    ideal 50 ohm 1 ns line, 100 fF, 50 ohm to VDD on a supply of its own), VBN from a diode mirror of
    225 uA: the delay is to the zero crossing of V(OUTP) - V(OUTN), the transition its 20-80 %.
    leakage_power: the VDD pin's static power with the tail biased (the terminations' current is
@@ -81,14 +84,14 @@ library (CMOS2CML_X1__slow) {
       voltage_name : VSS;
     }
     pin (A) {
-      /* CMOS input, 20-80 % transition */
+      /* CMOS input, 20-80 % transition; max_transition: the largest at which the RX eye meets its targets (the cell's _drive.md) */
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0412547;
-      rise_capacitance : 0.0412496;
-      fall_capacitance : 0.0412598;
-      max_transition : 0.16;
+      capacitance : 0.0412691;
+      rise_capacitance : 0.0412639;
+      fall_capacitance : 0.0412742;
+      max_transition : 0.01;
     }
     pin (VBN) {
       /* analog bias of the tail (a mirror's gate), untimed */
@@ -108,19 +111,19 @@ library (CMOS2CML_X1__slow) {
         timing_type : combinational;
         cell_rise (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.185131, 0.188895, 0.197054, 0.214557, 0.25094");
+          values ("0.185086, 0.188851, 0.19701, 0.214512, 0.250896");
         }
         cell_fall (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.19961, 0.20381, 0.212223, 0.229195, 0.260688");
+          values ("0.199539, 0.20374, 0.212153, 0.229127, 0.260614");
         }
         rise_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.0343284, 0.0343051, 0.0342929, 0.0343004, 0.0342897");
+          values ("0.0343095, 0.0342872, 0.0342763, 0.0342835, 0.0342722");
         }
         fall_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.123877, 0.123747, 0.12353, 0.123195, 0.120305");
+          values ("0.123779, 0.12365, 0.123433, 0.123101, 0.120206");
         }
       }
       internal_power () {
@@ -128,11 +131,11 @@ library (CMOS2CML_X1__slow) {
         related_pg_pin : "VDD";
         rise_power (power_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.2668, 0.265413, 0.263643, 0.261715, 0.259105");
+          values ("0.2665, 0.265114, 0.263344, 0.261417, 0.258805");
         }
         fall_power (power_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("-0.0127934, -0.013044, -0.0137011, -0.0152847, -0.00918182");
+          values ("-0.012556, -0.0128066, -0.0134639, -0.0150511, -0.00894213");
         }
       }
     }
@@ -148,19 +151,19 @@ library (CMOS2CML_X1__slow) {
         timing_type : combinational;
         cell_rise (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.19961, 0.20381, 0.212223, 0.229195, 0.260688");
+          values ("0.199539, 0.20374, 0.212153, 0.229127, 0.260614");
         }
         cell_fall (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.185131, 0.188895, 0.197054, 0.214557, 0.25094");
+          values ("0.185086, 0.188851, 0.19701, 0.214512, 0.250896");
         }
         rise_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.123877, 0.123747, 0.12353, 0.123195, 0.120305");
+          values ("0.123779, 0.12365, 0.123433, 0.123101, 0.120206");
         }
         fall_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.0343284, 0.0343051, 0.0342929, 0.0343004, 0.0342897");
+          values ("0.0343095, 0.0342872, 0.0342763, 0.0342835, 0.0342722");
         }
       }
     }

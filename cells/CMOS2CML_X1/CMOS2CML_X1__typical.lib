@@ -2,7 +2,10 @@
    ngspice 45, the kit's cornerMOSlv mos_tt and cornerRES res_typ, VDD 1.2 V, 27 C, on the
    per_finger form of the klayout-pex netlist (exitswing/sim/lib_char.py).
    Delays at 50 %, transitions 20-80 % of VDD, as the kit's sg13g2_stdcell Liberty.
-   A: an ideal linear ramp, index_1 its 20-80 % time. OUTP/OUTN into the reference link (100 fF, an
+   A: an ideal linear ramp, index_1 its 20-80 % time; A's max_transition is the largest 20-80 % time
+   at which the RX eye meets its targets at this corner's eye rate over the drives of
+   CMOS2CML_X1_drive.md (exitswing/sim/a_drive.py), the smallest index where none does.
+   OUTP/OUTN into the reference link (100 fF, an
    ideal 50 ohm 1 ns line, 100 fF, 50 ohm to VDD on a supply of its own), VBN from a diode mirror of
    225 uA: the delay is to the zero crossing of V(OUTP) - V(OUTN), the transition its 20-80 %.
    leakage_power: the VDD pin's static power with the tail biased (the terminations' current is
@@ -81,14 +84,14 @@ library (CMOS2CML_X1__typical) {
       voltage_name : VSS;
     }
     pin (A) {
-      /* CMOS input, 20-80 % transition */
+      /* CMOS input, 20-80 % transition; max_transition: the largest at which the RX eye meets its targets (the cell's _drive.md) */
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0432482;
-      rise_capacitance : 0.0432388;
-      fall_capacitance : 0.0432576;
-      max_transition : 0.16;
+      capacitance : 0.0432626;
+      rise_capacitance : 0.0432531;
+      fall_capacitance : 0.043272;
+      max_transition : 0.015;
     }
     pin (VBN) {
       /* analog bias of the tail (a mirror's gate), untimed */
@@ -108,19 +111,19 @@ library (CMOS2CML_X1__typical) {
         timing_type : combinational;
         cell_rise (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.12005, 0.123897, 0.132218, 0.149767, 0.183061");
+          values ("0.120022, 0.123868, 0.132189, 0.149739, 0.183031");
         }
         cell_fall (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.129092, 0.133087, 0.141136, 0.156679, 0.180864");
+          values ("0.129045, 0.133044, 0.141091, 0.156635, 0.180818");
         }
         rise_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.0203823, 0.0203704, 0.0203683, 0.0203649, 0.0201104");
+          values ("0.0203706, 0.0203597, 0.0203569, 0.0203532, 0.0201016");
         }
         fall_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.0712494, 0.0711263, 0.070936, 0.0699353, 0.064927");
+          values ("0.0711884, 0.0710658, 0.0708744, 0.0698731, 0.064866");
         }
       }
       internal_power () {
@@ -128,11 +131,11 @@ library (CMOS2CML_X1__typical) {
         related_pg_pin : "VDD";
         rise_power (power_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.346528, 0.344575, 0.342219, 0.339515, 0.33393");
+          values ("0.346173, 0.34422, 0.341864, 0.339161, 0.333572");
         }
         fall_power (power_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.137904, 0.137161, 0.1354, 0.136119, 0.154103");
+          values ("0.138073, 0.137328, 0.135567, 0.136289, 0.154274");
         }
       }
     }
@@ -148,19 +151,19 @@ library (CMOS2CML_X1__typical) {
         timing_type : combinational;
         cell_rise (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.129092, 0.133087, 0.141136, 0.156679, 0.180864");
+          values ("0.129045, 0.133044, 0.141091, 0.156635, 0.180818");
         }
         cell_fall (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.12005, 0.123897, 0.132218, 0.149767, 0.183061");
+          values ("0.120022, 0.123868, 0.132189, 0.149739, 0.183031");
         }
         rise_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.0712494, 0.0711263, 0.070936, 0.0699353, 0.064927");
+          values ("0.0711884, 0.0710658, 0.0708744, 0.0698731, 0.064866");
         }
         fall_transition (delay_5) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16");
-          values ("0.0203823, 0.0203704, 0.0203683, 0.0203649, 0.0201104");
+          values ("0.0203706, 0.0203597, 0.0203569, 0.0203532, 0.0201016");
         }
       }
     }

@@ -8,8 +8,8 @@ Via1 into the Metal2 drain bus, which a Via2 row joins to the Metal3 output bus)
 strapped in Metal1 | AP / AN on Metal3 tracks 15 / 16 | rppd loads standing under the VDD rail,
 current along y, their top contact row merged into the rail | VDD rail (+ ntap1 under it, over
 the pre-driver's NWell). VBN runs on its own Metal3 track at mid-height (track 9) across the cell.
-VDD and VSS also on TopMetal1 straps over each half of the cell, joined to the rails by a via
-stack along the full width (exitswing.blocks.power_bands).
+VDD and VSS also on TopMetal1 straps in each half of the cell, half TM1.b off the top and bottom
+edges, joined to the rails by a via stack along the full width (exitswing.blocks.power_bands).
 
 Sized for electromigration (the EM gate, exitswing/signoff/em.py, checks the drawn geometry
 against the simulated currents): 50 fingers per pair side and in the tail keep a source/drain

@@ -6,6 +6,11 @@ device, pin or subcircuit pair is a mismatch and no error message is logged. The
 check (flag_missing_ports) leaves every pair at Match and only adds an error message
 (`M(E B('Port mismatch ...'))`) to the circuit's log, which KLayout's Python API does not expose
 (0.30): those messages are read from the file's text.
+
+A cell's own LVS pairs the top cell's pins by name, so the order of the ports on the schematic's
+.SUBCKT line, which the block-level netlist and the Verilog view take, is never compared. For a
+library cell (cells/<NAME>) run_lvs therefore also runs the kit's LVS on the cell instantiated by
+position in its declared pin order (exitswing.placement.positional_wrapper): both must match.
 """
 from __future__ import annotations
 
@@ -18,6 +23,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from exitswing import kit
+from exitswing.cellinfo import cell_names, declared_ports
+from exitswing.placement import positional_wrapper
 
 # Lines the kit's deck sg13g2.lvs logs (kit 0.3.0).
 LOG_MATCH = "INFO : Congratulations! Netlists match."
@@ -41,12 +48,17 @@ class LvsResult:
     mismatches: list[str] = field(default_factory=list)  # what the .lvsdb reports as not matching
     extracted_netlist: Path | None = None
     report: Path | None = None
+    # a library cell's LVS by position; None when not run (not a library cell, or a mismatch by name)
+    by_position: "LvsResult | None" = None
 
     def summary(self) -> str:
         verdict = "match" if self.match else "MISMATCH"
         text = f"LVS {verdict} in {self.seconds:.1f} s ({self.run_dir}); log says match: {self.log_says_match}"
         circuits = ", ".join(f"{name}: {status}" for name, status in sorted(self.circuit_status.items()))
         lines = [text, f"  circuits: {circuits or 'none'}"] + [f"  {m}" for m in self.mismatches[:20]]
+        if self.by_position is not None:
+            lines.insert(1, f"  by position: {'match' if self.by_position.match else 'MISMATCH'} "
+                            f"({self.by_position.run_dir})")
         return "\n".join(lines)
 
 
@@ -85,8 +97,52 @@ def read_lvsdb(report: Path, topcell: str) -> tuple[dict[str, str], list[str]]:
     return circuit_status, mismatches
 
 
+# where run_lvs puts a library cell's LVS by position, under its run_dir
+BY_POSITION_DIR = "by_position"
+# how its entries in LvsResult.mismatches begin
+BY_POSITION = "positional check"
+
+
 def run_lvs(gds: Path, topcell: str, schematic: Path, run_dir: Path) -> LvsResult:
-    """Compare one top cell with a hand-written schematic; run_dir must be new or empty."""
+    """Compare one top cell with a hand-written schematic; run_dir must be new or empty. For a
+    library cell that matches by name, also the kit's LVS of the cell instantiated by position
+    (lvs_by_position, in run_dir/by_position): the verdict is a match only when both match. A
+    mismatch by name is the verdict already, and the second run is left out."""
+    result = kit_lvs(gds, topcell, schematic, run_dir)
+    if not result.match or topcell not in cell_names():
+        return result
+    positional = lvs_by_position(gds, topcell, schematic, result.run_dir / BY_POSITION_DIR)
+    result.by_position = positional
+    result.seconds += positional.seconds
+    result.mismatches += [f"{BY_POSITION}: {m}" for m in positional.mismatches]
+    if not positional.match and not positional.mismatches:     # the log alone said so
+        result.mismatches.append(f"{BY_POSITION}: the log of {positional.run_dir} says the netlists do not match")
+    result.match = positional.match
+    return result
+
+
+def lvs_by_position(gds: Path, cell: str, schematic: Path, folder: Path) -> LvsResult:
+    """The kit's LVS of the library cell instantiated by position in its declared pin order, against
+    the schematic's block-level netlist (exitswing.placement.positional_wrapper), in folder (new or empty).
+    A schematic that cannot be instantiated so (no .SUBCKT of the cell, other ports than declared)
+    is a mismatch; a cell without declared pins is an LvsRunError."""
+    folder = Path(folder)
+    try:
+        declared_ports(cell)
+    except (OSError, ValueError) as exc:
+        raise LvsRunError(f"no positional check of {cell}: {exc}") from exc
+    if folder.exists() and any(folder.iterdir()):
+        raise LvsRunError(f"run_dir {folder} is not empty")
+    try:
+        wrapper_gds, top, wrapper_sch = positional_wrapper(gds, cell, schematic, folder / "input")
+    except ValueError as exc:
+        return LvsResult(False, folder, 0.0, False, {}, [f"no instance by position: {exc}"])
+    return kit_lvs(wrapper_gds, top, wrapper_sch, folder / "lvs")
+
+
+def kit_lvs(gds: Path, topcell: str, schematic: Path, run_dir: Path) -> LvsResult:
+    """The kit's run_lvs.py on one top cell against a schematic, read from its log and .lvsdb;
+    run_dir must be new or empty."""
     run_lvs_py = kit.lvs_dir() / "run_lvs.py"  # raises NoKitError first
     gds, schematic, run_dir = Path(gds).resolve(), Path(schematic).resolve(), Path(run_dir).resolve()
     for path in (gds, schematic):

@@ -128,13 +128,21 @@ def bench_dut(netlist: Path, subckt: str, out: Path) -> Dut:
     return Dut.from_netlist(split_load_supply(netlist, subckt, out), subckt)
 
 
-def _driver_chain(spec: Spec, src: str, out: str, prefix: str) -> list[str]:
-    """The kit inverters of [bench] driver_cells from src to out (an even count: A in phase)."""
-    cells = spec.bench.driver_cells
+def _driver_chain(spec: Spec, src: str, out: str, prefix: str, cells: tuple[str, ...] | None = None) -> list[str]:
+    """The kit cells from src to out: [bench] driver_cells (an even count of inverters: A in phase)
+    unless `cells` names others (a drive of exitswing/sim/a_drive.py); none: the ideal source is
+    on A itself (a 0 V source joins the two nets)."""
+    cells = spec.bench.driver_cells if cells is None else tuple(cells)
+    if not cells:
+        return [f"V{prefix.upper()}0 {out} {src} 0"]
     nets = [src] + [f"{prefix}{i}" for i in range(1, len(cells))] + [out]
-    return [_stdcell(cell).instance(f"X{prefix.upper()}{i + 1}",
-                                    {"A": nets[i], "Y": nets[i + 1], "VDD": "vstim", "VSS": "0"})
-            for i, cell in enumerate(cells)]
+    lines = []
+    for i, name in enumerate(cells):
+        cell = _stdcell(name)
+        output = "Y" if "Y" in cell.ports else "X"      # the kit's inverters drive Y, its buffers X
+        lines.append(cell.instance(f"X{prefix.upper()}{i + 1}",
+                                   {"A": nets[i], output: nets[i + 1], "VDD": "vstim", "VSS": "0"}))
+    return lines
 
 
 def ref_chain_nets(spec: Spec, prefix: str = "ref") -> list[str]:
@@ -170,15 +178,16 @@ def _prepare(dut: Dut, run_dir: Path) -> Path:
 
 def _source_bench(dut: Dut, spec: Spec, corner: Corner, run_dir: Path, title: str,
                   points: list[tuple[float, float]], tstop: float, vectors: list[str],
-                  extra: list[str] | tuple = ()) -> None:
-    """A transient deck: the ideal source's PWL `points` through the kit driver chain into A, the
-    DUT biased by the bench mirror, the link, `extra` elements; `vectors` written every tstep."""
+                  extra: list[str] | tuple = (), driver: tuple[str, ...] | None = None) -> None:
+    """A transient deck: the ideal source's PWL `points` through the kit driver chain (`driver`,
+    default [bench] driver_cells) into A, the DUT biased by the bench mirror, the link, `extra`
+    elements; `vectors` written every tstep."""
     dut_file = _prepare(dut, run_dir)
     lines = _header(title, corner, dut_file)
     lines += [
         *_supplies(corner.vdd_V),
         "VSRC src 0 PWL(" + " ".join(f"{_num(a)} {_num(b)}" for a, b in points) + ")",
-        *_driver_chain(spec, "src", "a", "drv"),
+        *_driver_chain(spec, "src", "a", "drv", driver),
         *_bias(spec, "vbn"),
         _dut(dut, "a", "vbn"),
         *_link(spec, "vterm"),
@@ -215,17 +224,20 @@ def probe_vector(net: str) -> str:
 def write_prbs_bench(dut: Dut, spec: Spec, corner: Corner, rate_Gbps: float, run_dir: Path,
                      ref_chain: bool = True, patterns: int | None = None, offset_bits: int = 0,
                      probes: tuple[str, ...] = (), extra: list[str] | tuple = (),
-                     extra_vectors: list[str] | tuple = (), latency_s: float = LATENCY_MARGIN_S) -> PrbsBench:
+                     extra_vectors: list[str] | tuple = (), latency_s: float = LATENCY_MARGIN_S,
+                     driver: tuple[str, ...] | None = None, edge_s: float | None = None) -> PrbsBench:
     """PRBS source -> kit inverter chain -> A; DUT biased by the bench mirror; link. A reference
     FO chain on the same source (ref_chain=False leaves it out of runs that only need the eye).
     offset_bits starts the sequence that many bits later (the independent power bench). extra:
     more elements on the link's RX nets (a receiver, exitswing/sim/link.py), extra_vectors written
-    too; latency_s: room after the last measured bit beyond the line delay."""
+    too; latency_s: room after the last measured bit beyond the line delay. driver: the kit cells
+    from the source to A (default [bench] driver_cells; () puts the source on A); edge_s: the
+    source's 0-100 % ramp (default [prbs] edge_ps)."""
     pr = spec.prbs
     patterns = pr.patterns if patterns is None else patterns
     period = 2 ** pr.order - 1
     ui = 1e-9 / rate_Gbps
-    edge = pr.edge_ps * 1e-12
+    edge = pr.edge_ps * 1e-12 if edge_s is None else edge_s
     tail_ui = math.ceil((spec.link.delay_ns * 1e-9 + latency_s) / ui) + 1
     n_bits = pr.settle_ui + patterns * period + tail_ui
     bits = prbs_bits(pr.order, pr.taps, pr.seed, n_bits + offset_bits)[offset_bits:]
@@ -238,7 +250,7 @@ def write_prbs_bench(dut: Dut, spec: Spec, corner: Corner, rate_Gbps: float, run
         extra += kit_ref_chain(spec, "src")
         vectors += [f"v({n})" for n in ref_chain_nets(spec)]
     _source_bench(dut, spec, corner, run_dir, f"PRBS {pr.order} bench at {rate_Gbps} Gb/s, sequence from bit "
-                  f"{offset_bits}", pwl_points(bits, t0, ui, edge, corner.vdd_V), tstop, vectors, extra)
+                  f"{offset_bits}", pwl_points(bits, t0, ui, edge, corner.vdd_V), tstop, vectors, extra, driver)
     return PrbsBench(run_dir, corner, rate_Gbps, ref_chain, bits, t0, ui, edge, pr.settle_ui,
                      patterns * period, period, tstop, tuple(probes))
 

@@ -252,11 +252,16 @@ def _interp_row(xs: tuple[float, ...], ys: list[float], y: float) -> float | Non
     return None
 
 
-def corner_timing(plan: CornerPlan, spec: Spec) -> dict:
+def corner_timing(plan: CornerPlan, spec: Spec, input_limit_s: float | None = None) -> dict:
     """The measured tables and figures of one corner in SI units (exitswing/liberty.py converts):
     index_1_s, index_2_F (or None), cell_rise / cell_fall / rise_transition / fall_transition (s),
     rise_energy / fall_energy (J), static_W_low / static_W_high, input_cap_F ({pin: {rise, fall, mean}}),
-    max_input_transition_s, and for a CMOS output max_transition_s and max_capacitance_F."""
+    max_input_transition_s, and for a CMOS output max_transition_s and max_capacitance_F.
+
+    max_input_transition_s: a CML input's is the largest indexed transition (the range the tables
+    cover; the line drives it, no timer); a CMOS input's is input_limit_s, A's drive limit
+    (exitswing/sim/a_drive.py: the largest transition at which the eye targets hold), or the
+    smallest indexed transition when no drive tried meets them (input_limit_s None)."""
     idx1, idx2 = _index(spec, plan.kind)
     n1, n2 = len(idx1), (len(idx2) if idx2 else 1)
     figs = {k: measure_edges(b, spec) for k, b in plan.benches.items()}
@@ -275,7 +280,10 @@ def corner_timing(plan: CornerPlan, spec: Spec) -> dict:
         pin = key[len("input_cap_"):-len("_rise_F")]
         rise, fall = ref[f"input_cap_{pin}_rise_F"], ref[f"input_cap_{pin}_fall_F"]
         out["input_cap_F"][pin] = {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
-    out["max_input_transition_s"] = idx1[-1]
+    if plan.kind == "cmos_in":
+        out["max_input_transition_s"] = idx1[0] if input_limit_s is None else min(input_limit_s, idx1[-1])
+    else:
+        out["max_input_transition_s"] = idx1[-1]
     if plan.kind == "cml_in":
         rate = spec.rx.rate_Gbps[plan.corner.name] * 1e9
         limit = spec.liberty.cmos_output_max_transition_UI / rate
@@ -289,9 +297,14 @@ def corner_timing(plan: CornerPlan, spec: Spec) -> dict:
 
 
 def characterise(netlist: Path, cell: str, kind: str, spec: Spec, out_dir: Path, jobs: int,
-                 corners: list[str] | None = None) -> dict[str, dict]:
-    """Every corner's tables (corner_timing) of the cell's netlist; run folders under out_dir."""
+                 corners: list[str] | None = None, input_limits_s: dict[str, float | None] | None = None
+                 ) -> dict[str, dict]:
+    """Every corner's tables (corner_timing) of the cell's netlist; run folders under out_dir.
+    input_limits_s: a CMOS-input cell's drive limit per corner (required for that kind)."""
     dut = Dut.from_netlist(netlist, cell)
-    plans = {c: plan_corner(dut, kind, spec, spec.corner(c), out_dir / c) for c in (corners or list(spec.corners))}
+    corners = corners or list(spec.corners)
+    if kind == "cmos_in" and (input_limits_s is None or not set(corners) <= set(input_limits_s)):
+        raise CharError("a CMOS input's max_transition needs its drive limit at every corner (exitswing/sim/a_drive.py)")
+    plans = {c: plan_corner(dut, kind, spec, spec.corner(c), out_dir / c) for c in corners}
     run_many([b.run_dir for p in plans.values() for b in p.benches.values()], jobs)
-    return {c: corner_timing(p, spec) for c, p in plans.items()}
+    return {c: corner_timing(p, spec, (input_limits_s or {}).get(c)) for c, p in plans.items()}

@@ -357,9 +357,18 @@ def liberty_problems(lib: CellLiberty, results: dict[str, dict], spec: Spec,
             note(f"pin {pin} {key}", got, want, "pF")
             if got is None or not _close(got, want, lp.check_rel):
                 problems.append(f"{where} pin {pin}: {key} file {got}, bench {want:.6g} pF")
-        top = max(a.index_1[-1] for a in lib.arcs if a.related_pin == pin) if any(
-            a.related_pin == pin for a in lib.arcs) else None
-        if top is not None and p.max_transition != top:
+        arcs = [a for a in lib.arcs if a.related_pin == pin]
+        if not arcs:
+            continue
+        top, bottom = max(a.index_1[-1] for a in arcs), min(a.index_1[0] for a in arcs)
+        if all(a.index_2 is None for a in arcs):
+            # a CMOS input into CML outputs (A): its max_transition is the drive limit of
+            # exitswing/sim/a_drive.py (checked against the drive report by lib_build.drive_problems),
+            # which must lie within the range the tables cover
+            if p.max_transition is None or not bottom <= p.max_transition <= top:
+                problems.append(f"{where} pin {pin}: max_transition {p.max_transition} is outside the indexed "
+                                f"transitions {bottom}..{top}")
+        elif p.max_transition != top:
             problems.append(f"{where} pin {pin}: max_transition {p.max_transition} is not the largest indexed "
                             f"transition {top} (the range the tables cover)")
     # a CMOS output's limits: at max_capacitance the slower transition reaches max_transition

@@ -141,6 +141,8 @@ class Liberty:
     check_power_rel: float
     check_limit_rel: float
     verilog_point: dict
+    a_drive_ramp_ps: tuple[float, ...]       # exitswing/sim/a_drive.py
+    a_drive_chains: tuple[tuple[str, ...], ...]
 
 
 FORMS = ("per_finger", "multi_finger")

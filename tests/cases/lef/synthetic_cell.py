@@ -18,7 +18,13 @@ SITE_NM, HEIGHT_NM, RAIL_NM = 480, 7560, 520
 VBN_Y_NM, VBN_W_NM = 3780, 200
 M2_W_NM = 200
 TRACKS = {"A": 2, "OUTN": 5, "OUTP": 6}
-STRAP_NM = {"VSS": (0, 2960), "VDD": (4600, 7560)}     # TopMetal1 straps, edge to edge
+STRAP_INNER_NM = {"VSS": 2960, "VDD": 4600}     # TopMetal1 straps' inner edges, TM1.b apart
+
+
+def strap_edge_gap_nm() -> int:
+    """Each TopMetal1 strap's distance from its edge: half TM1.b on the 5 nm grid (the template's)."""
+    from exitswing.rules import rule
+    return -(-round(rule("TM1.b") * 1000) // 10) * 5
 
 SPEC = {
     "cell": {"name": CELL},
@@ -51,14 +57,17 @@ def _metal_pin(cell: gdstk.Cell, name: str, net: str, x0, y0, x1, y1, pin_grow_n
 
 def draw(path: Path, *, extra_width_nm=0, extra_height_nm=0, vbn_dy_nm=0, vdd_dy_nm=0, outn_dx_nm=0,
          outp_track=None, vss_layer="Metal1", a_pin_grow_nm=0, a_label_dx_nm=0, extra_label=None,
-         unlabelled_pin=False, strap_dy_nm=0) -> Path:
+         unlabelled_pin=False, strap_dy_nm=0, strap_edge_reach_nm=0) -> Path:
     width = WIDTH_SITES * SITE_NM
     cell = gdstk.Cell(CELL)
     l, d = layer("prBoundary", "boundary")
     cell.add(gdstk.rectangle((0, 0), (_um(width + extra_width_nm), _um(HEIGHT_NM + extra_height_nm)), layer=l, datatype=d))
     _metal_pin(cell, vss_layer, "VSS", 0, 0, width, RAIL_NM)
     _metal_pin(cell, "Metal1", "VDD", 0, HEIGHT_NM - RAIL_NM + vdd_dy_nm, width, HEIGHT_NM + vdd_dy_nm)
-    for net, (y0, y1) in STRAP_NM.items():
+    gap = strap_edge_gap_nm()
+    straps = {"VSS": (gap - strap_edge_reach_nm, STRAP_INNER_NM["VSS"]),
+              "VDD": (STRAP_INNER_NM["VDD"], HEIGHT_NM - gap)}
+    for net, (y0, y1) in straps.items():
         dy = strap_dy_nm if net == "VSS" else 0
         _metal_pin(cell, "TopMetal1", net, 0, y0 + dy, width, y1 + dy)
     vbn_y = VBN_Y_NM + vbn_dy_nm

@@ -39,16 +39,50 @@ stops `make` at once with a `nokit` error that names that `PDK_ROOT`.
    `exitswing/template.py` (the fixed template) -> `build/<NAME>/<NAME>.gds`.
 2. The kit's `run_drc.py --no_density` (extra rules on) on the cell and on each abutment
    placement the LEF's `SYMMETRY X Y` allows against another copy: R0|R0, MY|R0 (left edge to left
-   edge), R0|MY (right edge to right edge), MX above (sharing VDD) and MX below (sharing VSS):
-   zero markers each, read from the report database; and the kit's LVS on every one of the five
-   against the block-level netlist (below). To make them clean: the NWell keeps half its spacing
-   rule from the left edge (MY|R0 had NW.b) and from the top edge (MX above: the two wells stay
-   apart, each with its own ntap1, so the per-cell netlist matches; the tie now sits under the VDD
-   rail, its Metal1 run up into it); the substrate tie's pSD runs to the bottom edge (MX below had
-   pSD.b); the loads' EXTBlock keeps half its spacing from the top edge; the supplies' cut rows keep
-   half a cut space, and the TopVia1 row TopMetal1's enclosure, from the side edges.
+   edge), R0|MY (right edge to right edge), MX above (sharing VDD) and MX below (sharing VSS),
+   each stacked one x-aligned and one staggered (the upper copy's left end one site over the lower
+   copy's right end: `R0_MXabove_stagger`, `MXbelow_R0_stagger`): zero markers each, read from the
+   report database; and the kit's LVS on every one of the seven against the block-level netlist
+   (below). To make them clean: the NWell keeps half its spacing rule from the left edge (MY|R0 had
+   NW.b) and from the top edge (MX above: the two wells stay apart, each with its own ntap1, so the
+   per-cell netlist matches; the tie now sits under the VDD rail, its Metal1 run up into it); the
+   substrate tie's pSD is a band over the whole width from the bottom edge (MX below had pSD.b;
+   stopping 0.17 um short of the side edges it met a staggered copy's over a 0.14 um neck, pSD.a);
+   the TopMetal1 straps keep half TM1.b from the top and bottom edges (run to them, they met a
+   staggered copy's over one site, TM1.a, and stood 0.48 um from a copy one site past, TM1.b); the
+   loads' EXTBlock keeps half its spacing from the top edge; the supplies' cut rows keep half a cut
+   space, and the TopVia1 row TopMetal1's enclosure, from the side edges.
+   Every other offset is proven in `make test` (`tests/test_abut_stagger.py`, issue 28): the kit's
+   DRC on 136 stacks of both cells, alone and mixed, in three runs side by side (30-43 s the
+   longest here): both rails, x-aligned, one and three sites either way, each copy's end one site over and
+   one site past the other's, right ends together, MY/R180 copies, two three-row arrays of both
+   cells (abutted rows; rows with gaps where each free end has the next row's end one site over
+   it), and the four placements of the issue's case (`tests/fixtures/c-abut-stagger`): zero
+   markers. And for every offset, geometrically, on every cell of the library: near the top and
+   bottom edges each layer is either a full-width band whose width and spacing rules fit in a
+   site (Metal1..Metal5, the tie's pSD) or keeps half its spacing, and half of each spacing to
+   another layer, from the edge. Copies with the old strap or the old pSD fail both (TM1.a, pSD.a).
+   Not allowed, each limit proven by the same DRC run and stated in the datasheets: stacked, a
+   copy's end exactly over the other's (a corner touch) with no cell beside them continuing either
+   row (the rails and bands meet at a point: M1.a/M1.b..M5.a/M5.b, pSD.a/pSD.b on VSS; one site
+   either way, or the row continued, is clean); side by side, a gap of 1 to 3 sites (the straps run
+   to the side edges to join abutted copies: TM1.b; 4 sites apart is clean).
 3. The kit's `run_lvs.py --run_mode=deep` against the hand-written schematic
-   `cells/<NAME>/<NAME>.spice`: "Netlists match" in the log and every pair `Match` in the .lvsdb.
+   `cells/<NAME>/<NAME>.spice`: "Netlists match" in the log and every pair `Match` in the .lvsdb;
+   then, on a match, the same run on the cell instantiated by position
+   (`exitswing.signoff.lvs.run_lvs` does both for every cell of `cells/`, as the build and the tests
+   call it). The cell's own LVS pairs its pins by name and never reads the order of the .SUBCKT
+   line, which the block-level netlist and the Verilog view take; so a top cell `<NAME>_BYPOS`
+   places the cell and labels each pin where the cell labels it, and its schematic instantiates the
+   cell with the ports in the order of `cells/<NAME>/spec.toml` [pins], the substrate last. A
+   .SUBCKT line in another order (two ports swapped, supplies included, or rotated) then fails the
+   kit's LVS (a port mismatch), and a schematic without the declared ports cannot be instantiated
+   and fails too. The abutment arrays of step 2 instantiate their copies in the same declared order.
+   `tests/test_lvs_ports.py` runs the mission's two LVS damages on both cells: ports swapped or
+   rotated; one device's W and L one 5 nm grid step and just past KLayout's default relative
+   tolerance of 1e-6 (the kit's deck sets none for MOS) up and down, each a mismatch, and four
+   copies just inside it (each side and kind once over the two cells), each a match; and every file
+   of the issue's case folder (`tests/fixtures/c-lvs-ports`).
 4. A KLayout XOR of Activ, GatPoly and Metal1 against every cell of the kit's sg13g2_stdcell GDS
    (read at run time): no equal cell.
 5. klayout-pex 2.5D (capacitance, coupling included) -> `build/<NAME>/pex/`. Magic 8.3 is the
@@ -81,6 +115,24 @@ and writes `cells/CML2CMOS_X1/CML2CMOS_X1_link.md`.
 NOT_MET.md (a developer's step; every build and the tests still compare the file with fresh
 figures, numbers included).
 
+**Committed figures against a fresh run, in CI** (issue 25; `exitswing/freshness.py`). `make test`
+extracts both cells again and runs, as `make` does, CMOS2CML_X1's benches (both netlist forms,
+every corner, and A's drives), CML2CMOS_X1's receiver benches (both forms, every corner, the
+searches for the smallest swing and the maximum rates included) and the link of the two at every
+corner; then every committed figure is compared with that run: each cell's `_measured.json`
+(within 1 %, times within 0.5 ps; the word closed exactly; the area against the fresh GDS's), its
+`_measured.md` and `_datasheet.md` (exactly what the writers make of the committed JSON, so they
+cannot drift from it), CMOS2CML_X1's `_drive.json` / `.md`, the link report
+`CML2CMOS_X1_link.md` (read back row by row), the Liberty files (tests/test_liberty.py) and every
+figure row of NOT_MET.md of either cell and of the link (an unlisted miss, a row now met, a number
+more than 1 % off). The tests: tests/test_cell_characterise.py, tests/test_rx_characterise.py,
+tests/test_a_drive.py. The handed-over case c-rx-stale (the receiver's typical bit errors 24 -> 0
+in its table and datasheet, its row and the link's removed) is applied to a copy of the tree and
+must fail (`test_the_stale_case_applied_to_a_copy_fails`); so must each receiver figure at every
+corner on both forms, each link figure, and each of their rows removed or 2 % off, each changed
+alone. Before this, only CMOS2CML_X1's figures were compared in the tests; the receiver's and the
+link's only by `make`, which CI does not run.
+
 ## Use case 5: the rules in step with the kit
 
 Each `rules.py` value equals the deck's (tests/test_rules.py). A copy of the cell drawn from a
@@ -108,18 +160,23 @@ the schematic's substrate on a net of its own each fail, with the .lvsdb naming 
 abutment placements are checked the same way: copies on one substrate.
 
 **Power pins.** VDD and VSS are the template's Metal1 rails (SHAPE ABUTMENT) and a TopMetal1 strap
-each, edge to edge: VSS over the bottom half (y 0-2.96), VDD over the top half (4.60-7.56), split
-by TopMetal1's 1.64 um space. TopMetal1 because it is the one layer on which a strap inside half of
-the 7.56 um height carries the cell's whole current from a single feed point: 15 mA/um, 44 mA for
-the 2.96 um strap, against 10.1 mA at fast; Metal4/Metal5 (2 mA/um) would need 5 um of height for
-VSS alone. A via stack joins each strap to its rail along the full width
-(`exitswing.blocks.power_bands`: one row of Via1..Via4 on the rail's band, Metal2..Metal5 over
-it, one row of TopVia1 where TopMetal1 encloses it), so every strap that meets a rail finds a cut
-within one cut pitch and the rails carry no current along the cell; the loads' top contact rows
-run straight into the VDD rail over their whole width.
+each, from side edge to side edge: VSS in the bottom half (y 0.82-2.96), VDD in the top half
+(4.60-6.74), split by TopMetal1's 1.64 um space and half that from the top and bottom edges, so
+that copies stacked in the rows above and below keep TM1.b from them at any site offset (run to
+the edges, they met a staggered copy's over one site, under TM1.a; issue 28). TopMetal1 because it
+is the one layer on which a strap inside half of the 7.56 um height carries the cell's whole
+current from a single feed point: 15 mA/um, 32 mA for the 2.14 um strap, against 10.1 mA at fast;
+Metal4/Metal5 (2 mA/um) would need 5 um of height for VSS alone. A via stack joins each strap to
+its rail along the full width (`exitswing.blocks.power_bands`: one row of Via1..Via4 on the rail's
+band, Metal2..Metal4 over it, Metal5 widened to 1.76 um from the edge to hold one row of TopVia1
+inside the strap with TopMetal1's enclosure; a Metal4 widened with it added 2 fF to OUTP and OUTN
+in kpex), so every strap that meets a rail finds a cut within one cut pitch and the rails carry
+no current along the cell; the loads' top contact rows run straight into the VDD rail over their
+whole width.
 
 How a block powers it (tried in the kit platform's OpenROAD flow with a PRBS7 of kit cells driving
-A; not part of `make`): the platform's own PDN cuts its vertical TopMetal1 stripes about 3 um
+A, on the straps as they were before issue 28, from the edges to 2.96 um; not part of `make` and
+not tried again since): the platform's own PDN cuts its vertical TopMetal1 stripes about 3 um
 short of the macro and leaves it unpowered (PSM-0069 at the end, the router reports nothing). A
 pair of TopMetal2 stripes laid over the macro's two TopMetal1 straps and run across the core, plus
 `define_pdn_grid -macro -cells CMOS2CML_X1 -grid_over_boundary` and
@@ -162,7 +219,7 @@ and pin capacitances (rise, fall, mean).
 | stimulus | ideal ramps on both legs, each between VDD and VDD - swing/2 at the corner's `[rx]` swing | an ideal ramp on A, VBN from the bench mirror |
 | delay | the differential's zero crossing to Y at VDD/2 | A at VDD/2 to the zero crossing of V(OUTP) - V(OUTN) |
 | tables | cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power (5 x 6) | the same (5) |
-| limits | INP/INN max_transition: the largest index; Y max_transition 0.5 UI at the corner's rate, max_capacitance where Y's slower edge reaches it (9.9 / 7.7 / 20.9 fF) | A max_transition: the largest index |
+| limits | INP/INN max_transition: the largest index (the range the tables cover; the line drives these pins, no timed CMOS net, and the receiver's figures are stated for the link's own edges, not up to this limit); Y max_transition 0.5 UI at the corner's rate, max_capacitance where Y's slower edge reaches it (9.9 / 7.7 / 20.9 fF) | A max_transition: the drive limit, the largest A transition under which the RX eye meets its targets (below, "A's drive limit"): 0.015 / 0.01 / 0.05 ns at typical / slow / fast; at slow no drive tried meets them, and the file carries the smallest index (a NOT_MET.md row) |
 | leakage | the whole static power with the bias on: 2.34 / 1.99 mW at typical | the VDD pin's static power: 4.54 mW at typical |
 
 Internal power (pJ per transition) is the energy the VDD pin draws from the ramp's start to 1 ns
@@ -180,7 +237,9 @@ negative (CMOS2CML_X1's fall at slow: -0.014 pJ), where an edge saves static cur
   capacitance), per cell and corner: every table at an index point (`[liberty] check_point`) within
   1 % or 0.1 ps (energies 2 %); the timing sense from which way each output pin itself moved; pin
   capacitances and leakage within 1 %; the slower Y transition at `max_capacitance` within 2 % of
-  `max_transition`; every input's `max_transition` the largest index it bounds; and the mission's
+  `max_transition`; a CML input's `max_transition` the largest index it bounds, A's within the
+  index and equal to the drive report's limit (`exitswing.lib_build.drive_problems`: every drive at
+  or under it meets the eye targets, the one past it does not); and the mission's
   re-simulated arc off the index points (35 ps and 12 fF, 30 ps for A) within 5 % or 2 ps of the
   table interpolated as OpenSTA does. Worst seen: 0.001 ps at the index point, 0.7 ps (0.5 %)
   re-simulated, capacitances 0.3 %, energies 0.2 %. `cells/<CELL>/<CELL>_liberty.md` lists every
@@ -535,6 +594,41 @@ the sign-off form at 10 Gb/s: 0.995 / 0.976 / 0.997 x VDD at typical / slow / fa
 the top of the list: 0.972 / 0.947 / 0.993. The old inv_2 -> inv_8 stimulus brought isolated
 bits to 54 % of VDD at slow, and inv_8 -> inv_8 fell to 0.74 x VDD at slow 16 Gb/s. The list stops
 at 16 Gb/s: at 20 Gb/s even inv_16 -> inv_16 leaves only 0.82 x VDD at slow, too near the limit.
+
+### A's drive limit: the Liberty's max_transition against the eye (issue 27)
+
+The figures above hold for the bench's drive at A (inv_16 -> inv_16 from a 20 ps source: A's
+20-80 % time 14.4 ps at typical). Until issue 27 the Liberty let A switch at up to 160 ps, the top
+of its index; at 40 ps the typical eye was already under its targets, and a kit buf_4 driving A
+(timing-clean in OpenSTA) closed it. The shape of the drive counts, not only its 20-80 % time: an
+ideal 40 ps ramp left 180 mV x 47 ps, an inv_16 -> inv_4 chain with about the same 20-80 % time
+19 mV and a closed opening at 0 mV (its slow tail and A's own history).
+
+So A's `max_transition` is now a measured limit (`exitswing/sim/a_drive.py`, spec.toml
+`[liberty] a_drive_ramp_ps` and `a_drive_chains`). At every corner, on the sign-off netlist, each
+drive is one PRBS7 run at the corner's eye rate into the reference link: ideal linear ramps on A of
+10-50 ps (20-80 %), and the ideal source through kit chains (inv_16 -> inv_16, inv_8, inv_4, inv_2;
+buf_16, buf_8, buf_4, buf_2), A's transition measured (the slower of its mean rise and fall over
+settled edges). The limit is the transition of the last drive, in order of transition, before the
+first one whose eye misses the targets (height >= 150 mV and opening at 0 mV >= 0.6 UI); the Liberty
+carries it, and where even the smallest drive misses (slow), the smallest index (10 ps), with a
+NOT_MET.md row. `cells/CMOS2CML_X1/CMOS2CML_X1_drive.md` lists every drive at every corner:
+
+| corner (eye rate) | A max_transition | the drive at it | one step past it |
+|---|---:|---|---|
+| typical (10 Gb/s) | 15 ps | ideal 15 ps ramp: 248 mV x 65 ps | buf_16 (18.8 ps): opening 53 ps, under 0.6 UI |
+| slow (8 Gb/s) | none (10 ps written) | - | the 10 ps ramp: closed |
+| fast (10 Gb/s) | 50 ps | ideal 50 ps ramp: 396 mV x 91 ps | inv_16 -> inv_2 (59.6 ps): opening closed |
+
+What this asks of a block: at typical only about an inv_16 (or stronger) right at A keeps the
+stated eye; A's 43 fF (NOT_MET.md: three inv_4 inputs) is why. A timer now reports the issue's
+drives (a 40 ps ramp, inv_16 -> inv_4, buf_4) as max_transition violations at A instead of passing
+them. `tests/test_a_drive.py` simulates every drive again on the test run's own extraction and
+checks: the drive at each corner's limit meets the targets and the one past it does not; every drive
+within the committed Liberty's max_transition meets them; the committed drive report and the
+NOT_MET.md row agree with the fresh run; a Liberty with the old 0.16 ns, with the past drive's
+transition, or 2e-6 off the limit either way, a report with a drive's verdict flipped or its
+transition moved, and a drive that inverts A (a bench failure) are each caught.
 
 VBN comes from a diode-connected sg13_lv_nmos fed by 250 uA and decoupled by 10 pF, as a block
 decouples a bias line: undecoupled, the tail's gate-drain capacitance kicked it by +-80 mV at each

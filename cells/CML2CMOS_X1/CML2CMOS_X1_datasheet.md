@@ -30,6 +30,10 @@ Every figure below was measured; none is a target.
 | VDD | INOUT | POWER | Metal1, TopMetal1 |  |
 | VSS | INOUT | GROUND | Metal1, TopMetal1 |  |
 
+## Placement
+
+SYMMETRY X Y on the 0.48 um site. Side by side with a copy (R0|R0, MY|R0, R0|MY), abutted: the rails, straps and bands join; not abutted, at least 4 sites (1.92 um) apart: the TopMetal1 straps run to the side edges, and a gap of 1 to 3 sites leaves them under TM1.b (1.64 um). Stacked in the row above or below, sharing VDD (MX above) or VSS (MX below), with a copy or another cell of this library, the kit's DRC is clean at every whole-site offset but one, which is not allowed: a stacked cell's end exactly over the other's end (a corner touch) with no cell beside them continuing either row, where the rails and supply bands meet only at a point (the kit's DRC marks M1.a/M1.b to M5.a/M5.b there, and pSD.a/pSD.b on VSS). One site either way, or a cell continuing the row, is clean.
+
 ## Characterization corners
 
 | Corner | MOS models | Resistor models | VDD (V) | Temperature (C) |
@@ -47,15 +51,15 @@ Every figure below was measured; none is a target.
 
 | figure | unit | typical (mos_tt, res_typ, 1.20 V, 27 C) | slow (mos_ss, res_wcs, 1.08 V, 125 C) | fast (mos_ff, res_bcs, 1.32 V, -40 C) |
 |---|---|---:|---:|---:|
-| eye_height_Y_fraction | fraction | closed | closed | 0.9975 |
-| eye_width_Y_ps | ps | closed | closed | 77.79 |
+| eye_height_Y_fraction | fraction | closed | closed | 0.9976 |
+| eye_width_Y_ps | ps | closed | closed | 77.85 |
 | max_rate_150mVppd_Gbps | Gbps | 9.500 | 6.000 | 12.00 |
 | max_rate_300mVppd_Gbps | Gbps | 11.50 | 7.500 | 14.00 |
 | supply_current_mA | mA | 1.887 | 1.241 | 2.698 |
-| delay_fall_FO1_ps | ps | 150.7 | 188.1 | 114.3 |
-| delay_fall_FO4_ps | ps | 165.3 | 207.5 | 124.2 |
-| delay_rise_FO1_ps | ps | 158.2 | 191.6 | 125.0 |
-| delay_rise_FO4_ps | ps | 180.1 | 221.9 | 139.7 |
+| delay_fall_FO1_ps | ps | 150.6 | 188.0 | 114.2 |
+| delay_fall_FO4_ps | ps | 165.2 | 207.4 | 124.1 |
+| delay_rise_FO1_ps | ps | 158.1 | 191.6 | 124.9 |
+| delay_rise_FO4_ps | ps | 180.0 | 221.8 | 139.6 |
 | inv1_delay_fall_FO1_ps | ps | 25.80 | 40.94 | 16.95 |
 | inv1_delay_fall_FO4_ps | ps | 79.40 | 122.1 | 52.88 |
 | inv1_delay_rise_FO1_ps | ps | 24.54 | 38.80 | 16.20 |
@@ -63,7 +67,7 @@ Every figure below was measured; none is a target.
 | area_um2 | um2 | 675.0 | 675.0 | 675.0 |
 | amplifier_current_mA | mA | 0.853 | 0.5444 | 1.273 |
 | bit_errors_bits | bits | 24.00 | 16.00 | 0.000 |
-| duty_cycle_distortion_UI | UI | -0.07484 | -0.02848 | -0.1065 |
+| duty_cycle_distortion_UI | UI | -0.07508 | -0.02868 | -0.1067 |
 | latency_ps | ps | 144.0 | 180.0 | 116.0 |
 | min_swing_mVppd | mVppd | 165.0 | 315.0 | 75.00 |
 | preamp1_current_mA | mA | 0.4877 | 0.3265 | 0.6936 |
@@ -77,11 +81,11 @@ The headline figures on the sign-off form (per_finger) and on the other form (mu
 | figure | unit | typical: per_finger / multi_finger (difference) | slow: per_finger / multi_finger (difference) | fast: per_finger / multi_finger (difference) |
 |---|---|---:|---:|---:|
 | bit_errors_bits | bits | 24.00 / 0.000 (-24.00, -100.0 %) | 16.00 / 0.000 (-16.00, -100.0 %) | 0.000 / 0.000 (+0.000) |
-| eye_width_Y_ps | ps | closed / 67.39 (open/closed) | closed / 90.43 (open/closed) | 77.79 / 87.38 (+9.586, +12.3 %) |
-| duty_cycle_distortion_UI | UI | -0.07484 / -0.06601 (+0.008826, -11.8 %) | -0.02848 / -0.0276 (+0.0008782, -3.1 %) | -0.1065 / -0.09131 (+0.01524, -14.3 %) |
+| eye_width_Y_ps | ps | closed / 67.59 (open/closed) | closed / 90.59 (open/closed) | 77.85 / 87.39 (+9.546, +12.3 %) |
+| duty_cycle_distortion_UI | UI | -0.07508 / -0.06625 (+0.008834, -11.8 %) | -0.02868 / -0.02779 (+0.0008893, -3.1 %) | -0.1067 / -0.09147 (+0.01524, -14.3 %) |
 | min_swing_mVppd | mVppd | 165.0 / 110.0 (-55.00, -33.3 %) | 315.0 / 205.0 (-110.0, -34.9 %) | 75.00 / 45.00 (-30.00, -40.0 %) |
-| delay_rise_FO1_ps | ps | 158.2 / 137.2 (-20.98, -13.3 %) | 191.6 / 166.5 (-25.16, -13.1 %) | 125.0 / 108.4 (-16.61, -13.3 %) |
-| delay_fall_FO1_ps | ps | 150.7 / 130.6 (-20.10, -13.3 %) | 188.1 / 163.0 (-25.05, -13.3 %) | 114.3 / 99.24 (-15.09, -13.2 %) |
+| delay_rise_FO1_ps | ps | 158.1 / 137.1 (-20.98, -13.3 %) | 191.6 / 166.4 (-25.16, -13.1 %) | 124.9 / 108.3 (-16.61, -13.3 %) |
+| delay_fall_FO1_ps | ps | 150.6 / 130.5 (-20.10, -13.3 %) | 188.0 / 162.9 (-25.05, -13.3 %) | 114.2 / 99.15 (-15.09, -13.2 %) |
 
 ## Eye diagram
 

@@ -7,8 +7,8 @@ tightest one. A row whose current exceeds its limit fails the build.
 
 | element | elements | worst section or cut group | corner | current (mA) | limit (mA) | limit / current |
 |---|---:|---|---|---:|---:|---:|
-| VSS TopMetal1 strap | 1 | TopMetal1 2.960 um at x=44.640 | fast (per_finger) | 2.698 | 44.400 | 16.45 |
-| VDD TopMetal1 strap | 1 | TopMetal1 2.960 um at x=44.640 | fast (per_finger) | 2.698 | 44.400 | 16.45 |
+| VSS TopMetal1 strap | 1 | TopMetal1 2.140 um at x=44.640 | fast (per_finger) | 2.698 | 32.100 | 11.90 |
+| VDD TopMetal1 strap | 1 | TopMetal1 2.140 um at x=44.640 | fast (per_finger) | 2.698 | 32.100 | 11.90 |
 | VSS stack over the cell: Via1 | 1 | 217 Via1 cuts | fast (per_finger) | 2.698 | 86.800 | 32.17 |
 | VSS stack over the cell: Via2 | 1 | 217 Via2 cuts | fast (per_finger) | 2.698 | 86.800 | 32.17 |
 | VSS stack over the cell: Via3 | 1 | 217 Via3 cuts | fast (per_finger) | 2.698 | 86.800 | 32.17 |

@@ -10,9 +10,9 @@ sent ones after the measured latency; the maximum error-free rate bisected to 0.
 | rate (Gb/s) | 10 | 8 | 10 |
 | bit errors at that rate | 38 | 42 | 0 |
 | maximum error-free rate (Gb/s) | 8.5 | 5.5 | 12 |
-| eye at the RX input, height (mV) | 238.1 | closed | 396.4 |
-| eye at the RX input, width (ps) | 62.39 | closed | 92.74 |
+| eye at the RX input, height (mV) | 238.5 | closed | 396.4 |
+| eye at the RX input, width (ps) | 62.48 | closed | 92.75 |
 | eye at Y, height (x VDD) | closed | closed | 0.9995 |
-| eye at Y, width (ps) | closed | closed | 81.73 |
+| eye at Y, width (ps) | closed | closed | 81.77 |
 | latency, source to Y (ps) | 1289 | 1441 | 1211 |
 | stimulus eye at A (x VDD) | 0.9955 | 0.989 | 0.9973 |

@@ -7,23 +7,23 @@ tightest one. A row whose current exceeds its limit fails the build.
 
 | element | elements | worst section or cut group | corner | current (mA) | limit (mA) | limit / current |
 |---|---:|---|---|---:|---:|---:|
-| VSS TopMetal1 strap | 1 | TopMetal1 2.960 um at x=44.400 | fast (per_finger) | 10.083 | 44.400 | 4.40 |
-| VDD TopMetal1 strap | 1 | TopMetal1 2.960 um at x=44.400 | fast (per_finger) | 6.082 | 44.400 | 7.30 |
+| VSS TopMetal1 strap | 1 | TopMetal1 2.140 um at x=44.400 | fast (per_finger) | 10.082 | 32.100 | 3.18 |
+| VDD TopMetal1 strap | 1 | TopMetal1 2.140 um at x=44.400 | fast (per_finger) | 6.081 | 32.100 | 5.28 |
 | VSS stack over the tail: Via1 | 1 | 84 Via1 cuts | fast (per_finger) | 8.280 | 33.600 | 4.06 |
 | VSS stack over the tail: Via2 | 1 | 84 Via2 cuts | fast (per_finger) | 8.280 | 33.600 | 4.06 |
 | VSS stack over the tail: Via3 | 1 | 84 Via3 cuts | fast (per_finger) | 8.280 | 33.600 | 4.06 |
 | VSS stack over the tail: Via4 | 1 | 84 Via4 cuts | fast (per_finger) | 8.280 | 33.600 | 4.06 |
 | VSS stack over the tail: TopVia1 | 1 | 41 TopVia1 cuts | fast (per_finger) | 8.280 | 57.400 | 6.93 |
-| VSS stack over the pre-driver: Via1 | 1 | 43 Via1 cuts | fast (per_finger) | 1.803 | 17.200 | 9.54 |
-| VSS stack over the pre-driver: Via2 | 1 | 43 Via2 cuts | fast (per_finger) | 1.803 | 17.200 | 9.54 |
-| VSS stack over the pre-driver: Via3 | 1 | 43 Via3 cuts | fast (per_finger) | 1.803 | 17.200 | 9.54 |
-| VSS stack over the pre-driver: Via4 | 1 | 43 Via4 cuts | fast (per_finger) | 1.803 | 17.200 | 9.54 |
-| VSS stack over the pre-driver: TopVia1 | 1 | 21 TopVia1 cuts | fast (per_finger) | 1.803 | 29.400 | 16.31 |
-| VDD stack over the pre-driver: Via1 | 1 | 43 Via1 cuts | fast (per_finger) | 1.803 | 17.200 | 9.54 |
-| VDD stack over the pre-driver: Via2 | 1 | 43 Via2 cuts | fast (per_finger) | 1.803 | 17.200 | 9.54 |
-| VDD stack over the pre-driver: Via3 | 1 | 43 Via3 cuts | fast (per_finger) | 1.803 | 17.200 | 9.54 |
-| VDD stack over the pre-driver: Via4 | 1 | 43 Via4 cuts | fast (per_finger) | 1.803 | 17.200 | 9.54 |
-| VDD stack over the pre-driver: TopVia1 | 1 | 21 TopVia1 cuts | fast (per_finger) | 1.803 | 29.400 | 16.31 |
+| VSS stack over the pre-driver: Via1 | 1 | 43 Via1 cuts | fast (per_finger) | 1.802 | 17.200 | 9.54 |
+| VSS stack over the pre-driver: Via2 | 1 | 43 Via2 cuts | fast (per_finger) | 1.802 | 17.200 | 9.54 |
+| VSS stack over the pre-driver: Via3 | 1 | 43 Via3 cuts | fast (per_finger) | 1.802 | 17.200 | 9.54 |
+| VSS stack over the pre-driver: Via4 | 1 | 43 Via4 cuts | fast (per_finger) | 1.802 | 17.200 | 9.54 |
+| VSS stack over the pre-driver: TopVia1 | 1 | 21 TopVia1 cuts | fast (per_finger) | 1.802 | 29.400 | 16.31 |
+| VDD stack over the pre-driver: Via1 | 1 | 43 Via1 cuts | fast (per_finger) | 1.802 | 17.200 | 9.54 |
+| VDD stack over the pre-driver: Via2 | 1 | 43 Via2 cuts | fast (per_finger) | 1.802 | 17.200 | 9.54 |
+| VDD stack over the pre-driver: Via3 | 1 | 43 Via3 cuts | fast (per_finger) | 1.802 | 17.200 | 9.54 |
+| VDD stack over the pre-driver: Via4 | 1 | 43 Via4 cuts | fast (per_finger) | 1.802 | 17.200 | 9.54 |
+| VDD stack over the pre-driver: TopVia1 | 1 | 21 TopVia1 cuts | fast (per_finger) | 1.802 | 29.400 | 16.31 |
 | VDD stack over the load L: Via1 | 1 | 13 Via1 cuts | fast (per_finger) | 4.279 | 5.200 | 1.22 |
 | VDD stack over the load L: Via2 | 1 | 13 Via2 cuts | fast (per_finger) | 4.279 | 5.200 | 1.22 |
 | VDD stack over the load L: Via3 | 1 | 13 Via3 cuts | fast (per_finger) | 4.279 | 5.200 | 1.22 |
