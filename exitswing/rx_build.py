@@ -37,8 +37,10 @@ def rx_table_figures(figures: dict) -> dict:
     return out
 
 
-def characterise_rx_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
-    """Both netlist forms at every corner, all runs sharing `jobs` slots; the gates and misses."""
+def characterise_rx_cell(cell: str, pex, sim_dir: Path, jobs: int = 4, independent: bool = True) -> dict:
+    """Both netlist forms at every corner, all runs sharing `jobs` slots; the gates and misses.
+    independent=False (the tests' fresh run of every committed figure) leaves out the history and
+    worst-pattern benches and so the agreement gate (rx_characterise.plan); the build runs them."""
     import shutil
 
     from exitswing.build import simulation_netlist
@@ -60,7 +62,7 @@ def characterise_rx_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
         dut = Dut.from_netlist(netlist, cell)
         em_dut = rx_em.split_dut(netlist, cell, sim_dir / form)
         for corner in spec.corners:
-            plans[form, corner] = rxc.plan(dut, corner, sim_dir / form, spec)
+            plans[form, corner] = rxc.plan(dut, corner, sim_dir / form, spec, independent)
             em_benches[form, corner] = rx_em.write_rx_em_bench(em_dut, spec, spec.corner(corner),
                                                                sim_dir / form / corner / "em_currents")
     seconds = run_all(list(plans.values()), jobs)
@@ -70,7 +72,8 @@ def characterise_rx_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
         flat[key].update({k: float(v) for k, v in rx_em.em_currents(b).items()})
     seconds.update(rxc.search_corners(plans, flat, spec, jobs))
     figures = {form: {c: flat[form, c] for c in spec.corners} for form in spec.extraction.forms}
-    problems = [p for (form, corner) in plans for p in rxc.figure_problems(corner, figures[form][corner], spec, form)]
+    problems = [p for (form, corner) in plans
+                for p in rxc.figure_problems(corner, figures[form][corner], spec, form, independent)]
     misses = [m for form in spec.extraction.forms
               for m in rx_misses(cell, {c: split(f)[0] for c, f in figures[form].items()}, spec, form)]
     problems += compare(misses, read_rows(), cell)

@@ -1,5 +1,6 @@
-"""CML2CMOS_X1 and the link after extraction, as `make` runs them (issue 25): the receiver's benches on
-both netlist forms at every corner (exitswing.rx_build.characterise_rx_cell), the link of both
+"""CML2CMOS_X1 and the link after extraction, as `make` runs them (issue 25): the receiver's figure
+benches on both netlist forms at every corner (exitswing.rx_build.characterise_rx_cell; its
+independent benches are the build's), the link of both
 extracted cells at every corner (run_link), their gates, and every committed receiver and link figure
 and NOT_MET.md row against this fresh run (exitswing/freshness.py). The stale case handed over
 (c-rx-stale) applied to a copy of the tree must fail; so must every other committed figure and row
@@ -40,7 +41,11 @@ FIXTURE_CASE = Path(__file__).resolve().parent / "fixtures" / CASE
 
 @pytest.fixture(scope="module")
 def rx_char(rx_pex, run_root):
-    return characterise_rx_cell(CELL, rx_pex, run_root / "rx_char", jobs=JOBS)
+    """Every figure the build commits, as the build measures it; without the receiver's independent
+    benches (history, worst patterns), more than half of its CPU time: the build runs them and their
+    agreement gate, and CI runs them on the schematic (tests/test_rx_benches.py), to keep CI inside
+    an hour on two cores."""
+    return characterise_rx_cell(CELL, rx_pex, run_root / "rx_char", jobs=JOBS, independent=False)
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +62,7 @@ def link(tx_char, rx_char, run_root):
 # ---- the fresh run against the tree -----------------------------------------------------------------
 
 def test_receiver_gates_hold(rx_char):
-    # polarity, agreement with the independent benches, NOT_MET.md in step with the fresh misses
+    # polarity (PRBS correlation and the DC bench), NOT_MET.md in step with the fresh misses
     assert rx_char["problems"] == []
 
 

@@ -53,7 +53,7 @@ class RxCornerRuns:
     points: dict[tuple[float, float], rx.RxPrbsBench]
     power: rx.RxPrbsBench
     dc: rx.RxDcBench
-    history: rx.RxHistoryBench
+    history: rx.RxHistoryBench | None              # None: planned without the independent benches
     patterns: dict[tuple[float, float], rx.RxPatternBench]
     root: Path = field(default=Path("."))
 
@@ -64,13 +64,16 @@ class RxCornerRuns:
         runs[self.main.run_dir] = self.main.tstop_s * len(self.main.fanouts) * 1.5
         runs[self.power.run_dir] = self.power.tstop_s
         runs[self.dc.run_dir] = 1e-9
-        runs[self.history.run_dir] = len(self.history.edges) * (self.history.ui_s * 12 + 2e-9) * 3
+        if self.history is not None:
+            runs[self.history.run_dir] = len(self.history.edges) * (self.history.ui_s * 12 + 2e-9) * 3
         runs.update({b.run_dir: b.tstop_s for b in self.patterns.values()})
         return [(cost, d) for d, cost in runs.items()]
 
 
-def plan(dut: Dut, corner: str, run_root: Path, spec: Spec) -> RxCornerRuns:
-    """Write every run folder of one corner (nothing is simulated yet)."""
+def plan(dut: Dut, corner: str, run_root: Path, spec: Spec, independent: bool = True) -> RxCornerRuns:
+    """Write every run folder of one corner (nothing is simulated yet). independent=False leaves out
+    the history and worst-pattern benches (the figures' independent counterparts, most of the
+    CPU time): the figures and the DC polarity bench stay, the agreement gate cannot be judged."""
     c = spec.corner(corner)
     root = Path(run_root) / corner
     r, s = spec.rx.rate_Gbps[corner], spec.rx.swing_mVppd[corner]
@@ -83,10 +86,11 @@ def plan(dut: Dut, corner: str, run_root: Path, spec: Spec) -> RxCornerRuns:
     power = rx.write_rx_prbs_bench(dut, spec, c, r, s, root / "power", patterns=1, offset_bits=period // 2)
     first = max(main.first_bit, spec.rx.history_bits)
     edges = settled_edge_bits(main.bits, first, period, spec.prbs.settled_run_bits)
-    history = rx.write_rx_history_bench(dut, spec, c, r, s, main.bits, edges, root / "history", spec.rx.fanouts)
+    history = rx.write_rx_history_bench(dut, spec, c, r, s, main.bits, edges, root / "history",
+                                        spec.rx.fanouts) if independent else None
     patterns = {(rate, swing): rx.write_rx_pattern_bench(dut, spec, c, rate, swing,
                                                          root / f"pattern_{point_tag(rate, swing)}")
-                for rate, swing in listed_points(spec, corner)}
+                for rate, swing in listed_points(spec, corner)} if independent else {}
     return RxCornerRuns(corner, dut, main, points, power, rx.write_rx_dc_bench(dut, spec, c, s, root / "dc"), history,
                         patterns, root)
 
@@ -102,12 +106,13 @@ def measure_corner(runs: RxCornerRuns, spec: Spec, seconds: dict[Path, float] | 
     figures["error_free"] = figures["bit_errors"] == 0
     worst = {p: rx_independent.pattern_figures(b, spec) for p, b in runs.patterns.items()}
     indep = {"sense": rx_independent.dc_sense(runs.dc),
-             "supply_current_mA": rx_independent.supply_current_mA(runs.power),
-             "error_free": worst[r, s]["all_right"],
-             "eye_height_Y_fraction": worst[r, s]["eye_height_Y_fraction"],
-             "eye_width_Y_ps": worst[r, s]["eye_width_Y_ps"],
-             "pattern_latency_ps": worst[r, s]["latency_ps"],
-             **rx_independent.history_figures(runs.history, spec)}
+             "supply_current_mA": rx_independent.supply_current_mA(runs.power)}
+    if runs.history is not None:
+        indep.update({"error_free": worst[r, s]["all_right"],
+                      "eye_height_Y_fraction": worst[r, s]["eye_height_Y_fraction"],
+                      "eye_width_Y_ps": worst[r, s]["eye_width_Y_ps"],
+                      "pattern_latency_ps": worst[r, s]["latency_ps"],
+                      **rx_independent.history_figures(runs.history, spec)})
     figures.update({INDEPENDENT + k: v for k, v in indep.items()})
     figures.update({f"{INDEPENDENT}all_right_{point_tag(*p)}": f["all_right"] for p, f in worst.items()})
     for run_dir, sec in (seconds or {}).items():
@@ -140,9 +145,11 @@ def searches(runs: RxCornerRuns, spec: Spec, figures: dict) -> list[rx.Search]:
         figures[f"{INDEPENDENT}all_right_{point_tag(b.rate_Gbps, b.swing_mVppd)}"] = right
         return right
 
-    for prefix, passed, probe, judge in (
-            ("", lambda p: figures[rx.errors_key(*p)] == 0, prbs_probe, prbs_judge),
-            (INDEPENDENT, lambda p: figures[f"{INDEPENDENT}all_right_{point_tag(*p)}"], pattern_probe, pattern_judge)):
+    kinds = [("", lambda p: figures[rx.errors_key(*p)] == 0, prbs_probe, prbs_judge)]
+    if runs.patterns:               # planned with the independent benches
+        kinds.append((INDEPENDENT, lambda p: figures[f"{INDEPENDENT}all_right_{point_tag(*p)}"], pattern_probe,
+                      pattern_judge))
+    for prefix, passed, probe, judge in kinds:
         good, bad = rx.bracket({sw: passed((r, sw)) for sw in spec.rx.swings_mVppd}, good_low=False)
         out.append(rx.Search(prefix + "min_swing_mVppd", good, bad, spec.rx.swing_resolution_mVppd,
                              lambda v, probe=probe: probe(r, v), judge, CLOSED))
@@ -169,16 +176,17 @@ def polarity_ok(prbs_sense: int, dc_sense: int) -> bool:
     return prbs_sense == 1 and dc_sense == 1
 
 
-def figure_problems(corner: str, figures: dict, spec: Spec, form: str = "") -> list[str]:
-    """The gates on one corner's figures: Y follows INP (PRBS correlation and DC), and every
-    figure agrees with its independent bench."""
+def figure_problems(corner: str, figures: dict, spec: Spec, form: str = "", independent: bool = True) -> list[str]:
+    """The gates on one corner's figures: Y follows INP (PRBS correlation and DC), and (independent)
+    every figure agrees with its independent bench."""
     own, indep, _ = split(figures)
     where = f"{form} {corner}".strip()
     problems = []
     if not polarity_ok(own["sense"], indep.get("sense")):
         problems.append(f"{where}: polarity wrong (Y must follow INP): PRBS sense {own['sense']} "
                         f"(r = {own['sense_correlation']:.2f}), DC sense {indep.get('sense')}")
-    problems += [f"{where}: {p}" for p in rx_independent.rx_agreement(own, indep, spec)]
+    if independent:
+        problems += [f"{where}: {p}" for p in rx_independent.rx_agreement(own, indep, spec)]
     return problems
 
 

@@ -92,12 +92,15 @@ stops `make` at once with a `nokit` error that names that `PDK_ROOT`.
    (typical: mos_tt, res_typ, 1.20 V, 27 C; slow: mos_ss, res_wcs, 1.08 V, 125 C; fast: mos_ff,
    res_bcs, 1.32 V, -40 C, the kit's own fast standard-cell corner): PRBS 2^7-1 through the
    reference link at 10 Gb/s and at each rate of the maximum-rate list, and the independent
-   benches, all runs sharing `--jobs` slots. The gates: output sense, the stimulus eye at A, each
-   figure against its independent bench, and NOT_MET.md against the sign-off form's misses.
+   benches, all runs sharing `--jobs` slots; then, on the sign-off form at each corner's eye rate,
+   A's drives (ideal ramps and kit-cell chains, below "A's drive limit"), whose limit becomes A's
+   Liberty max_transition. The gates: output sense, the stimulus eye at A, each figure against its
+   independent bench, and NOT_MET.md against the sign-off form's misses.
 7. The EM gate (`exitswing/signoff/em.py`, below): every conductor that carries DC current,
    measured in the signed-off GDS, against the largest simulated current of every corner and form.
 8. Views: `cells/<NAME>/<NAME>.lef` (CLASS BLOCK), `<NAME>.cdl` (the block-level netlist),
    `<NAME>_measured.md` / `.json` (both forms, every corner, and the stimulus eye),
+   `<NAME>_drive.json` / `.md` (a CMOS-input cell: every drive of A at every corner, the limit),
    `<NAME>_datasheet.md`, `<NAME>_em.md` (the EM gate's table); the eye diagrams stay in `build/`.
    For a cell with a CMOS pin, `<NAME>__<corner>.lib` per corner from ngspice on the sign-off
    netlist, checked by the independent benches, and `<NAME>.v` from the typical one (below,
@@ -117,7 +120,7 @@ figures, numbers included).
 
 **Committed figures against a fresh run, in CI** (issue 25; `exitswing/freshness.py`). `make test`
 extracts both cells again and runs, as `make` does, CMOS2CML_X1's benches (both netlist forms,
-every corner, and A's drives), CML2CMOS_X1's receiver benches (both forms, every corner, the
+every corner, and A's drives), CML2CMOS_X1's receiver figure benches (both forms, every corner, the
 searches for the smallest swing and the maximum rates included) and the link of the two at every
 corner; then every committed figure is compared with that run: each cell's `_measured.json`
 (within 1 %, times within 0.5 ps; the word closed exactly; the area against the fresh GDS's), its
@@ -131,7 +134,11 @@ in its table and datasheet, its row and the link's removed) is applied to a copy
 must fail (`test_the_stale_case_applied_to_a_copy_fails`); so must each receiver figure at every
 corner on both forms, each link figure, and each of their rows removed or 2 % off, each changed
 alone. Before this, only CMOS2CML_X1's figures were compared in the tests; the receiver's and the
-link's only by `make`, which CI does not run.
+link's only by `make`, which CI does not run. Not run in CI: the receiver's independent benches on
+the extraction (its history and worst-pattern benches, more than half of its CPU time) and so its
+agreement gate there; `make` runs them on every build, and CI runs them on the schematic at typical
+(tests/test_rx_benches.py). With them, CI on two cores took 58 minutes (3480 s, `taskset -c 0,1`
+on this machine, commit c955c16), too near the hour it must keep to.
 
 ## Use case 5: the rules in step with the kit
 
@@ -365,7 +372,10 @@ elements.
 
 ## Status (CMOS2CML_X1, post-layout, klayout-pex, sign-off form per_finger)
 
-Measured by `make` on this machine (8 cores); every figure in `cells/CMOS2CML_X1/CMOS2CML_X1_measured.md`.
+Measured by `python3 -m exitswing.build --jobs 8 --update-not-met` (what `make` runs, plus the
+NOT_MET.md rows) on this machine (8 cores), on the tree of commit c955c16 (issues 25-28: the straps
+and tie of issue 28 moved the figures by under 0.5 %); every figure in
+`cells/CMOS2CML_X1/CMOS2CML_X1_measured.md`, checked against a fresh run by `make test`.
 
 | figure | typical (tt, 1.20 V, 27 C) | slow (ss, res_wcs, 1.08 V, 125 C) | fast (ff, res_bcs, 1.32 V, -40 C) |
 |---|---:|---:|---:|
@@ -394,12 +404,13 @@ about 15 mV of typical eye height (257 -> 242 mV at 10 Gb/s, opening 65 -> 62 ps
 of slow maximum rate (6.5 -> 6): the wider pair and its Metal2/Metal3 buses load the outputs and
 the pre-driver a little more.
 
-`make` took 8.9 minutes on 8 cores for both cells and the link: CMOS2CML_X1 127 s (GDS 0.6 s; cell
-DRC 12 s, the five abutment DRCs and LVS runs 13 s side by side with kpex 35 s; XOR 0.05 s; 73 s of
-ngspice wall time for both forms at three corners, the maximum-rate bisection included: 464
-CPU-seconds, `--jobs 8`; the EM gate about 1 s), CML2CMOS_X1 325 s (kpex 22 s; 286 s of ngspice
-wall time, 2105 CPU-seconds: the receiver benches, the searches for the smallest swing and the
-maximum rates on the PRBS and on the worst patterns, the EM currents), the link 80 s.
+The build at commit c955c16 (`python3 -m exitswing.build --jobs 8 --update-not-met`, 8 cores) took
+about 11.5 minutes for both cells and the link: CMOS2CML_X1 192 s (GDS 0.6 s; cell DRC 12 s, the
+seven abutment DRCs and LVS runs 13 s side by side with kpex 35 s, LVS by name and by position 7 s;
+129 s of ngspice wall time for both forms at three corners, the maximum-rate bisection and A's 51
+drive runs included, `--jobs 8`), CML2CMOS_X1 401 s (kpex 24 s; 337 s of ngspice wall time, 2489
+CPU-seconds: the receiver benches, the searches for the smallest swing and the maximum rates on
+the PRBS and on the worst patterns, the EM currents), the link 81 s.
 
 ## CML2CMOS_X1 (issue 8): the receiver, post-layout, klayout-pex, sign-off form per_finger
 
@@ -434,7 +445,8 @@ gate (`cells/CML2CMOS_X1/CML2CMOS_X1_em.md`: each stage held to its own DC tail 
 on the extracted netlist with its loads on supplies of their own, `exitswing/sim/rx_em.py`;
 tightest: the amplifier's output strip, 1.27 of 1.40 mA at fast).
 
-**Figures** (every one in `cells/CML2CMOS_X1/CML2CMOS_X1_measured.md`; targets in spec.toml [rx]):
+**Figures** (every one in `cells/CML2CMOS_X1/CML2CMOS_X1_measured.md`, from the same run at commit
+c955c16; targets in spec.toml [rx]):
 
 | figure | typical (10 Gb/s, 150 mVppd) | slow (8 Gb/s, 300 mVppd) | fast (10 Gb/s, 150 mVppd) |
 |---|---:|---:|---:|
@@ -442,8 +454,8 @@ tightest: the amplifier's output strip, 1.27 of 1.40 mA at fast).
 | PRBS7 bit errors at the corner's rate and swing | 24 | 16 | 0 |
 | smallest error-free swing at that rate (mVppd) | 165 | 315 | 75 |
 | maximum error-free rate from 150 / 300 mVppd (Gb/s) | 9.5 / 11.5 | 6 / 7.5 | 12 / 14 |
-| delay rise / fall, FO1 (ps) | 158.2 / 150.7 | 191.6 / 188.1 | 125.0 / 114.3 |
-| delay rise / fall, FO4 (ps) | 180.1 / 165.3 | 221.9 / 207.5 | 139.7 / 124.2 |
+| delay rise / fall, FO1 (ps) | 158.1 / 150.6 | 191.6 / 188.0 | 124.9 / 114.2 |
+| delay rise / fall, FO4 (ps) | 180.0 / 165.2 | 221.8 / 207.4 | 139.6 / 124.1 |
 | kit sg13g2_inv_1 stage, FO1 / FO4, rise (ps) | 24.5 / 72.5 | 38.8 / 113.0 | 16.2 / 49.3 |
 | duty-cycle distortion (UI) | -0.075 | -0.028 | -0.107 |
 | supply current (mA) | 1.89 | 1.24 | 2.70 |
@@ -461,7 +473,7 @@ fringe of the per-finger devices and the wiring of the two pre-amps (20-25 fF a 
 study's 10): a re-tune with the extracted netlist in the loop is the next step. Every miss is a
 row of NOT_MET.md.
 
-**The link** (`cells/CML2CMOS_X1/CML2CMOS_X1_link.md`, `exitswing/sim/link.py`): PRBS7 through the
+**The link** (`cells/CML2CMOS_X1/CML2CMOS_X1_link.md`, `exitswing/sim/link.py`, the same run): PRBS7 through the
 kit inverters, the extracted CMOS2CML_X1, the reference line (100 fF, 50 ohm 1 ns, 100 fF, 50 ohm
 to VDD), the extracted CML2CMOS_X1, Y into an inv_1; received bits against the sent ones after the
 measured latency:
@@ -701,11 +713,15 @@ VDD, temperature, rate, swing, the legs' network, the FO1/FO4 loads; `tests/test
   transmission gates, split inverters, Metal3 track routes; the TopMetal1 power straps and their
   via stacks; ties; upright loads; gate risers), `cml.py` (the CML stage block: pair, tail, loads,
   TAIL strap and output buses, with its EM elements; CMOS2CML_X1's output stage is one),
-  `rx_build.py` (the build's path for a CML-input cell and the link),
+  `rx_build.py` (the build's path for a CML-input cell and the link), `cellinfo.py` (each cell's
+  folder, spec and declared pins), `placement.py` (copies placed as a block places them: the
+  abutments, any site offset, the instance by position of the LVS gate), `freshness.py` (committed
+  figures against a fresh run),
   `signoff/` (drc, lvs, pex, xor, em: the EM gate, block: a small block of the cell
   beside a kit cell for block LVS, sta: OpenSTA through the cell), `sim/` (benches, measurement,
-  characterisation; `rx*.py` the receiver's, `link.py` the link's, `lib_char.py` the Liberty
-  characteriser, `lib_independent.py` its independent benches), `lef.py`, `liberty.py` (Liberty
+  characterisation; `rx*.py` the receiver's, `link.py` the link's, `a_drive.py` A's drive limit,
+  `lib_char.py` the Liberty characteriser, `lib_independent.py` its independent benches), `lef.py`,
+  `liberty.py` (Liberty
   writer and reader), `lib_build.py` (the build's Liberty step), `verilog.py` (the models),
   `timing_setup.py` (the demo's SDC and corner list), `datasheet.py`, `build.py`.
 - `demo/` - the demo block's SDC and corner list (the block itself is not built yet).
