@@ -10,7 +10,6 @@ file edited by hand or left behind by a circuit that changed fails.
 - The link report's table is read back and compared number by number the same way.
 - NOT_MET.md's figure rows of the cell (or of the link) against the fresh misses (exitswing.not_met
   .compare: an unlisted miss, a stale row, a stale number).
-
 - A CMOS-input cell's drive report (<cell>_drive.json, exitswing/sim/a_drive.py) the same way, its
   Markdown exactly what the writer makes of the JSON.
 

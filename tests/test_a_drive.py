@@ -161,6 +161,9 @@ def test_limit_of_takes_the_last_drive_before_the_first_miss(order):
     assert a_drive.limit_of(_figs(("x", 20.0, True), ("y", 19.99, False))) == (None, "y")
     assert a_drive.limit_of(_figs(("y", 19.99, False), ("x", 20.0, True))) == (None, "y")
     assert a_drive.limit_of(_figs(("a", 10.0, True), ("b", 12.0, True))) == ("b", None)
+    # a pass and a miss at the same transition: the miss decides, in either order
+    assert a_drive.limit_of(_figs(("a", 10.0, True), ("p", 12.0, True), ("m", 12.0, False))) == ("a", "m")
+    assert a_drive.limit_of(_figs(("a", 10.0, True), ("m", 12.0, False), ("p", 12.0, True))) == ("a", "m")
 
 
 @pytest.mark.parametrize("corner", CORNERS)

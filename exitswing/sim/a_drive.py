@@ -68,7 +68,7 @@ def chain(cells) -> Drive:
 
 
 def drives(spec: Spec) -> list[Drive]:
-    """Every drive of [a_drive]: the ideal ramps, then the kit chains."""
+    """Every drive of [liberty] a_drive_ramp_ps and a_drive_chains: the ideal ramps, then the chains."""
     return [ramp(t) for t in spec.liberty.a_drive_ramp_ps] + [chain(c) for c in spec.liberty.a_drive_chains]
 
 
@@ -89,8 +89,8 @@ def a_transition_ps(bench: PrbsBench, spec: Spec, grid: dict[str, np.ndarray]) -
         pick = 0 if rising else 1          # _crossings gives (rising, falling)
         first = measure._crossings(t, a, lo_level * vdd)[pick]
         second = measure._crossings(t, a, hi_level * vdd)[pick]
+        # a settled edge holds its level settled_run_bits bits: a weak drive may take that long;
         # the source's ramp starts edge_s / 2 before the middle-of-edge time _settled_edges gives
-        # a settled edge holds its level settled_run_bits bits: a weak drive may take that long
         held = spec.prbs.settled_run_bits * bench.ui_s
         t_first = measure._first_after(first, starts - bench.edge_s / 2, held)
         t_second = measure._first_after(second, t_first, held)
@@ -136,7 +136,8 @@ def limit_of(figures: dict[str, dict]) -> tuple[str | None, str | None]:
     (module text); None for the first when the smallest transition already misses, None for the
     second when every drive meets the targets."""
     at = None
-    for name in sorted(figures, key=lambda n: figures[n]["a_transition_ps"]):
+    # by transition; at an equal transition a miss comes first: the limit holds only below it
+    for name in sorted(figures, key=lambda n: (figures[n]["a_transition_ps"], figures[n]["meets"])):
         if not figures[name]["meets"]:
             return at, name
         at = name
