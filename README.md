@@ -24,8 +24,9 @@ make test       # the test suite (CI runs exactly this, via .ci/run)
 Both install what they use first (`pip install -e .` into Python 3.11: gdstk, numpy, matplotlib,
 pytest, klayout, pypdf); the first extraction creates `.venv-kpex` (Python 3.12, klayout-pex 0.6.12 via
 uv). `make library JOBS=N` bounds the parallel ngspice runs (one thread each).
-On this machine (8 cores) `make` takes about 12 minutes and `make test` about 8 (866 tests; CI,
-`.ci/run` on a clean clone with an empty HOME: 612 s).
+On this machine (8 cores) `make` takes about 11.5 minutes (commit c955c16). `make test` runs 941
+tests; `.ci/run` on a clean clone with an empty HOME at commit c3d49e0 took 1095 s on six cores
+(`taskset -c 2-7`, 4000 CPU-seconds) and 2164 s, 36 minutes, on two (`taskset -c 0,1`).
 
 Only `PDK_ROOT` comes from the caller. Every tool (the kit's DRC and LVS, kpex, Magic, ngspice) gets
 `PDK=ihp-sg13g2` from the code (`exitswing.kit.tool_env()`), whatever `PDK` the caller's environment
