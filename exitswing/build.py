@@ -218,11 +218,10 @@ def write_views(cell: str, area_um2: float, char: dict) -> None:
 def measured_from(char: dict, area_um2: float) -> dict:
     """A CMOS-input cell's measured table (both forms, every corner, the stimulus eye at A), as the
     JSON holds it."""
+    from .rx_build import measured_from as forms_table
     from .sim.spec import load_spec
-    spec = load_spec()
-    return {"signoff_form": spec.extraction.signoff_form, "area_um2": area_um2,
-            **{form: char["table"][form] for form in spec.extraction.forms},
-            "stimulus_eye_A_fraction": char["stimulus"][spec.extraction.signoff_form]}
+    return {**forms_table(char, area_um2),
+            "stimulus_eye_A_fraction": char["stimulus"][load_spec().extraction.signoff_form]}
 
 
 def eye_png_path(cell: str) -> str:

@@ -11,7 +11,6 @@ for every cell.
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 from exitswing.sim.spec import CLOSED
@@ -99,7 +98,8 @@ RX_BENCH_TEXT = ("ngspice 45 with the kit's .spiceinit and cornerMOSlv/cornerRES
 
 
 def measured_from(char: dict, area_um2: float) -> dict:
-    """The measured table (both forms, every corner) of a characterisation, as the JSON holds it."""
+    """The measured table (both forms, every corner) of a characterisation, as the JSON holds it
+    (a CMOS-input cell's adds its stimulus eye: exitswing.build.measured_from)."""
     from exitswing.sim.spec import load_spec
     spec = load_spec()
     return {"signoff_form": spec.extraction.signoff_form, "area_um2": area_um2,
