@@ -5,6 +5,10 @@ PDK_ROOT ?= /opt/pdk
 NPROC    := $(shell nproc)
 JOBS     ?= $(NPROC)
 export PDK_ROOT
+# numpy's BLAS one thread per process, as ngspice: its threads spun against the parallel ngspice
+# runs (a loop of dot products took seconds per call on a loaded machine)
+export OPENBLAS_NUM_THREADS = 1
+export OMP_NUM_THREADS = 1
 # PDK is not set here: every tool gets it from exitswing.kit.tool_env(), whatever the caller's PDK is.
 
 .PHONY: all setup library test clean

@@ -158,7 +158,7 @@ def characterise_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
     corner, all runs sharing `jobs` slots, with the gates on the figures; the sign-off form's
     spec misses are checked against NOT_MET.md."""
     from .not_met import compare, drive_misses, read_rows, spec_misses
-    from .sim import a_drive
+    from .sim import a_drive, deckcheck
     from .sim.benches import bench_dut
     from .sim.characterise import bisect_max_rates, measure_corner, plan, rate_tag, run_all, split
     from .sim.spec import load_spec
@@ -181,6 +181,8 @@ def characterise_cell(cell: str, pex, sim_dir: Path, jobs: int = 4) -> dict:
     drives = a_drive.report_json(a_drive.characterise(duts[spec.extraction.signoff_form], spec,
                                                       sim_dir / "drive", jobs))
     problems = [p for (form, corner) in plans for p in figure_problems(form, corner, figures[form][corner], spec)]
+    problems += a_drive.agreement_problems(drives, spec)     # A's transitions against the lone-edge bench
+    problems += deckcheck.cell_deck_problems(sim_dir, spec, cell)     # every deck simulated, read back
     misses = [m for form in spec.extraction.forms
               for m in spec_misses(cell, {c: split(f)[0] for c, f in figures[form].items()}, spec, form)]
     misses += drive_misses(cell, drives, spec)

@@ -103,6 +103,7 @@ def build_liberty(cell: str, cell_kind: str, netlist: Path, area_um2: float, out
                   drives: dict | None = None) -> dict:
     """Write cells/<cell>/<cell>__<corner>.lib and <cell>.v; run the independent checks (and, for a
     CMOS input, drive_problems against the drive report)."""
+    from exitswing.sim.lib_deckcheck import lib_deck_problems
     from exitswing.sim.spec import load_spec
     from exitswing.verilog import write_verilog
     spec = load_spec()
@@ -118,6 +119,7 @@ def build_liberty(cell: str, cell_kind: str, netlist: Path, area_um2: float, out
     verilog = write_verilog(written["typical"], spec.liberty.verilog_point, CELLS_DIR / cell / f"{cell}.v")
     t1 = time.monotonic()
     problems, records = check_libs(cell, kind, netlist, written, out_dir / "independent", jobs, spec)
+    problems += lib_deck_problems(out_dir, spec, cell, kind, netlist, written)     # every deck simulated, read back
     if drives is not None:
         problems += drive_problems(written, drives)
     report = CELLS_DIR / cell / REPORT.format(cell=cell)

@@ -36,15 +36,20 @@ def rx_table_figures(figures: dict) -> dict:
     return out
 
 
-def characterise_rx_cell(cell: str, pex, sim_dir: Path, jobs: int = 4, independent: bool = True) -> dict:
+def characterise_rx_cell(cell: str, pex, sim_dir: Path, jobs: int = 4, independent: bool | str = True) -> dict:
     """Both netlist forms at every corner, all runs sharing `jobs` slots; the gates and misses.
-    independent=False (the tests' fresh run of every committed figure) leaves out the history and
-    worst-pattern benches and so the agreement gate (rx_characterise.plan); the build runs them."""
+    independent (rx_characterise.plan's modes): True (the build) every independent bench on both
+    forms, the full worst-pattern searches included; "bracket" (the tests' fresh run of every
+    committed figure) the sign-off form planned with rx_characterise.BRACKET (the history bench, the
+    worst patterns at the corner's point, the bracket runs around each PRBS search result instead of
+    the worst-pattern searches: every agreement key the build judges), the other form with False;
+    False: neither form has the history and worst-pattern benches (only ALWAYS_COMPARED is judged)."""
     import shutil
 
     from exitswing.build import simulation_netlist
     from exitswing.not_met import compare, read_rows, rx_misses
     from exitswing.sim import rx_characterise as rxc
+    from exitswing.sim.rx_deckcheck import rx_deck_problems
     from exitswing.sim.characterise import run_all, split
     from exitswing.sim.netlist import Dut
     from exitswing.sim.spec import load_spec
@@ -57,11 +62,12 @@ def characterise_rx_cell(cell: str, pex, sim_dir: Path, jobs: int = 4, independe
     from exitswing.sim.runner import run_many
     plans, em_benches = {}, {}
     netlists = {form: simulation_netlist(cell, pex, form, sim_dir) for form in spec.extraction.forms}
+    modes = {form: rxc.form_mode(independent, form, spec) for form in netlists}
     for form, netlist in netlists.items():
         dut = Dut.from_netlist(netlist, cell)
         em_dut = rx_em.split_dut(netlist, cell, sim_dir / form)
         for corner in spec.corners:
-            plans[form, corner] = rxc.plan(dut, corner, sim_dir / form, spec, independent)
+            plans[form, corner] = rxc.plan(dut, corner, sim_dir / form, spec, modes[form])
             em_benches[form, corner] = rx_em.write_rx_em_bench(em_dut, spec, spec.corner(corner),
                                                                sim_dir / form / corner / "em_currents")
     seconds = run_all(list(plans.values()), jobs)
@@ -72,7 +78,8 @@ def characterise_rx_cell(cell: str, pex, sim_dir: Path, jobs: int = 4, independe
     seconds.update(rxc.search_corners(plans, flat, spec, jobs))
     figures = {form: {c: flat[form, c] for c in spec.corners} for form in spec.extraction.forms}
     problems = [p for (form, corner) in plans
-                for p in rxc.figure_problems(corner, figures[form][corner], spec, form, independent)]
+                for p in rxc.figure_problems(corner, figures[form][corner], spec, form, modes[form])]
+    problems += rx_deck_problems(sim_dir, spec, cell, netlists, independent)     # every deck simulated, read back
     misses = [m for form in spec.extraction.forms
               for m in rx_misses(cell, {c: split(f)[0] for c, f in figures[form].items()}, spec, form)]
     problems += compare(misses, read_rows(), cell)
@@ -130,11 +137,14 @@ LINK_REPORT = "CML2CMOS_X1_link.md"
 
 def run_link(tx_netlists: dict[str, Path], rx_netlists: dict[str, Path], out_dir: Path, jobs: int = 4) -> dict:
     """Both cells' sign-off netlists (as their characterisations simulated them) in the link at every
-    corner: figures, bench failures, the misses (compared with NOT_MET.md)."""
+    corner: figures, bench failures, the agreement with the independent link bench, the misses
+    (compared with NOT_MET.md)."""
     import shutil
 
     from exitswing.not_met import compare, link_misses, read_rows
-    from exitswing.sim import link
+    from exitswing.sim import link, link_independent
+    from exitswing.sim.link_deckcheck import link_deck_problems, link_independent_deck_problems
+    from exitswing.sim.characterise import run_all_dirs
     from exitswing.sim.spec import load_spec
 
     spec = load_spec()
@@ -145,9 +155,16 @@ def run_link(tx_netlists: dict[str, Path], rx_netlists: dict[str, Path], out_dir
     tx, rx_dut = link.link_duts(tx_netlists[form], rx_netlists[form], out_dir)
     figures = link.characterise_link(tx, rx_dut, list(spec.corners), out_dir / "runs", jobs, spec=spec)
     problems = [p for c, f in figures.items() for p in link.link_problems(c, f, spec)]
+    problems += link_deck_problems(out_dir / "runs", spec, tx, rx_dut)     # every link deck read back
+    # every figure against a bench and code of their own (exitswing/sim/link_independent.py)
+    runs = link_independent.plan(tx, rx_dut, spec, figures, out_dir / "independent")
+    run_all_dirs([r.bench.run_dir for r in runs.values()], jobs)
+    independent = link_independent.measure_runs(runs, spec)
+    problems += link_independent.agreement_problems(figures, independent, spec)
+    problems += link_independent_deck_problems(out_dir / "independent", spec, tx, rx_dut, figures)
     misses = link_misses(figures, spec)
     problems += compare(misses, read_rows(), link.LINK_NAME)
-    return {"figures": figures, "problems": problems, "misses": misses}
+    return {"figures": figures, "problems": problems, "misses": misses, "independent": independent}
 
 
 def report_value(v) -> str:

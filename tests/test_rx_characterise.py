@@ -1,6 +1,7 @@
 """CML2CMOS_X1 and the link after extraction, as `make` runs them (issue 25): the receiver's figure
-benches on both netlist forms at every corner (exitswing.rx_build.characterise_rx_cell; its
-independent benches are the build's), the link of both
+benches on both netlist forms at every corner (exitswing.rx_build.characterise_rx_cell), its
+independent benches on the sign-off form with the bracket in place of the worst-pattern searches
+(issue 32: rx_characterise.BRACKET) and their agreement gate, the link of both
 extracted cells at every corner (run_link), their gates, and every committed receiver and link figure
 and NOT_MET.md row against this fresh run (exitswing/freshness.py). The stale case handed over
 (c-rx-stale) applied to a copy of the tree must fail; so must every other committed figure and row
@@ -25,7 +26,11 @@ from exitswing.freshness import close, link_problems, rx_cell_problems, table_pr
 from exitswing.not_met import read_rows
 from exitswing.rx_build import (LINK_REPORT, LINK_ROWS, LinkReportError, characterise_rx_cell, link_report,
                                 read_link_report, run_link)
+from exitswing.sim.characterise import split
+from exitswing.sim import link_independent as li  # noqa: E402
 from exitswing.sim.link import LINK_NAME
+from exitswing.sim.rx_characterise import BRACKET, all_right_key, bracket_points, bracket_problems, searched_keys
+from exitswing.sim.rx_independent import ALWAYS_COMPARED, compared_keys
 from exitswing.sim.spec import CLOSED, load_spec
 
 CELL = "CML2CMOS_X1"
@@ -41,11 +46,13 @@ FIXTURE_CASE = Path(__file__).resolve().parent / "fixtures" / CASE
 
 @pytest.fixture(scope="module")
 def rx_char(rx_pex, run_root):
-    """Every figure the build commits, as the build measures it; without the receiver's independent
-    benches (history, worst patterns), more than half of its CPU time: the build runs them and their
-    agreement gate, and CI runs them on the schematic (tests/test_rx_benches.py), to keep CI inside
-    an hour on two cores."""
-    return characterise_rx_cell(CELL, rx_pex, run_root / "rx_char", jobs=JOBS, independent=False)
+    """Every figure the build commits, as the build measures it, and on the sign-off form at every
+    corner the independent benches and every agreement the build judges there (rx_characterise.BRACKET):
+    the history bench, the worst patterns at the corner's point, and instead of the worst-pattern
+    searches the runs just inside and just outside [agreement] rx_search_steps around each PRBS
+    search result. The multi_finger form keeps only the DC and supply-current benches (False), and
+    the full worst-pattern searches are the build's: to keep CI inside an hour on two cores."""
+    return characterise_rx_cell(CELL, rx_pex, run_root / "rx_char", jobs=JOBS, independent=BRACKET)
 
 
 @pytest.fixture(scope="module")
@@ -62,8 +69,31 @@ def link(tx_char, rx_char, run_root):
 # ---- the fresh run against the tree -----------------------------------------------------------------
 
 def test_receiver_gates_hold(rx_char):
-    # polarity (PRBS correlation and the DC bench), NOT_MET.md in step with the fresh misses
+    # polarity (PRBS correlation and the DC bench), the agreement with the independent benches (on the
+    # sign-off form every key the build compares, the searched ones by the bracket; on multi_finger
+    # ALWAYS_COMPARED), NOT_MET.md in step with the fresh misses
     assert rx_char["problems"] == []
+
+
+def test_the_signoff_form_ran_every_independent_bench(rx_char):
+    """The gate above judged the sign-off form on everything make judges: every compared figure has
+    its independent counterpart at every corner, and every bracket run its result; multi_finger was
+    planned without the history and worst-pattern benches (what CI leaves to the build)."""
+    signoff = SPEC.extraction.signoff_form
+    searched = set(searched_keys(SPEC))
+    for corner in CORNERS:
+        own, indep, _ = split(rx_char["figures"][signoff][corner])
+        assert set(compared_keys(SPEC)) - searched <= set(indep), corner
+        for key in searched:
+            for point, _ in bracket_points(SPEC, corner, key, own[key]):
+                assert isinstance(indep[all_right_key(*point)], bool), (corner, key, point)
+        assert bracket_problems(corner, own, indep, SPEC) == []
+    for form in FORMS:
+        if form != signoff:
+            for corner in CORNERS:
+                _, indep, _ = split(rx_char["figures"][form][corner])
+                assert set(ALWAYS_COMPARED) <= set(indep), (form, corner)
+                assert not [k for k in indep if k.startswith(("delay_", "all_right_"))], (form, corner)
 
 
 def test_committed_receiver_views_and_rows_match_the_fresh_run(rx_char, rx_area):
@@ -76,6 +106,68 @@ def test_link_gates_hold(link):
 
 def test_committed_link_report_and_rows_match_the_fresh_run(link):
     assert link_problems(link) == []
+
+
+# ---- the link against its independent bench (issue 32) -------------------------------------------------
+
+def test_the_link_ran_its_independent_bench_at_every_corner(link):
+    """The bench of its own at every corner, the maximum rate's runs around it, and its agreement
+    (part of link["problems"], asserted empty above) named here on its own."""
+    assert set(link["independent"]) == set(CORNERS)
+    for c, f in link["figures"].items():
+        ind = link["independent"][c]
+        assert set(li.COMPARED) <= set(ind)
+        for what, rate in li.max_rate_probes(f["max_error_free_rate_Gbps"], SPEC).items():
+            assert ind[f"{what}_Gbps"] == rate and isinstance(ind[f"{what}_errors"], int)
+    assert li.agreement_problems(link["figures"], link["independent"], SPEC) == []
+
+
+def _moved(value, key: str, side: int, tolerance: float):
+    if value == CLOSED:
+        return 0.5 if key.endswith("fraction") else 50.0      # a closed eye reported open
+    if key == "link_bit_errors":
+        return max(value + side * (int(tolerance) + 1), 0) if side > 0 or value > 0 else value + int(tolerance) + 1
+    return value + side * (tolerance * 1.01 + 1e-9)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_each_link_figure_moved_at_one_corner_fails_the_independent_bench(link, side):
+    """Every compared figure at every corner, moved just past its tolerance up (then down) with the
+    rest as measured; a factor of 2 either way; the maximum rate one step off either way."""
+    missed = []
+    for c in CORNERS:
+        ind = link["independent"][c]
+        for key in li.COMPARED:
+            value = link["figures"][c][key]
+            for wrong in (_moved(value, key, side, li.tolerance(key, ind[key], SPEC) if ind[key] != CLOSED else 0),
+                          *((value * 2 ** side,) if isinstance(value, (int, float)) and value else ())):
+                damaged = copy.deepcopy(link["figures"])
+                damaged[c][key] = wrong
+                problems = li.agreement_problems(damaged, link["independent"], SPEC)
+                if not any(c in p and key in p for p in problems):
+                    missed.append((c, key, wrong))
+        damaged = copy.deepcopy(link["figures"])
+        damaged[c]["max_error_free_rate_Gbps"] += side * SPEC.rx.rate_resolution_Gbps
+        if not li.agreement_problems(damaged, link["independent"], SPEC):
+            missed.append((c, "max_error_free_rate_Gbps"))
+    assert not missed
+
+
+def test_the_link_supply_case_report_fails_against_the_independent_bench(link, tmp_path):
+    """c-link-supply's second patch (the link report as the link bench with the receiver at 1.2 V
+    writes it) applied to a copy of the tree: its figures fail this run's independent bench at fast
+    (eye at Y, maximum rate) and the fresh comparison; the first patch (the code) is applied to a
+    copy of the package in tests/test_deck_readback.py."""
+    case = Path(__file__).resolve().parent / "fixtures" / "c-link-supply"
+    root = _tree_copy(tmp_path / "tree")
+    assert damage.apply_patch((case / "link_report_as_patched.patch").read_text(), root) == \
+        [f"cells/{CELL}/{LINK_REPORT}"]
+    patched = read_link_report((root / "cells" / CELL / LINK_REPORT).read_text())
+    problems = li.agreement_problems(patched, link["independent"], SPEC)
+    assert any(p.startswith("link fast") and "eye_height_Y_fraction" in p for p in problems), problems
+    assert any(p.startswith("link fast: maximum error-free rate 11.5") for p in problems), problems
+    assert not any(p.startswith("link typical") for p in problems), problems
+    assert any("fast" in p for p in link_problems(link, root))
 
 
 def test_every_receiver_and_link_row_is_compared(rx_char, link):

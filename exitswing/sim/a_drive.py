@@ -21,6 +21,12 @@ Figures of one drive run (measure.py's eye definitions):
   closed eye never meets);
 - sense: Y must follow the source (a drive with the wrong polarity is a bench failure).
 
+A's rise, fall and transition of every drive are measured again on a bench of their own
+(exitswing/sim/a_drive_independent.py: one rising and one falling step of the drive into A, each
+after a settled window, and a measurement of its own), run by `characterise` beside the PRBS runs
+(run_root/independent/<corner>/<drive>) and kept in the report (`independent`); agreement_problems
+is the build's gate on the two.
+
 The limit at a corner (limit_of): the drives in order of a_transition_ps; the limit is the
 a_transition_ps of the last drive before the first one that misses the targets (every drive of a
 smaller or equal transition meets them); None when the drive of the smallest transition already
@@ -33,7 +39,7 @@ from pathlib import Path
 
 import numpy as np
 
-from exitswing.sim import measure
+from exitswing.sim import a_drive_independent, measure
 from exitswing.sim.benches import PrbsBench, write_prbs_bench
 from exitswing.sim.characterise import run_all_dirs
 from exitswing.sim.netlist import Dut
@@ -144,27 +150,53 @@ def limit_of(figures: dict[str, dict]) -> tuple[str | None, str | None]:
     return at, None
 
 
+INDEPENDENT_DIR = "independent"     # under characterise's run_root: the lone-edge benches
+
+
+def run_independent(dut: Dut, spec: Spec, plan: dict[str, list[Drive]], run_root: Path,
+                    jobs: int | None) -> dict[str, dict]:
+    """corner -> drive name -> A's a_rise_ps, a_fall_ps and a_transition_ps on the lone-edge bench of
+    exitswing/sim/a_drive_independent.py (one run folder each under run_root/<corner>/<drive>)."""
+    benches = a_drive_independent.write_benches(dut, spec, plan, Path(run_root))
+    run_all_dirs([b.run_dir for b in benches], jobs)
+    return a_drive_independent.figures_of(benches)
+
+
 def characterise(dut: Dut, spec: Spec, run_root: Path, jobs: int | None) -> dict[str, dict]:
     """Every drive at every corner; per corner the figures, the limit (ps, or None) and the drives
-    at it and one step past it."""
+    at it and one step past it, and every drive's A transition on the independent bench."""
     all_drives = drives(spec)
-    figures = run_drives(dut, spec, {c: all_drives for c in spec.corners}, run_root, jobs)
+    plan = {c: all_drives for c in spec.corners}
+    figures = run_drives(dut, spec, plan, run_root, jobs)
+    independent = run_independent(dut, spec, plan, Path(run_root) / INDEPENDENT_DIR, jobs)
     out = {}
     for c, figs in figures.items():
         at, past = limit_of(figs)
         out[c] = {"drives": figs, "at": at, "past": past,
-                  "limit_ps": figs[at]["a_transition_ps"] if at else None}
+                  "limit_ps": figs[at]["a_transition_ps"] if at else None, "independent": independent[c]}
     return out
+
+
+def agreement_problems(report: dict, spec: Spec) -> list[str]:
+    """The build's gate on a drive report (report_json's dict): every drive's A rise, fall and
+    transition, and the limit, against the report's own independent figures
+    (a_drive_independent.agreement); a corner without them is a problem."""
+    missing = [c for c, r in report.items() if "independent" not in r]
+    if missing:
+        return [f"A drive {c}: no independent figures in the report" for c in missing]
+    return a_drive_independent.agreement(report, {c: r["independent"] for c, r in report.items()}, spec)
 
 
 # ---- the committed report (cells/<CELL>/<CELL>_drive.json and .md) -----------------------------------
 
 def report_json(results: dict[str, dict]) -> dict:
     """What the build commits of `characterise`: per corner every drive's figures, the limit and the
-    drives at it and past it (JSON-ready: closed eyes stay the word closed)."""
+    drives at it and past it (JSON-ready: closed eyes stay the word closed), and every drive's A
+    rise, fall and transition on the independent bench (`independent`)."""
     return {c: {"limit_ps": r["limit_ps"], "at": r["at"], "past": r["past"],
                 "drives": {n: {k: (v if isinstance(v, (str, bool)) else float(v)) for k, v in f.items()}
-                           for n, f in r["drives"].items()}}
+                           for n, f in r["drives"].items()},
+                "independent": {n: {k: float(v) for k, v in f.items()} for n, f in r["independent"].items()}}
             for c, r in results.items()}
 
 

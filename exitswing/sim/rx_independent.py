@@ -98,6 +98,34 @@ def supply_current_mA(bench: RxPrbsBench) -> float:
     return -period_mean(w["time"], w["i(vdut_fo1)"], start, stop) * 1e3
 
 
+def bit_errors_per_period(bench: RxPrbsBench, spec: Spec) -> int:
+    """The FO1 copy's bit errors over the one measured period of the supply-current bench (the PRBS
+    half a period on): Y (above VDD/2 is a 1) at each bit's centre plus the lag at which Y best
+    follows the sent NRZ (_correlation_lag), at every phase within SAMPLING_WINDOW_UI of it; the
+    fewest wrong over those phases. The PRBS run's bit_errors counts [rx] patterns periods of the
+    same periodic sequence: rx_agreement compares it with this times [rx] patterns."""
+    t, v = _waves(bench.run_dir, spec)
+    dt = t[1] - t[0]
+    ui = bench.ui_s
+    y = v["v(y_fo1)"] - bench.corner.vdd_V / 2
+    bits = np.asarray(bench.bits)
+    first, count = bench.first_bit, bench.period_bits
+    measured = bits[first:first + count]
+    if len(measured) != count or measured.min() == measured.max():
+        raise RxIndependentError(f"{bench.run_dir}: the measured period holds {len(measured)} bits, "
+                                 "or only one value")
+    t_mid0 = bench.t0_s + bench.edge_s / 2 + first * ui
+    lag = _correlation_lag(t, y, measured, t_mid0, ui, spec.rx.max_latency_ns * 1e-9)
+    phases = (np.arange(int(round(ui / dt))) - int(round(ui / dt)) // 2) * dt
+    phases = phases[np.abs(phases) <= SAMPLING_WINDOW_UI * ui + 1e-15]
+    centres = t_mid0 + (np.arange(count) + 0.5) * ui + lag
+    times = centres[:, None] + phases[None, :]
+    if times.max() > t[-1]:
+        raise RxIndependentError(f"{bench.run_dir}: the sampling instants run past the simulated time")
+    wrong = (np.interp(times, t, y) > 0) != (measured == 1)[:, None]
+    return int(wrong.sum(axis=0).min())
+
+
 def _y_crossings(t: np.ndarray, y: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     """Times of y's zero crossings, in order, and whether each rises."""
     above = y > 0
@@ -172,10 +200,14 @@ def pattern_figures(bench: RxPatternBench, spec: Spec) -> dict:
 
 # --- agreement ---------------------------------------------------------------------------------
 
+# compared on every plan: the DC bench's sense, the supply-current bench's current and bit count
+ALWAYS_COMPARED = ("sense", "supply_current_mA", "bit_errors")
+
+
 def compared_keys(spec: Spec) -> tuple[str, ...]:
     delays = tuple(f"{kind}_{edge}_FO{fo}_ps" for fo in spec.rx.fanouts for kind in ("delay", "inv1_delay")
                    for edge in ("rise", "fall"))
-    return (("sense", "error_free", "duty_cycle_distortion_UI", "supply_current_mA", "eye_height_Y_fraction",
+    return (ALWAYS_COMPARED + ("error_free", "duty_cycle_distortion_UI", "eye_height_Y_fraction",
              "eye_width_Y_ps", "min_swing_mVppd") + tuple(max_rate_key(s) for s in spec.rx.max_rate_swings_mVppd)
             + delays)
 
@@ -188,6 +220,8 @@ def tolerance(key: str, independent_value: float, spec: Spec) -> float:
     relative = {"supply_current_mA": ag.rx_supply_current_rel, "eye_height_Y_fraction": ag.rx_eye_height_rel}
     if key in absolute:
         return absolute[key]
+    if key == "bit_errors":              # a count over [rx] patterns periods: relative, or whole bits
+        return max(ag.rx_bit_errors_rel * abs(independent_value), ag.rx_bit_errors_abs * rx.patterns)
     if key in relative:
         return relative[key] * abs(independent_value)
     if key == "eye_width_Y_ps":          # relative, or a few sampling steps for a narrow eye
@@ -199,6 +233,8 @@ def tolerance(key: str, independent_value: float, spec: Spec) -> float:
     raise KeyError(f"no RX tolerance for {key}")
 
 
-def rx_agreement(figures: dict, independent_figures: dict, spec: Spec) -> list[str]:
-    """Disagreements of the RX figures with their independent counterparts, one line each."""
-    return agreement(figures, independent_figures, spec, compared_keys(spec), tolerance, ())
+def rx_agreement(figures: dict, independent_figures: dict, spec: Spec, keys: tuple[str, ...] | None = None) -> list[str]:
+    """Disagreements of the RX figures with their independent counterparts (`keys`, default every
+    compared one), one line each."""
+    keys = compared_keys(spec) if keys is None else keys
+    return agreement(figures, independent_figures, spec, keys, tolerance, ())

@@ -93,6 +93,15 @@ class Agreement:
     rx_eye_height_rel: float
     rx_eye_width_abs_ps: float
     rx_search_steps: int
+    rx_bit_errors_rel: float
+    rx_bit_errors_abs: int
+    link_bit_errors_rel: float
+    link_bit_errors_abs: int
+    link_latency_abs_ps: float
+    link_eye_height_rel: float
+    link_eye_width_abs_ps: float
+    a_transition_rel: float
+    a_transition_abs_ps: float
 
 
 @dataclass(frozen=True)

@@ -21,3 +21,16 @@ tests = ["tests/test_abut_stagger.py::test_fixture_is_the_shared_case_and_reads"
          "tests/test_abut_stagger.py::test_every_stack_on_the_site_grid_is_clean",
          "tests/test_abut_stagger.py::test_the_build_checks_the_case_placements",
          "tests/test_abut_stagger.py::test_the_old_edge_features_fail_staggered"]
+
+[c-a-transition-minmax]
+issue = 31
+expect = "the patch applied to a copy of the package: the drive_figures unit test on unequal rise and fall fails, and the copy's figures of this run's drive waves (and the case's report) fail the lone-edge bench at every corner"
+tests = ["tests/test_minmax_sites.py::test_the_a_transition_case_applied_to_a_copy_fails",
+         "tests/test_a_drive_independent.py::test_the_handed_over_case_report_is_caught",
+         "tests/test_a_drive_independent.py::test_the_handed_over_case_patch_is_caught_on_this_runs_waves"]
+
+[c-link-supply]
+issue = 32
+expect = "the first patch applied to a copy of the package: its link decks fail the read-back at slow and fast on the receiver's supply; the second applied to a copy of the tree: its report fails the independent link bench at fast and the fresh run"
+tests = ["tests/test_deck_readback.py::test_the_link_supply_case_applied_to_a_copy_fails",
+         "tests/test_rx_characterise.py::test_the_link_supply_case_report_fails_against_the_independent_bench"]

@@ -1,9 +1,12 @@
 # RX figures and their independent counterparts, written for tests/test_rx_gates.py: the schematic
 # cells/CML2CMOS_X1/CML2CMOS_X1.spice (md5 0c9e8eb3...) at fast, the one corner where its eye is open
 # at the corner's rate and swing; the duty-cycle distortion pair is the same run's slow corner's
-# (-0.119 UI: at fast it is 0.0003 UI, too near zero for a sign swap to show).
+# (-0.119 UI: at fast it is 0.0003 UI, too near zero for a sign swap to show). bit_errors: the
+# per_finger extraction's typical corner (issue 32: 24 over two periods, 12 in the supply-current
+# bench's one period), the only count here that is not 0.
 [figures]
 sense = 1
+bit_errors = 24
 error_free = true
 duty_cycle_distortion_UI = -0.118774
 supply_current_mA = 1.67548
@@ -23,6 +26,7 @@ inv1_delay_fall_FO4_ps = 52.8771
 
 [independent]
 sense = 1
+bit_errors = 24
 error_free = true
 duty_cycle_distortion_UI = -0.118819
 supply_current_mA = 1.67548

@@ -135,11 +135,34 @@ in its table and datasheet, its row and the link's removed) is applied to a copy
 must fail (`test_the_stale_case_applied_to_a_copy_fails`); so must each receiver figure at every
 corner on both forms, each link figure, and each of their rows removed or 2 % off, each changed
 alone. Before this, only CMOS2CML_X1's figures were compared in the tests; the receiver's and the
-link's only by `make`, which CI does not run. Not run in CI: the receiver's independent benches on
-the extraction (its history and worst-pattern benches, more than half of its CPU time) and so its
-agreement gate there; `make` runs them on every build, and CI runs them on the schematic at typical
-(tests/test_rx_benches.py). With them, CI on two cores took 58 minutes (3480 s, `taskset -c 0,1`
-on this machine, commit c955c16), too near the hour it must keep to.
+link's only by `make`, which CI does not run.
+
+**The receiver's independent benches in CI** (issue 32; `characterise_rx_cell(..., independent="bracket")`,
+`exitswing/sim/rx_characterise.py` BRACKET). On the sign-off form (per_finger) at every corner the
+fresh run has every independent bench the agreement gate needs: the DC polarity bench, the PRBS
+half a period on (supply current, and its own bit-error count), the history bench (delays FO1 and
+FO4, the kit inv_1 stage, duty-cycle distortion) and the worst-pattern bench at the corner's rate
+and swing (error-free, the eye at Y); in place of the worst-pattern searches for the smallest
+swing and the two maximum rates, the bracket: after the PRBS searches, the worst patterns just
+inside and just outside [agreement] rx_search_steps (k) steps around each PRBS figure. Smallest
+swing S (step d): all right at S + k d, not all right at S - (k+1) d; maximum rate R: all right at
+R - k d, not all right at R + (k+1) d; S closed: not all right at the top listed swing; R 0: not all
+right at the bottom listed rate; at the top or bottom of the listed values only the runs the full
+search could reach (it reports nothing beyond them): at most six bracket runs a corner. The gate
+(`test_receiver_gates_hold`) then judges on that form every figure `make` judges, the three
+searched ones by the bracket, which decides as the full search and its gate would provided the
+worst patterns are all right on one side of a single crossing (the bisection's own assumption):
+tests/test_rx_bracket.py compares the two decisions on made-up results over the whole grid, and
+where the patterns cross more than once the two may differ and `make` decides. Not run in CI: the
+multi_finger form's history and worst-pattern benches (there CI compares only the sense, the supply
+current and the bit errors), and the full worst-pattern searches (the pattern benches at every
+listed point and their bisection) on both forms; `make` runs them on every build, and CI also runs
+each receiver bench once on the schematic at typical (tests/test_rx_benches.py). The cost,
+`characterise_rx_cell` alone on the extraction of the build's GDS, the two side by side on two
+cores each (`taskset`, `jobs=2`, this machine): 1591 CPU-seconds (817 s) without those benches,
+2011 CPU-seconds (1029 s) with the bracket, so about 3.5 minutes more on two cores (CI there not
+rerun); with the full independent benches on both forms CI on two cores took 58 minutes (3480 s,
+`taskset -c 0,1`, commit c955c16) against 36 without, too near the hour it must keep to.
 
 ## Use case 5: the rules in step with the kit
 
@@ -643,6 +666,20 @@ NOT_MET.md row agree with the fresh run; a Liberty with the old 0.16 ns, with th
 transition, or 2e-6 off the limit either way, a report with a drive's verdict flipped or its
 transition moved, and a drive that inverts A (a bench failure) are each caught.
 
+Issue 31: a copy whose `drive_figures` took A's transition as the faster edge (min of rise and fall)
+passed CI, because the tests re-simulated the drives through the same code. Two checks now catch it.
+Each drive's A rise, fall and transition, and the limit, are compared at every corner with a bench of
+their own (`exitswing/sim/a_drive_independent.py`, gated in the build: `a_drive.agreement_problems`):
+one rising and one falling step of the ideal source through the same drive into A of the sign-off
+netlist, each after 4 ns of settling, measured on ngspice's own points by code of its own (A's 20-80 %
+time, the larger of the two the transition); within 0.5 % or 0.05 ps ([agreement] a_transition_*).
+The chains' edges differ by 0.2-25 ps (typical inv_16 -> inv_4: 40.37 ps rise, 29.13 ps fall), more
+than 1.5 x that tolerance on every chain, so min for max or rise for fall fails on each
+(`tests/test_a_drive_independent.py`, which also applies the case's patch to a copy of `a_drive.py`
+and has it re-read this run's waves). And `drive_figures` itself is fed unequal rise and fall in both
+orders (`tests/test_minmax.py`), as is every other min or max of the package (below, "Every min and
+max").
+
 VBN comes from a diode-connected sg13_lv_nmos fed by 250 uA and decoupled by 10 pF, as a block
 decouples a bias line: undecoupled, the tail's gate-drain capacitance kicked it by +-80 mV at each
 switching and the tail current in long runs sat 4 % off its DC value.
@@ -665,6 +702,7 @@ At every corner, on both forms, at 10 Gb/s (no fallback rate); the values are `s
 | A's input capacitance (and the inv_4 reference) | A driven through 1 kohm, charge from the voltage across it | 1 % | a full transition's charge depends only on its settled end states (0.2 %) |
 | maximum rate | isolated-bit bench, bisected the same way | one bisection step (0.5 Gb/s) | the two eyes differ by up to 8 %: at the 150 mV line one may pass a probe rate the other fails |
 | sense | DC sign | equal | |
+| A's rise, fall and transition under each drive of A's drive limit, and the limit | one rising and one falling step through the same drive, each after 4 ns of settling (`a_drive_independent.py`) | 0.5 % or 0.05 ps | a settled PRBS edge is the same edge after 3 UI of the old level: 0.22 % (slow buf_2 fall, not quite settled in 3 UI), 0.030 ps (a 1 ps grid against ngspice's points) |
 
 A lone edge with no history agrees within 0.01 ps with the PRBS edges that no reflection reaches,
 but PRBS7 at 10 Gb/s has no settled falling edge that the reflection of an earlier edge (2 ns,
@@ -702,8 +740,69 @@ Open: on the stand-in at slow the smallest error-free swing is 310 mVppd on the 
 the patterns (five steps): its eye near that swing is about 50 ps of 125 wide, the PRBS samples
 at its correlation lag (159 ps, about the median delay of all its edges) and the patterns at
 their settled edges' delay (166-171 ps), at the eye's late edge. Typical and fast agree there.
-`exitswing/sim/rx_deckcheck.py` reads every RX deck back against the spec (corner libraries,
-VDD, temperature, rate, swing, the legs' network, the FO1/FO4 loads; `tests/test_rx_decks.py`).
+The bit-error count itself (issue 32; before, it was compared only as error-free or not) is
+counted again by code of its own (`rx_independent.bit_errors_per_period`) on the supply-current
+bench, the same PRBS started half a period later, over its one period: the PRBS run's count over
+[rx] patterns periods against patterns x that, within 10 % or one bit a period
+([agreement] rx_bit_errors_*), on every plan, CI's included. On the extraction the two are equal:
+24 / 16 / 0 (per_finger), 0 at every corner (multi_finger).
+
+### The link (`exitswing/sim/link.py` against `link_independent.py`, issue 32)
+
+Until issue 32 the link's figures came from its one bench and nothing else; a copy whose link bench
+held the receiver at 1.2 V at every corner passed CI. Now, at every corner, in the build and in
+CI's fresh run (`exitswing.rx_build.run_link`), a bench of its own: the same PRBS started half a
+period later, one period, with the receiver instantiated by that module on its own supply
+(`VRXIND`, the corner's VDD read from spec.toml), INP and INN on the lines' far ends, Y into one
+kit inv_1; its figures by code of its own (nothing of link.py, measure.py or rx.py): the bit errors
+(patterns x one period's), the latency to Y, the eyes at Y, at the RX input and at A. And the
+maximum error-free rate R by two more runs: no bit error at R, a bit error one step (0.5 Gb/s) over
+it (at R = 0 the lowest listed rate; none over the top listed rate). Tolerances `[agreement] link_*`:
+
+| figure | tolerance | seen on the extraction (typical / slow / fast) |
+|---|---|---|
+| bit errors at the corner's rate | 10 % or one bit a period | 38 / 42 / 0 against 38 / 42 / 0 |
+| latency, source to Y | 2 ps (two sampling steps) | 1289 / 1441 / 1211 against 1289 / 1440 / 1211 ps |
+| eye heights at Y, at the RX input, at A | 1 % | at most 0.01 % apart (RX input at fast 396.43 / 396.40 mV) |
+| eye widths | 1 % or 3 ps | 0.02 ps |
+| maximum error-free rate | 0 errors at R, errors at R + 0.5 Gb/s | 8.5 / 5.5 / 12 Gb/s: 0 errors there, 8 a period one step over |
+
+With the receiver at 1.2 V, fast's eye at Y reads 0.908 VDD against 0.9995 and its maximum rate
+11.5 against 12 Gb/s: both fail this gate; the deck read-back below fails the deck itself.
+`tests/test_link_independent.py` checks the measurement on made-up waves (the lowest 1 and the
+highest 0 placed first and last, bits received wrong), the deck, and each figure just past its
+tolerance either way at one corner with the others right; `tests/test_rx_characterise.py` the fresh
+run's agreement and damaged link figures against it.
+
+### Every deck read back (issue 32)
+
+Every deck the build simulates is read back against spec.toml by code that parses the deck text on
+its own, and each gate fails on a problem (`exitswing/sim/deckcheck.py` for the CMOS-input cell's
+benches and A's drives, `rx_deckcheck.py` for the receiver's, `link_deckcheck.py` for the link's and
+the independent link bench's, `lib_deckcheck.py` for the Liberty characteriser's and its independent
+benches): the corner's .lib sections, .temp, .spiceinit and time step; every element accounted for
+by its role (a source, an element or a dot command the benches do not write is a problem: an
+unknown source, a second receiver, `.param`, `.ic`, an `alter`); each cell's supplies on sources of
+their own at the corner's VDD, ground where ground belongs; the link, its caps and terminations; the
+driver chain's kit cells in order; the source's levels, edges, rate and PRBS sequence; the
+receiver's pins on the lines' far ends and its one load. A planned deck missing, or a deck in the
+run folder that no check reads, is a problem. Before, only some decks were read back, and only in
+tests; the link's and the drives' never. `tests/test_deck_readback.py` plants each fault at one
+corner with the others right (the receiver's supply 0.01 V over and under, INP/INN swapped, the load
+cell changed, .temp or a section changed, a drive's ramp a step off, a chain's cell swapped or
+dropped, a garbled line), and applies the handed-over case c-link-supply to a copy of the package:
+its link decks fail at slow and fast on the receiver's supply.
+
+### Every min and max (issue 31)
+
+Every extreme-value call of the package (min, max, argmin, argmax, .min(), .max(), their numpy
+forms: 244 of them now) is classified in `tests/cases/minmax_sites.toml`: 129 decide a figure that is
+judged, reported or written to a view, each with the fast tests that feed it unequal inputs in both
+orders (`tests/test_minmax.py` and the modules' own tests); 115 draw layout, which DRC and LVS check,
+or keep books (each with its reason). `tests/test_minmax_sites.py` fails on a call not in the list
+or an entry whose call is gone or changed, and for each of the 129 swaps that one call (min for max)
+in a copy of the package and runs its tests there: each swap must make them fail. It also applies
+the case c-a-transition-minmax to a copy: the `drive_figures` test fails.
 
 ## Layout of the repository
 
@@ -720,8 +819,11 @@ VDD, temperature, rate, swing, the legs' network, the FO1/FO4 loads; `tests/test
   figures against a fresh run),
   `signoff/` (drc, lvs, pex, xor, em: the EM gate, block: a small block of the cell
   beside a kit cell for block LVS, sta: OpenSTA through the cell), `sim/` (benches, measurement,
-  characterisation; `rx*.py` the receiver's, `link.py` the link's, `a_drive.py` A's drive limit,
-  `lib_char.py` the Liberty characteriser, `lib_independent.py` its independent benches), `lef.py`,
+  characterisation; `rx*.py` the receiver's, `link.py` the link's and `link_independent.py` its
+  bench of its own, `a_drive.py` A's drive limit and `a_drive_independent.py` its lone edges,
+  `lib_char.py` the Liberty characteriser, `lib_independent.py` its independent benches;
+  `deckcheck.py`, `rx_deckcheck.py`, `link_deckcheck.py`, `lib_deckcheck.py` read every deck back),
+  `lef.py`,
   `liberty.py` (Liberty
   writer and reader), `lib_build.py` (the build's Liberty step), `verilog.py` (the models),
   `timing_setup.py` (the demo's SDC and corner list), `datasheet.py`, `build.py`.
