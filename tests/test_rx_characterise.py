@@ -23,6 +23,7 @@ import damage  # noqa: E402
 from exitswing import CELLS_DIR, ROOT  # noqa: E402
 from exitswing.build import cell_area_um2
 from exitswing.freshness import close, link_problems, rx_cell_problems, table_problems
+from exitswing.library import is_library_row
 from exitswing.not_met import read_rows
 from exitswing.rx_build import (LINK_REPORT, LINK_ROWS, LinkReportError, characterise_rx_cell, link_report,
                                 read_link_report, run_link)
@@ -122,12 +123,14 @@ def test_the_link_ran_its_independent_bench_at_every_corner(link):
     assert li.agreement_problems(link["figures"], link["independent"], SPEC) == []
 
 
-def _moved(value, key: str, side: int, tolerance: float):
-    if value == CLOSED:
+def _moved(independent, key: str, side: int, tolerance: float):
+    """Just past the tolerance from the independent value, on `side` (up where down is below 0)."""
+    if independent == CLOSED:
         return 0.5 if key.endswith("fraction") else 50.0      # a closed eye reported open
     if key == "link_bit_errors":
-        return max(value + side * (int(tolerance) + 1), 0) if side > 0 or value > 0 else value + int(tolerance) + 1
-    return value + side * (tolerance * 1.01 + 1e-9)
+        step = int(tolerance) + 1
+        return independent + step if side > 0 or independent < step else independent - step
+    return independent + side * (tolerance * 1.01 + 1e-9)
 
 
 @pytest.mark.parametrize("side", [1, -1])
@@ -139,7 +142,7 @@ def test_each_link_figure_moved_at_one_corner_fails_the_independent_bench(link, 
         ind = link["independent"][c]
         for key in li.COMPARED:
             value = link["figures"][c][key]
-            for wrong in (_moved(value, key, side, li.tolerance(key, ind[key], SPEC) if ind[key] != CLOSED else 0),
+            for wrong in (_moved(ind[key], key, side, li.tolerance(key, ind[key], SPEC) if ind[key] != CLOSED else 0),
                           *((value * 2 ** side,) if isinstance(value, (int, float)) and value else ())):
                 damaged = copy.deepcopy(link["figures"])
                 damaged[c][key] = wrong
@@ -172,7 +175,7 @@ def test_the_link_supply_case_report_fails_against_the_independent_bench(link, t
 
 def test_every_receiver_and_link_row_is_compared(rx_char, link):
     """Every figure row NOT_MET.md holds for the receiver and the link is one a fresh miss names."""
-    rows = [r for r in read_rows() if r["cell"] in (CELL, LINK_NAME)]
+    rows = [r for r in read_rows() if r["cell"] in (CELL, LINK_NAME) and not is_library_row(r)]
     fresh = {(m["figure"], m["cell"]) for m in rx_char["misses"] + link["misses"]}
     assert rows and {(r["figure"], r["cell"]) for r in rows} == fresh
 
@@ -280,7 +283,9 @@ def test_each_row_removed_or_stale_fails(rx_char, rx_area, link, tmp_path, who):
     check = (lambda root: rx_cell_problems(CELL, rx_char, rx_area, root)) if who == CELL else \
         (lambda root: link_problems(link, root))
     text = (ROOT / "NOT_MET.md").read_text()
-    rows = [ln for ln in text.splitlines() if ln.startswith("| ") and ln.rstrip().endswith(f"| {who} |")]
+    # figure rows (the library's rows are tests/test_not_met_library.py's)
+    rows = [ln for ln in text.splitlines() if ln.startswith("| ") and ln.rstrip().endswith(f"| {who} |")
+            and not is_library_row({"measured": ln.split("|")[3]})]
     assert rows
     for i, row in enumerate(rows):
         root = _tree_copy(tmp_path / f"removed{i}")
