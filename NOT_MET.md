@@ -63,6 +63,7 @@ No release is cut while this list holds a row.
 | demo eye opening after extraction | demo/demo_eye_post_pex.md | not done | demo |
 | demo maximum error-free rate after extraction | demo/demo_max_rate_post_pex.md | not done | demo |
 | make shuttle: density DRC on the merged GDS | demo/shuttle_drc_density.md | not done | demo |
+| CI (.ci/run on a clean clone) within 60 minutes on two cores, shown by a run of the commit | reports/ci_two_cores.md | not done | CI |
 | CI runs every independent bench make runs for CML2CMOS_X1: the multi_finger form's history and worst-pattern benches, and the full worst-pattern searches on both forms | tests/test_rx_characterise.py::test_ci_runs_every_independent_bench_make_runs | not done | CML2CMOS_X1 |
 | damaged copy caught: one segment's contact removed (use case 3) | tests/test_term50.py::test_segment_contact_removed_fails | no test makes it | TERM50 |
 | damaged copy caught: tail contact cut (use case 4) | tests/test_cml_buf.py::test_tail_contact_cut_fails | no test makes it | CML_BUF |

@@ -24,9 +24,18 @@ make test       # the test suite (CI runs exactly this, via .ci/run)
 Both install what they use first (`pip install -e .` into Python 3.11: gdstk, numpy, matplotlib,
 pytest, klayout, pypdf); the first extraction creates `.venv-kpex` (Python 3.12, klayout-pex 0.6.12 via
 uv). `make library JOBS=N` bounds the parallel ngspice runs (one thread each).
-On this machine (8 cores) `make` takes about 11.5 minutes (commit c955c16). `make test` runs 941
-tests; `.ci/run` on a clean clone with an empty HOME at commit c3d49e0 took 1095 s on six cores
-(`taskset -c 2-7`, 4000 CPU-seconds) and 2164 s, 36 minutes, on two (`taskset -c 0,1`).
+On this machine (8 cores) `make` took about 11.5 minutes at commit c955c16. `make test` runs 1382
+tests. `.ci/run` on a clean clone with an empty HOME (`/usr/bin/time -v taskset -c 2-7 bash .ci/run`)
+at commit 2f22ebb took 2564 s on six cores, 9226 CPU-seconds: green, every handed-over case caught.
+At c3d49e0 the same command had taken 1095 s on six cores (4000 CPU-seconds) and 2164 s on two.
+**CI inside an hour on two cores is not shown for 2f22ebb** (a row of NOT_MET.md): its 9226
+CPU-seconds are more than two cores give in an hour (a run on two cores, `taskset -c 0,1`, was still
+going when this was written). What issues 31 and 32 added is, as measured in this session, about
+1000-1500 of them: the receiver's history and worst-pattern benches on the sign-off form (about 420),
+the link's nine independent runs, A's 51 lone edges, the min/max swap gate (about 150). The rest of
+the rise from 4000 was not explained in this session; one unchanged fixture (`tests/test_abut_stagger.py`,
+three kit DRC runs side by side) took 90 s on six otherwise idle cores, where this README had given
+30-43 s for its longest DRC run, which hints at a slower machine that day but does not prove it.
 
 Only `PDK_ROOT` comes from the caller. Every tool (the kit's DRC and LVS, kpex, Magic, ngspice) gets
 `PDK=ihp-sg13g2` from the code (`exitswing.kit.tool_env()`), whatever `PDK` the caller's environment
@@ -745,7 +754,9 @@ counted again by code of its own (`rx_independent.bit_errors_per_period`) on the
 bench, the same PRBS started half a period later, over its one period: the PRBS run's count over
 [rx] patterns periods against patterns x that, within 10 % or one bit a period
 ([agreement] rx_bit_errors_*), on every plan, CI's included. On the extraction the two are equal:
-24 / 16 / 0 (per_finger), 0 at every corner (multi_finger).
+24 / 16 / 0 (per_finger), 0 at every corner (multi_finger). In CI the history and worst-pattern
+benches run on the sign-off form only, and the three searched figures are judged by the bracket
+runs ("The receiver's independent benches in CI", above); `make` runs the table in full.
 
 ### The link (`exitswing/sim/link.py` against `link_independent.py`, issue 32)
 
