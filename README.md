@@ -28,9 +28,11 @@ On this machine (8 cores) `make` took about 11.5 minutes at commit c955c16. `mak
 tests. `.ci/run` on a clean clone with an empty HOME (`/usr/bin/time -v taskset -c 2-7 bash .ci/run`)
 at commit 2f22ebb took 2564 s on six cores, 9226 CPU-seconds: green, every handed-over case caught.
 At c3d49e0 the same command had taken 1095 s on six cores (4000 CPU-seconds) and 2164 s on two.
-**CI inside an hour on two cores is not shown for 2f22ebb** (a row of NOT_MET.md): its 9226
-CPU-seconds are more than two cores give in an hour (a run on two cores, `taskset -c 0,1`, was still
-going when this was written). What issues 31 and 32 added is, as measured in this session, about
+**CI inside an hour on two cores is not met** (a row of NOT_MET.md): at 2f22ebb the same command
+on two cores (`taskset -c 0,1`, run beside the six-core one) was green in 4798 s, 80 minutes, 8598
+CPU-seconds; at 9384ba8, on six cores (the two-core run beside it for most of the time), green in
+2067 s, 7660 CPU-seconds (two cores give 7200
+in an hour). What issues 31 and 32 added is, as measured in this session, about
 1000-1500 of them: the receiver's history and worst-pattern benches on the sign-off form (about 420),
 the link's nine independent runs, A's 51 lone edges, the min/max swap gate (about 150). The rest of
 the rise from 4000 was not explained in this session; one unchanged fixture (`tests/test_abut_stagger.py`,
@@ -682,7 +684,7 @@ their own (`exitswing/sim/a_drive_independent.py`, gated in the build: `a_drive.
 one rising and one falling step of the ideal source through the same drive into A of the sign-off
 netlist, each after 4 ns of settling, measured on ngspice's own points by code of its own (A's 20-80 %
 time, the larger of the two the transition); within 0.5 % or 0.05 ps ([agreement] a_transition_*).
-The chains' edges differ by 0.2-25 ps (typical inv_16 -> inv_4: 40.37 ps rise, 29.13 ps fall), more
+The chains' edges differ by 0.2-26 ps (typical inv_16 -> inv_4: 40.37 ps rise, 29.13 ps fall), more
 than 1.5 x that tolerance on every chain, so min for max or rise for fall fails on each
 (`tests/test_a_drive_independent.py`, which also applies the case's patch to a copy of `a_drive.py`
 and has it re-read this run's waves). And `drive_figures` itself is fed unequal rise and fall in both
