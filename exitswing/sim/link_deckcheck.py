@@ -23,6 +23,7 @@ from pathlib import Path
 from exitswing.sim.deckcheck import (DECK, SUBSTRATE_PORTS, Deck, TxExpect, dangling, one_instance,
                                      ground_problems, kit_cell_problems, kit_nets, on_grid, rate_from_tag,
                                      supply_problems, tx_problems)
+from exitswing.sim.link_independent import max_rate_probes
 from exitswing.sim.netlist import Dut, NetlistError
 from exitswing.sim.spec import Corner, Spec
 
@@ -140,18 +141,13 @@ def link_independent_deck_problems(run_root: Path, spec: Spec, tx: Dut, rx_dut: 
     past the top listed rate). A planned deck missing, or a deck no check reads, is a problem."""
     run_root = Path(run_root)
     problems, read = [], set()
-    rates = spec.max_rate.rates_Gbps
     for corner in spec.corners:
         best = figures.get(corner, {}).get("max_error_free_rate_Gbps")
         want = {"rate": spec.rx.rate_Gbps[corner]}
         if not isinstance(best, (int, float)):
             problems.append(f"link independent {corner}: no maximum error-free rate to place its probes")
         else:
-            if best > 0:
-                want["at_max"] = best
-            past = best + spec.rx.rate_resolution_Gbps if best > 0 else min(rates)
-            if past <= max(rates) * (1 + 1e-9):
-                want["past_max"] = past
+            want.update(max_rate_probes(best, spec))      # the rates the agreement gate judges
         for name, rate in want.items():
             problems += _read_back(run_root / corner / name / DECK, read, f"link independent {corner} {name}",
                                    spec, corner, tx, rx_dut, rate, 1)

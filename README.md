@@ -809,11 +809,11 @@ its link decks fail at slow and fast on the receiver's supply.
 ### Every min and max (issue 31)
 
 Every extreme-value call of the package (min, max, argmin, argmax, .min(), .max(), their numpy
-forms: 244 of them now) is classified in `tests/cases/minmax_sites.toml`: 129 decide a figure that is
+forms: 242 of them now) is classified in `tests/cases/minmax_sites.toml`: 127 decide a figure that is
 judged, reported or written to a view, each with the fast tests that feed it unequal inputs in both
 orders (`tests/test_minmax.py` and the modules' own tests); 115 draw layout, which DRC and LVS check,
 or keep books (each with its reason). `tests/test_minmax_sites.py` fails on a call not in the list
-or an entry whose call is gone or changed, and for each of the 129 swaps that one call (min for max)
+or an entry whose call is gone or changed, and for each of the 127 swaps that one call (min for max)
 in a copy of the package and runs its tests there: each swap must make them fail. It also applies
 the case c-a-transition-minmax to a copy: the `drive_figures` test fails.
 
